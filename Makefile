@@ -1,0 +1,54 @@
+# armstage build and test
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+# xschem wants a writable user folder
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists logic stage tcltest signoff test clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	@rm -f $@
+	$(XSCHEM) -o $(CURDIR)/build/netlist $(CURDIR)/$<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+logic: build/netlist/test_seq.spice
+
+build/netlist/test_seq.spice: rtl/test_seq.sv scripts/synth_test_seq.ys scripts/gates_to_spice.tcl
+	@mkdir -p build/logic build/netlist
+	TMPDIR=/tmp yosys -q -s scripts/synth_test_seq.ys
+	tclsh scripts/gates_to_spice.tcl build/logic/test_seq.v test_seq > $@.tmp
+	mv $@.tmp $@
+
+# the stage at typical, on transistors
+stage: all
+	signoff sim signoff/armstage.toml function --corner tt
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: all tcltest signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,80 @@
+* armstage function: full-scale staircase at 10 MS/s
+.include $ROOT/netlist/mdac_core.spice
+.include $ROOT/netlist/subadc.spice
+.include $ROOT/netlist/armstage_core.spice
+
+* supply and static pins
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 0
+vlow low 0 0
+vload vload 0 {vdd}
+
+* references through 20 ohm
+vrefp refp_src 0 1.15
+vrefn refn_src 0 0.65
+xrrefp refp_src refp sky130_fd_pr__res_generic_po w=5 l=2
+xrrefn refn_src refn sky130_fd_pr__res_generic_po w=5 l=2
+
+* clocks through 50 ohm, 0.2 ns edges
+vph1 ph1_src 0 pulse({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
+vph1e ph1e_src 0 pulse({vdd} 0 46n 0.2n 0.2n 53.6n 100n)
+vph2 ph2_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
+xrph1 ph1_src ph1 sky130_fd_pr__res_generic_po w=2 l=2
+xrph1e ph1e_src ph1e sky130_fd_pr__res_generic_po w=2 l=2
+xrph2 ph2_src ph2 sky130_fd_pr__res_generic_po w=2 l=2
+
+* staircase, -502 to +502 mV in 128 steps, one step a conversion
+* Each step starts 60 ns into a period with a 0.2 ns edge; conversions 0 to 2 see -502 mV.
+.param xstart=-0.502 xstep={1.004/127}
+vedge edge 0 pulse(0 1 60n 0.2n 0.2n 1n 100n)
+redge edge 0 1k
+bstep level 0 v = floor(time/100n - 0.6) + min(max((time/100n - 0.6 - floor(time/100n - 0.6))/0.002, 0), 1)
+rlevel level 0 1k
+bvinp vinp_src 0 v = 0.9 + 0.5*(xstart + xstep*max(v(level) - 2, 0))
+bvinn vinn_src 0 v = 0.9 - 0.5*(xstart + xstep*max(v(level) - 2, 0))
+xrinp vinp_src vinp sky130_fd_pr__res_generic_po w=1 l=2
+xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
+
+* stage, normal mode
+xdut vdd 0 vinp vinn refp refn resp resn testp testn ph1 ph1e ph2
++ d2 d1 d0 en low trim1 trim0 low low low low low low low armstage_core
+
+* next stage: 0.5 pF per side, test pins 10 pF, code inputs
+xcresp 0 resp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcresn 0 resn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xctestp 0 testp sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
+xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
+xld0 d0 0 0 vload vload d0_load sky130_fd_sc_hd__inv_1
+xld1 d1 0 0 vload vload d1_load sky130_fd_sc_hd__inv_1
+xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
+
+.save vdd vinp vinn resp resn refp refn d0 d1 d2 xdut.vcmi
+.control
+tran 1n 13u
+linearize
+
+* check the bias before judging
+let vcmi_start = v(xdut.vcmi)[40]
+let cm_start = (v(resp)[96] + v(resn)[96])/2
+let vdd_v = v(vdd)[0]
+echo "bias check: VCMI $&vcmi_start V, output CM $&cm_start V at the first residue"
+
+* one record per conversion
+echo "# n x_mv res_mv vref_mv d2 d1 d0 vdd vcmi cm" > conversions.txt
+let n = 0
+while n < 130
+  let isample = n*100 + 46
+  let iresidue = n*100 + 96
+  let x_mv = 1000*(v(vinp)[isample] - v(vinn)[isample])
+  let res_mv = 1000*(v(resp)[iresidue] - v(resn)[iresidue])
+  let vref_mv = 1000*(v(refp)[iresidue] - v(refn)[iresidue])
+  let bit2 = v(d2)[iresidue]
+  let bit1 = v(d1)[iresidue]
+  let bit0 = v(d0)[iresidue]
+  echo "$&n $&x_mv $&res_mv $&vref_mv $&bit2 $&bit1 $&bit0 $&vdd_v $&vcmi_start $&cm_start" >> conversions.txt
+  let n = n + 1
+end
+.endc
+.end

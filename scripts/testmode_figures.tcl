@@ -1,0 +1,116 @@
+# Test-mode figures from the test pin and residue waveforms
+source [file join [file dirname [file normalize [info script]]] stage_figures.tcl]
+
+namespace eval testmode {
+    variable columns {time hold res_mv pin_mv supply bit2 bit1 bit0}
+    # forced codes D = k + 3 in the order the sequencer runs them
+    variable expected_codes {0 1 2 3 4 5 6}
+}
+
+# Read a table written by wrdata with a header of vector names
+proc testmode::read_table {path columns} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $columns} {
+        error "$path: columns are '$header', expected '$columns'"
+    }
+    set rows {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $columns]} {
+            error "$path:$line_number: expected [llength $columns] fields, found [llength $values]"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path:$line_number: not a number: $value"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds no waveform"
+    }
+    return $rows
+}
+
+# Complete intervals where HOLD is high, as {rise fall} times
+proc testmode::hold_windows {rows} {
+    set windows {}
+    set rise {}
+    set previous 0
+    foreach row $rows {
+        lassign $row time hold - - supply
+        set high [expr {$hold > 0.5 * $supply}]
+        if {$high && !$previous} {
+            set rise $time
+        } elseif {!$high && $previous && $rise ne ""} {
+            lappend windows [list $rise $time]
+        }
+        set previous $high
+    }
+    return $windows
+}
+
+# Row nearest to a time
+proc testmode::row_at {rows time} {
+    set best {}
+    set distance {}
+    foreach row $rows {
+        set d [expr {abs([lindex $row 0] - $time)}]
+        if {$distance eq "" || $d < $distance} {
+            set distance $d
+            set best $row
+        }
+    }
+    return $best
+}
+
+# Pin error and forced codes over every complete hold
+proc testmode::figures {rows {window 100e-9}} {
+    variable expected_codes
+    set windows [hold_windows $rows]
+    if {[llength $windows] == 0} {
+        error "HOLD never completes a hold"
+    }
+
+    set worst 0.0
+    set codes 0
+    set details {}
+    foreach hold $windows position [lrange [concat $expected_codes [lrepeat [llength $windows] {}]] 0 [llength $windows]-1] {
+        lassign $hold rise fall
+        set hold_error 0.0
+        set samples 0
+        foreach row $rows {
+            lassign $row time - res pin
+            if {$time >= $fall - $window && $time < $fall} {
+                set difference [expr {abs($pin - $res)}]
+                if {$difference > $hold_error} {
+                    set hold_error $difference
+                }
+                incr samples
+            }
+        }
+        if {$samples == 0} {
+            error "no samples in the last [expr {$window * 1e9}] ns of the hold ending at $fall s"
+        }
+        if {$hold_error > $worst} {
+            set worst $hold_error
+        }
+
+        lassign [row_at $rows [expr {$fall - $window / 2}]] - - res - supply d2 d1 d0
+        set code [stage::output_code $d2 $d1 $d0 $supply]
+        if {$position eq "" || $code == $position} {
+            incr codes
+        }
+        lappend details [list $rise $fall $code $res $hold_error]
+    }
+    return [dict create pin_err_mv $worst codes $codes holds $details]
+}

@@ -1,0 +1,151 @@
+# Stage figure tests
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts stage_figures.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases function]
+
+# Build a record with a given input, code and residue
+proc record {n x_mv code res_mv {vref_mv 500.0} {vdd 1.8}} {
+    set bits {}
+    foreach weight {4 2 1} {
+        lappend bits [expr {($code & $weight) ? $vdd : 0.0}]
+    }
+    lassign $bits d2 d1 d0
+    return [dict create n $n x_mv $x_mv res_mv $res_mv vref_mv $vref_mv \
+        d2 $d2 d1 $d1 d0 $d0 vdd $vdd vcmi 0.75 cm 0.9]
+}
+
+# Ideal code of an input (count of thresholds below it)
+proc ideal_code {x_mv {vref_mv 500.0}} {
+    set count 0
+    foreach eighths {-5 -3 -1 1 3 5} {
+        if {$x_mv > $eighths * $vref_mv / 8.0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Ideal staircase of 130 conversions, with per-record residue offsets
+proc staircase {{offsets {}}} {
+    set records {}
+    for {set n 0} {$n < 130} {incr n} {
+        set x [expr {-502.0 + 1004.0 / 127 * max($n - 2, 0)}]
+        set code [ideal_code $x]
+        set res [expr {4.0 * $x - ($code - 3) * 500.0}]
+        if {[dict exists $offsets $n]} {
+            set res [expr {$res + [dict get $offsets $n]}]
+        }
+        lappend records [record $n $x $code $res]
+    }
+    return $records
+}
+
+test staircase-ideal {an ideal staircase has no error, 128 conversions, 1004 mV span} -body {
+    set figures [stage::function_figures [staircase] 2]
+    list [format %.6f [dict get $figures residue_err_mv]] [dict get $figures wrong_decisions] \
+        [format %.3f [dict get $figures span_mv]] [dict get $figures conversions]
+} -result {0.000000 0 1004.000 128}
+
+test residue-worst-either-order {the largest residue error wins in either order and sign} -body {
+    set first [stage::function_figures [staircase {10 0.7 90 -1.1}] 2]
+    set second [stage::function_figures [staircase {10 -1.1 90 0.7}] 2]
+    set third [stage::function_figures [staircase {10 1.1 90 -0.7}] 2]
+    list [format %.3f [dict get $first residue_err_mv]] \
+        [format %.3f [dict get $second residue_err_mv]] \
+        [format %.3f [dict get $third residue_err_mv]]
+} -result {1.100 1.100 1.100}
+
+test residue-gain-of-two {a residue made with gain 2 misses by 2 x} -body {
+    set x 30.0
+    set figures [stage::function_figures [list [record 2 $x 3 [expr {2.0 * $x}]]] 2]
+    format %.3f [dict get $figures residue_err_mv]
+} -result {60.000}
+
+test residue-sign-swapped {an inverted residue misses by twice its size} -body {
+    set x 100.0
+    set ideal [expr {4.0 * $x - 1 * 500.0}]
+    set figures [stage::function_figures [list [record 2 $x 4 [expr {-$ideal}]]] 2]
+    format %.3f [dict get $figures residue_err_mv]
+} -result {200.000}
+
+test residue-reference-sign {k multiplies Vref with a minus sign} -body {
+    stage::ideal_residue 400.0 3 500.0
+} -result {100.0}
+
+test decision-wrong-above {a low code 37.5 mV above a threshold is wrong} -body {
+    dict get [stage::function_figures [list [record 2 100.0 3 -100.0]] 2] wrong_decisions
+} -result 1
+
+test decision-wrong-below {a high code 37.5 mV below a threshold is wrong} -body {
+    dict get [stage::function_figures [list [record 2 -100.0 4 -900.0]] 2] wrong_decisions
+} -result 1
+
+test decision-inside-window {a code within 20 mV of its threshold is not judged wrong} -body {
+    list [dict get [stage::function_figures [list [record 2 70.0 3 280.0]] 2] wrong_decisions] \
+        [dict get [stage::function_figures [list [record 2 55.0 4 -280.0]] 2] wrong_decisions]
+} -result {0 0}
+
+test count-range-known {allowed counts around the thresholds} -body {
+    list [stage::count_range 0.0 500.0 20.0] [stage::count_range 70.0 500.0 20.0] \
+        [stage::count_range 400.0 500.0 20.0] [stage::count_range -400.0 500.0 20.0] \
+        [stage::count_range -190.0 500.0 20.0]
+} -result {{3 3} {3 4} {6 6} {0 0} {1 2}}
+
+test first-judged {conversions before the first judged are left out} -body {
+    set records [list [record 0 0.0 3 50.0] [record 1 0.0 0 50.0] [record 2 0.0 3 0.25]]
+    set figures [stage::function_figures $records 2]
+    list [format %.3f [dict get $figures residue_err_mv]] [dict get $figures wrong_decisions] \
+        [dict get $figures conversions]
+} -result {0.250 0 1}
+
+test span-unordered {span is max minus min whatever the order} -body {
+    set records [list [record 2 10.0 3 40.0] [record 3 -250.0 1 0.0] [record 4 300.0 5 200.0]]
+    format %.1f [dict get [stage::function_figures $records 2] span_mv]
+} -result {550.0}
+
+test no-judged-conversion {records that end before the first judged fail} -body {
+    stage::function_figures [list [record 0 0.0 3 0.0]] 2
+} -returnCodes error -match glob -result {no conversion*}
+
+test undecided-bit {a code bit at half supply fails} -body {
+    set record [record 2 0.0 3 0.0]
+    dict set record d1 0.9
+    stage::function_figures [list $record] 2
+} -returnCodes error -match glob -result {undecided logic level*}
+
+test read-file {a record file reads back its values} -body {
+    set records [stage::read_records [file join $cases three.txt] $stage::record_fields]
+    set figures [stage::function_figures $records 2]
+    list [llength $records] [format %.3f [dict get $figures residue_err_mv]]
+} -result {3 0.250}
+
+test read-missing {a missing record file fails} -body {
+    stage::read_records [file join $cases nothere.txt] $stage::record_fields
+} -returnCodes error -match glob -result {no record file*}
+
+test read-garbled {a field that is no number fails} -body {
+    stage::read_records [file join $cases garbled.txt] $stage::record_fields
+} -returnCodes error -match glob -result {*is not a number*}
+
+test read-truncated {a short line fails} -body {
+    stage::read_records [file join $cases truncated.txt] $stage::record_fields
+} -returnCodes error -match glob -result {*expected 10 fields, found 6}
+
+test read-empty {a file with no records fails} -setup {
+    set empty [makeFile "# header only" empty.txt]
+} -body {
+    stage::read_records $empty $stage::record_fields
+} -cleanup {
+    removeFile empty.txt
+} -returnCodes error -match glob -result {*holds no records}
+
+test bias-check {a summing-node bias off its range fails, a good one passes} -body {
+    set good [record 0 0.0 3 0.0]
+    set bad $good
+    dict set bad vcmi 0.02
+    list [stage::check_bias $good] [catch {stage::check_bias $bad}]
+} -result {ok 1}
+
+cleanupTests

@@ -1,0 +1,111 @@
+# Test-mode figure tests
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts testmode_figures.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases testmode]
+
+# Synthetic waveform: holds as {rise fall code residue_mv}, pin offsets as {time offset_mv}
+proc waveform {holds offsets {stop 3e-6}} {
+    set rows {}
+    for {set step 0} {$step * 1e-9 <= $stop} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set hold 0.0
+        set code 3
+        set res 0.0
+        foreach h $holds {
+            lassign $h rise fall forced residue
+            if {$time >= $rise && $time < $fall} {
+                set hold 1.8
+                set code $forced
+                set res $residue
+            }
+        }
+        set pin $res
+        foreach o $offsets {
+            lassign $o at offset
+            if {abs($time - $at) < 0.5e-9} {
+                set pin [expr {$pin + $offset}]
+            }
+        }
+        set bits {}
+        foreach weight {4 2 1} {
+            lappend bits [expr {($code & $weight) ? 1.8 : 0.0}]
+        }
+        lappend rows [list $time $hold $res $pin 1.8 {*}$bits]
+    }
+    return $rows
+}
+
+set two_holds {{0.5e-6 1.0e-6 0 400.0} {1.5e-6 2.0e-6 1 400.0}}
+
+test worst-either-order {the larger pin error wins in either order} -body {
+    set first [testmode::figures [waveform $two_holds {{0.95e-6 0.3} {1.95e-6 -0.2}}]]
+    set second [testmode::figures [waveform $two_holds {{0.95e-6 -0.2} {1.95e-6 0.3}}]]
+    list [format %.3f [dict get $first pin_err_mv]] [format %.3f [dict get $second pin_err_mv]]
+} -result {0.300 0.300}
+
+test window-last-100ns {only the last 100 ns of a hold are judged} -body {
+    set figures [testmode::figures [waveform $two_holds {{0.85e-6 5.0} {0.95e-6 0.1}}]]
+    format %.3f [dict get $figures pin_err_mv]
+} -result {0.100}
+
+test error-after-hold {an error just after the hold ends is not judged} -body {
+    set figures [testmode::figures [waveform $two_holds {{1.001e-6 5.0}}]]
+    format %.3f [dict get $figures pin_err_mv]
+} -result {0.000}
+
+test codes-in-order {holds with the expected codes in order count} -body {
+    dict get [testmode::figures [waveform $two_holds {}]] codes
+} -result 2
+
+test codes-swapped {codes in the wrong order do not count} -body {
+    set swapped {{0.5e-6 1.0e-6 1 400.0} {1.5e-6 2.0e-6 0 400.0}}
+    dict get [testmode::figures [waveform $swapped {}]] codes
+} -result 0
+
+test seven-codes {the whole sequence gives seven} -body {
+    set holds {}
+    for {set code 0} {$code < 7} {incr code} {
+        set rise [expr {0.2e-6 + $code * 0.4e-6}]
+        lappend holds [list $rise [expr {$rise + 0.2e-6}] $code [expr {$code < 4 ? 400.0 : -400.0}]]
+    }
+    set figures [testmode::figures [waveform $holds {} 3.2e-6]]
+    list [dict get $figures codes] [llength [dict get $figures holds]]
+} -result {7 7}
+
+test extra-hold {a hold beyond the seventh still counts, so eight is caught} -body {
+    set holds {}
+    for {set code 0} {$code < 8} {incr code} {
+        set rise [expr {0.1e-6 + $code * 0.35e-6}]
+        lappend holds [list $rise [expr {$rise + 0.2e-6}] [expr {min($code, 6)}] 400.0]
+    }
+    dict get [testmode::figures [waveform $holds {} 3.0e-6]] codes
+} -result 8
+
+test unfinished-hold {a hold that never ends is not judged} -body {
+    set figures [testmode::figures [waveform {{0.5e-6 1.0e-6 0 400.0} {2.5e-6 9e-6 1 400.0}} {}]]
+    llength [dict get $figures holds]
+} -result 1
+
+test no-hold {a waveform with no hold fails} -body {
+    testmode::figures [waveform {} {}]
+} -returnCodes error -match glob -result {HOLD never completes*}
+
+test read-short {a table reads back} -body {
+    llength [testmode::read_table [file join $cases short.txt] $testmode::columns]
+} -result 2
+
+test read-missing {a missing table fails} -body {
+    testmode::read_table [file join $cases nothere.txt] $testmode::columns
+} -returnCodes error -match glob -result {no waveform file*}
+
+test read-wrong-header {a table with other columns fails} -body {
+    testmode::read_table [file join $cases wrong_header.txt] $testmode::columns
+} -returnCodes error -match glob -result {*columns are*}
+
+test read-garbled {a field that is no number fails} -body {
+    testmode::read_table [file join $cases garbled.txt] $testmode::columns
+} -returnCodes error -match glob -result {*not a number: x}
+
+cleanupTests
