@@ -50,29 +50,50 @@ xld0 d0 0 0 vload vload d0_load sky130_fd_sc_hd__inv_1
 xld1 d1 0 0 vload vload d1_load sky130_fd_sc_hd__inv_1
 xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
 
-.save vdd vinp vinn resp resn refp refn d0 d1 d2 xdut.vcmi
+* The CMFB node is reached only by capacitors, so .op leaves it anywhere. Start it at the
+* load replica's gate voltage VBP from a first operating point, where the loop settles.
+.param cmfb_start=0.6
+.ic v(xdut.xmdac.cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
+
+.save vdd vinp vinn resp resn refp refn d0 d1 d2 xdut.vcmi xdut.vbp
+* Gear integration: trapezoidal steps ring by +-0.4 mV on the input pins behind their
+* source resistors, which would pass for sampled input.
+.option method=gear
+
 .control
+op
+let vbp_op = v(xdut.vbp)
+alterparam cmfb_start = $&vbp_op
+reset
 tran 1n 13u
-linearize
 
 * check the bias before judging
-let vcmi_start = v(xdut.vcmi)[40]
-let cm_start = (v(resp)[96] + v(resn)[96])/2
+meas tran vcmi_start find v(xdut.vcmi) at=40n
+meas tran resp_start find v(resp) at=96n
+meas tran resn_start find v(resn) at=96n
+let cm_start = (resp_start + resn_start)/2
 let vdd_v = v(vdd)[0]
 echo "bias check: VCMI $&vcmi_start V, output CM $&cm_start V at the first residue"
 
-* one record per conversion
+* one record per conversion, input at the fall of PH1E, the rest at 96 ns
+* Measures interpolate between time points, so none of them straddles a clock edge.
+let vin = v(vinp) - v(vinn)
+let vres = v(resp) - v(resn)
+let vref = v(refp) - v(refn)
 echo "# n x_mv res_mv vref_mv d2 d1 d0 vdd vcmi cm" > conversions.txt
 let n = 0
 while n < 130
-  let isample = n*100 + 46
-  let iresidue = n*100 + 96
-  let x_mv = 1000*(v(vinp)[isample] - v(vinn)[isample])
-  let res_mv = 1000*(v(resp)[iresidue] - v(resn)[iresidue])
-  let vref_mv = 1000*(v(refp)[iresidue] - v(refn)[iresidue])
-  let bit2 = v(d2)[iresidue]
-  let bit1 = v(d1)[iresidue]
-  let bit0 = v(d0)[iresidue]
+  let tsample = n*100e-9 + 46e-9
+  let tresidue = n*100e-9 + 96e-9
+  meas tran xs find vin at=$&tsample
+  meas tran rs find vres at=$&tresidue
+  meas tran vs find vref at=$&tresidue
+  meas tran bit2 find v(d2) at=$&tresidue
+  meas tran bit1 find v(d1) at=$&tresidue
+  meas tran bit0 find v(d0) at=$&tresidue
+  let x_mv = 1000*xs
+  let res_mv = 1000*rs
+  let vref_mv = 1000*vs
   echo "$&n $&x_mv $&res_mv $&vref_mv $&bit2 $&bit1 $&bit0 $&vdd_v $&vcmi_start $&cm_start" >> conversions.txt
   let n = n + 1
 end

@@ -43,8 +43,21 @@ xld0 d0 0 0 vload vload d0_load sky130_fd_sc_hd__inv_1
 xld1 d1 0 0 vload vload d1_load sky130_fd_sc_hd__inv_1
 xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
 
-.save vdd i(vdd) xdut.vcmi
+* The CMFB node is reached only by capacitors, so .op leaves it anywhere. Start it at the
+* load replica's gate voltage VBP from a first operating point, where the loop settles.
+.param cmfb_start=0.6
+.ic v(xdut.xmdac.cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
+
+.save vdd i(vdd) xdut.vcmi xdut.vbp
+* Gear integration: trapezoidal steps ring by +-0.4 mV on the input pins behind their
+* source resistors, which would pass for sampled input.
+.option method=gear
+
 .control
+op
+let vbp_op = v(xdut.vbp)
+alterparam cmfb_start = $&vbp_op
+reset
 tran 1n 2.2u
 meas tran vcmi_start find v(xdut.vcmi) at=40n
 meas tran idd_avg avg i(vdd) from=200n to=2.2u

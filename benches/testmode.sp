@@ -59,8 +59,12 @@ xld1 d1 0 0 vload vload d1_load sky130_fd_sc_hd__inv_1
 xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
 
 .save vdd xdut.hold resp resn testp testn d2 d1 d0
+* Gear integration: trapezoidal steps ring by +-0.4 mV on the input pins behind their
+* source resistors, which would pass for sampled input.
+.option method=gear
+
 .control
-tran 1n 19.3u
+tran 1n 19.7u
 linearize
 let hold = v(xdut.hold)
 let res_mv = 1000*(v(resp) - v(resn))

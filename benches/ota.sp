@@ -1,0 +1,170 @@
+* OTA DC gain in the amplify loop
+.include $ROOT/netlist/mdac_core.spice
+
+* The OTA is measured in place: each conversion holds amplify for 2 us, so the
+* summing nodes settle and A is the residue over the OTA's own input voltage.
+
+* feed the supply and static pins
+vdd vdd 0 {vdd}
+vhigh high_src 0 {vdd}
+xrhigh high_src high sky130_fd_pr__res_generic_po w=1 l=20
+vlow low_src 0 0
+xrlow low_src low sky130_fd_pr__res_generic_po w=1 l=20
+
+* drive the references through 20 ohm
+vrefp refp_src 0 1.15
+vrefn refn_src 0 0.65
+xrrefp refp_src refp sky130_fd_pr__res_generic_po w=5 l=2
+xrrefn refn_src refn sky130_fd_pr__res_generic_po w=5 l=2
+
+* tap VCM from a 16 x 1 kohm ladder
+xrl1 refp lad1 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl2 lad1 lad2 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl3 lad2 lad3 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl4 lad3 lad4 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl5 lad4 lad5 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl6 lad5 lad6 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl7 lad6 lad7 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl8 lad7 vcm 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl9 vcm lad9 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl10 lad9 lad10 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl11 lad10 lad11 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl12 lad11 lad12 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl13 lad12 lad13 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl14 lad13 lad14 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl15 lad14 lad15 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xrl16 lad15 refn 0 sky130_fd_pr__res_high_po w=0.69 l=1.6
+xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+
+* bias the core, TRIM=01
+xbias high low high vcmi vbn vcp vbp vdd 0 bias
+
+* drive the clocks through 50 ohm, holding amplify 2 us
+vph1 ph1_src 0 pwl(0 {vdd} 47n {vdd} 47.2n 0 2100n 0 2100.2n {vdd} 2147n {vdd} 2147.2n 0 4200n 0 4200.2n {vdd} 4247n {vdd} 4247.2n 0 6300n 0 6300.2n {vdd} 6347n {vdd} 6347.2n 0)
+xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
+xiph1b ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_4
+xiph1 ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_4
+vph1e ph1e_src 0 pwl(0 {vdd} 46n {vdd} 46.2n 0 2100n 0 2100.2n {vdd} 2146n {vdd} 2146.2n 0 4200n 0 4200.2n {vdd} 4246n {vdd} 4246.2n 0 6300n 0 6300.2n {vdd} 6346n {vdd} 6346.2n 0)
+xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
+xiph1eb ph1e_in 0 0 vdd vdd ph1eb sky130_fd_sc_hd__inv_4
+xiph1e ph1eb 0 0 vdd vdd ph1e sky130_fd_sc_hd__inv_4
+vph2 ph2_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
+xiph2b ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_4
+xiph2 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
+
+* set the thermometer code, high only in amplify
+vup1 up1_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+xrup1 up1_src up1_in sky130_fd_pr__res_generic_po w=2 l=2
+xiupb1 up1_in 0 0 vdd vdd upb1 sky130_fd_sc_hd__inv_4
+xiup1 upb1 0 0 vdd vdd up1 sky130_fd_sc_hd__inv_4
+vdn1 dn1_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
+xrdn1 dn1_src dn1_in sky130_fd_pr__res_generic_po w=2 l=2
+xidnb1 dn1_in 0 0 vdd vdd dnb1 sky130_fd_sc_hd__inv_4
+xidn1 dnb1 0 0 vdd vdd dn1 sky130_fd_sc_hd__inv_4
+vup2 up2_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+xrup2 up2_src up2_in sky130_fd_pr__res_generic_po w=2 l=2
+xiupb2 up2_in 0 0 vdd vdd upb2 sky130_fd_sc_hd__inv_4
+xiup2 upb2 0 0 vdd vdd up2 sky130_fd_sc_hd__inv_4
+vdn2 dn2_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
+xrdn2 dn2_src dn2_in sky130_fd_pr__res_generic_po w=2 l=2
+xidnb2 dn2_in 0 0 vdd vdd dnb2 sky130_fd_sc_hd__inv_4
+xidn2 dnb2 0 0 vdd vdd dn2 sky130_fd_sc_hd__inv_4
+vup3 up3_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+xrup3 up3_src up3_in sky130_fd_pr__res_generic_po w=2 l=2
+xiupb3 up3_in 0 0 vdd vdd upb3 sky130_fd_sc_hd__inv_4
+xiup3 upb3 0 0 vdd vdd up3 sky130_fd_sc_hd__inv_4
+vdn3 dn3_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
+xrdn3 dn3_src dn3_in sky130_fd_pr__res_generic_po w=2 l=2
+xidnb3 dn3_in 0 0 vdd vdd dnb3 sky130_fd_sc_hd__inv_4
+xidn3 dnb3 0 0 vdd vdd dn3 sky130_fd_sc_hd__inv_4
+vup4 up4_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
+xrup4 up4_src up4_in sky130_fd_pr__res_generic_po w=2 l=2
+xiupb4 up4_in 0 0 vdd vdd upb4 sky130_fd_sc_hd__inv_4
+xiup4 upb4 0 0 vdd vdd up4 sky130_fd_sc_hd__inv_4
+vdn4 dn4_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+xrdn4 dn4_src dn4_in sky130_fd_pr__res_generic_po w=2 l=2
+xidnb4 dn4_in 0 0 vdd vdd dnb4 sky130_fd_sc_hd__inv_4
+xidn4 dnb4 0 0 vdd vdd dn4 sky130_fd_sc_hd__inv_4
+vup5 up5_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
+xrup5 up5_src up5_in sky130_fd_pr__res_generic_po w=2 l=2
+xiupb5 up5_in 0 0 vdd vdd upb5 sky130_fd_sc_hd__inv_4
+xiup5 upb5 0 0 vdd vdd up5 sky130_fd_sc_hd__inv_4
+vdn5 dn5_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+xrdn5 dn5_src dn5_in sky130_fd_pr__res_generic_po w=2 l=2
+xidnb5 dn5_in 0 0 vdd vdd dnb5 sky130_fd_sc_hd__inv_4
+xidn5 dnb5 0 0 vdd vdd dn5 sky130_fd_sc_hd__inv_4
+vup6 up6_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
+xrup6 up6_src up6_in sky130_fd_pr__res_generic_po w=2 l=2
+xiupb6 up6_in 0 0 vdd vdd upb6 sky130_fd_sc_hd__inv_4
+xiup6 upb6 0 0 vdd vdd up6 sky130_fd_sc_hd__inv_4
+vdn6 dn6_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+xrdn6 dn6_src dn6_in sky130_fd_pr__res_generic_po w=2 l=2
+xidnb6 dn6_in 0 0 vdd vdd dnb6 sky130_fd_sc_hd__inv_4
+xidn6 dnb6 0 0 vdd vdd dn6 sky130_fd_sc_hd__inv_4
+
+* step the inputs through 100 ohm, 60 ns into amplify
+vinp vinp_src 0 pwl(0 1.1575 60n 1.1575 60.2n 0.6425 2160n 0.6425 2160.2n 0.90625 4260n 0.90625 4260.2n 0.89375)
+vinn vinn_src 0 pwl(0 0.6425 60n 0.6425 60.2n 1.1575 2160n 1.1575 2160.2n 0.89375 4260n 0.89375 4260.2n 0.90625)
+xrinp vinp_src vinp sky130_fd_pr__res_generic_po w=1 l=2
+xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
+
+* load the core with 0.5 pF a side
+xdut vinp vinn resp resn refp refn vcmi vcm
++ ph1 ph1b ph1e ph1eb ph2 ph2b
++ up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6
++ dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6
++ vbn vcp vbp vdd 0 mdac_core
+xclp resp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
+xcln resn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
+
+* Start the CMFB node at VBP and the residue at VCM, because only capacitors reach
+* the CMFB node and the operating point would leave it at zero.
+.param cmfb_start=0.6
+.ic v(xdut.cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
+.options reltol=1e-4
+
+.control
+set num_threads=1
+
+* take VBP from a first operating point
+op
+let vbp_op = v(vbp)
+alterparam cmfb_start = $&vbp_op
+reset
+
+save resp resn xdut.sp xdut.sn @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+tran 0.2n 8400n 0 1n
+let vres = v(resp) - v(resn)
+let vin = v(xdut.sn) - v(xdut.sp)
+let vocm = (v(resp) + v(resn)) / 2
+
+* read the settled end of each hold
+
+meas tran res0 find vres at=2040n
+meas tran in0 find vin at=2040n
+meas tran res1 find vres at=4140n
+meas tran in1 find vin at=4140n
+meas tran res2 find vres at=6240n
+meas tran in2 find vin at=6240n
+meas tran res3 find vres at=8340n
+meas tran in3 find vin at=8340n
+meas tran cm0 find vocm at=2040n
+meas tran gm find @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] at=6240n
+meas tran itail find @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id] at=6240n
+
+* take the secant gain and the gain at the common mode
+let dc_gain_db = 20 * log10((res0 - res1) / (in0 - in1))
+let gain_cm_db = 20 * log10((res2 - res3) / (in2 - in3))
+let gm_ms = gm * 1000
+let itail_ua = itail * 1e6
+let swing_mv = 500 * (res0 - res1)
+let vocm_mv = cm0 * 1000
+echo "dc_gain_db = $&dc_gain_db"
+echo "gain_cm_db = $&gain_cm_db"
+echo "gm_ms = $&gm_ms"
+echo "itail_ua = $&itail_ua"
+echo "swing_mv = $&swing_mv"
+echo "vocm_mv = $&vocm_mv"
+.endc
+.end

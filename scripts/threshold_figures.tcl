@@ -1,0 +1,116 @@
+# Sub-ADC threshold figures
+
+namespace eval thresholds {
+    variable fields {n x_mv vref_mv vdd c1 c2 c3 c4 c5 c6}
+    variable eighths {-5 -3 -1 1 3 5}
+
+    # decisions may disagree this far across a threshold before it counts as broken
+    variable inversion_mv 2.0
+}
+
+# Read whitespace-separated numeric records, skipping comment lines
+proc thresholds::read_records {path} {
+    variable fields
+    if {![file readable $path]} {
+        error "no record file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set records {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $fields]} {
+            error "$path:$line_number: expected [llength $fields] fields, found [llength $values]"
+        }
+        set record [dict create]
+        foreach field $fields value $values {
+            if {![string is double -strict $value]} {
+                error "$path:$line_number: $field is not a number: $value"
+            }
+            dict set record $field $value
+        }
+        lappend records $record
+    }
+    if {[llength $records] == 0} {
+        error "$path holds no records"
+    }
+    return $records
+}
+
+# Decode a comparator output against the supply
+proc thresholds::decision {volts vdd} {
+    if {$volts < 0.3 * $vdd} {
+        return 0
+    }
+    if {$volts > 0.7 * $vdd} {
+        return 1
+    }
+    error "undecided output $volts V at a supply of $vdd V"
+}
+
+# Threshold of comparator j, midway between its highest 0 and its lowest 1
+proc thresholds::threshold {records j} {
+    variable inversion_mv
+    set highest_zero ""
+    set lowest_one ""
+    foreach record $records {
+        set x [dict get $record x_mv]
+        set bit [decision [dict get $record c$j] [dict get $record vdd]]
+        if {$bit == 0 && ($highest_zero eq "" || $x > $highest_zero)} {
+            set highest_zero $x
+        }
+        if {$bit == 1 && ($lowest_one eq "" || $x < $lowest_one)} {
+            set lowest_one $x
+        }
+    }
+    if {$highest_zero eq "" || $lowest_one eq ""} {
+        error "comparator $j never decided both ways"
+    }
+    if {$highest_zero - $lowest_one > $inversion_mv} {
+        error [format "comparator %d decided 1 at %.2f mV but 0 at %.2f mV" \
+            $j $lowest_one $highest_zero]
+    }
+    return [list [expr {($highest_zero + $lowest_one) / 2.0}] \
+        [expr {$lowest_one - $highest_zero}]]
+}
+
+# Threshold errors against the measured reference, from record first on
+proc thresholds::figures {records first} {
+    variable eighths
+    set records [lrange $records $first end]
+    if {[llength $records] == 0} {
+        error "no records from number $first on"
+    }
+
+    # average the reference over the judged records
+    set sum 0.0
+    foreach record $records {
+        set sum [expr {$sum + [dict get $record vref_mv]}]
+    }
+    set vref_mv [expr {$sum / [llength $records]}]
+
+    set figures [dict create]
+    set worst 0.0
+    set details {}
+    foreach eighth $eighths j {1 2 3 4 5 6} {
+        lassign [threshold $records $j] found bracket
+        set ideal [expr {$eighth * $vref_mv / 8.0}]
+        set error_mv [expr {$found - $ideal}]
+        dict set figures thr_err${j}_mv $error_mv
+        if {abs($error_mv) > $worst} {
+            set worst [expr {abs($error_mv)}]
+        }
+        lappend details [list $j $found $ideal $bracket]
+    }
+    dict set figures thr_err_max_mv $worst
+    dict set figures details $details
+    return $figures
+}

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Output reset transmission gate} -400 -300 0 0 0.5 0.5 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=A}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=B}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=CK}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=CKB}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=6 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=A}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=B}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {2 kohm at ss_cold across the residue nodes} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.35 W=12 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l5 lab=A}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=CKB}
+C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=B}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
