@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic stage tcltest signoff test clean
+.PHONY: all netlists logic stage tcltest signoff bench-times test clean
 
 all: netlists logic
 
@@ -42,9 +42,22 @@ tcltest:
 	tclsh tests/all.tcl
 
 signoff: all
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory bench-times; \
+	exit $$status
+
+# wall time of each bench run, from its deck to its last log line
+bench-times:
+	@echo "bench run times:"
+	@for run in $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/*/*/); do \
+		test -f $$run/run.log || continue; \
+		start=$$(stat -c %Y $$run/run.sp); \
+		end=$$(stat -c %Y $$run/run.log); \
+		printf "%6d s  %s\n" $$((end - start)) "$${run#build/signoff/}"; \
 	done
 
 test: all tcltest signoff

@@ -49,9 +49,9 @@ xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
 .ic v(xdut.xmdac.cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
 
 .save vdd i(vdd) xdut.vcmi xdut.vbp
-* Gear integration: trapezoidal steps ring by +-0.4 mV on the input pins behind their
-* source resistors, which would pass for sampled input.
-.option method=gear
+* Damp the trapezoidal rule: undamped, the input pins behind their source resistors ring by
+* +-0.4 mV from one time point to the next, which would pass for sampled input.
+.option xmu=0.4
 
 .control
 op

@@ -59,9 +59,9 @@ xld1 d1 0 0 vload vload d1_load sky130_fd_sc_hd__inv_1
 xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
 
 .save vdd xdut.hold resp resn testp testn d2 d1 d0
-* Gear integration: trapezoidal steps ring by +-0.4 mV on the input pins behind their
-* source resistors, which would pass for sampled input.
-.option method=gear
+* Damp the trapezoidal rule: undamped, the input pins behind their source resistors ring by
+* +-0.4 mV from one time point to the next, which would pass for sampled input.
+.option xmu=0.4
 
 .control
 tran 1n 19.7u
