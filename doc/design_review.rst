@@ -31,7 +31,11 @@ covers it.
      - The test-mode input for forced code k is 125 k + 100 mV (k <= 0) or 125 k - 100 mV
        (k > 0), so the comparators alone pick a neighbour code and the forced residue is
        +-0.4 V.
-     - ``testmode`` bench; the recorded run with the mux held in normal mode is listed below
+     - ``testmode`` bench. One recorded run at tt with ``tests/faults/mux_held_normal.patch``
+       applied to a copy (mux select tied to VSS) gave neighbour codes in all seven holds,
+       residues of +-0.1 V in place of +-0.4 V, and ``codes = 0``, so testmode_codes missed.
+       testmode_pin still read 0.0002 mV, as the pins follow whatever residue there is; the
+       model comparison, still to come, sees the 0.5 V error.
    * - R3
      - Test mode samples its first code while the bias and CMFB are still starting.
      - blocks testmode_model
@@ -99,7 +103,8 @@ covers it.
      - blocks startup
      - The start-up time is measured against the tail current of a copy of the stage that is
        started separately, and no figure is given when that current lies outside 60 to 180 uA.
-     - ``startup`` bench; planted fault ``tests/faults/startup_device_cut.patch``
+     - ``startup`` bench; planted fault ``tests/faults/startup_device_cut.patch``, which the
+       ``faults`` check of ``signoff run`` catches
    * - S2
      - With EN tied high from power-up, test_seq is never reset and can start with HOLD high or
        its code counter at the unused eighth value.

@@ -23,7 +23,41 @@ in turn and brings the residue out to a test pin.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic netlists (no layout is drawn yet), simulated in ngspice
+through `signoff` on the kit's models. The stage rows come from the whole stage on transistors,
+with the logic that acts during the run. Noise is an estimate from `.noise` in the amplify phase
+plus the sampled kT/C, because ngspice has no periodic noise analysis. Each column is a corner of
+`signoff/armstage.limits.toml`: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and
+85 C, ff_hot 1.9 V and 85 C, with resistors and capacitors at their high corner for ss and low
+for ff.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|---|
+| residue error, full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.414 | 0.579 | 0.771 | 0.338 | A |
+| wrong sub-ADC decisions | 0 | 0 | 0 | 0 | 0 | A |
+| judged span (mV), conversions | 1000, 128 | 1004, 128 | 1004, 128 | 1004, 128 | 1004, 128 | A |
+| input-referred noise at 85 C, estimate (uV) | 150 | 123.0 | 115.4 | 115.4 | 132.4 | B |
+| differential loop phase margin (deg) | 60 | 88.7 | 88.7 | 88.8 | 88.0 | B |
+| common-mode loop phase margin (deg) | 60 | 97.5 | 97.4 | 96.6 | 97.9 | B |
+| bias start-up (us) | 2.0 | 0.645 | 0.745 | 0.645 | 0.745 | B |
+| core supply power (uW) | 500 at tt | 329.5 | | | | C |
+| test pin against residue, seven codes (mV) | 0.5 at tt | 0.0008 | | | | B |
+| forced codes held and judged | 7 at tt | 7 | | | | B |
+| OTA secant gain over +-0.28 V a side (dB) | 72 at ss_cold (stretch) | 80.9 | 79.0 | 74.9 | 80.7 | B |
+| OTA input gm (mS) | 0.85 (plan) | 1.11 | 1.00 | 0.99 | 1.27 | B |
+| VCMI (mV) | 800 (plan) | 737 | 747 | 752 | 738 | B |
+| largest comparator threshold error (mV) | 10 (plan) | 1.24 | 4.24 | 3.28 | 2.04 | B |
+
+The model rows (agreement, DNL, INL, the model side of test mode, SNDR), the logic bench and
+flow, and the drawn and extracted MDAC core are not built yet. They are listed in
+`signoff/pending`, so `signoff run` ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+
+Runs, all on 2026-12-21 on schematic netlists:
+- A: `signoff sim signoff/armstage.toml function`, four corners.
+- B: `signoff run signoff/armstage.toml`, the whole configuration. Its stage benches (function,
+  power, testmode) then used Gear integration, since replaced by a damped trapezoidal rule; the
+  other benches are unchanged since.
+- C: `signoff sim signoff/armstage.toml power --corner tt`.
 
 ## Use
 
