@@ -1,4 +1,5 @@
 # Sub-ADC threshold figures
+source [file join [file dirname [file normalize [info script]]] stage_figures.tcl]
 
 namespace eval thresholds {
     variable fields {n x_mv vref_mv vdd c1 c2 c3 c4 c5 c6}
@@ -8,52 +9,15 @@ namespace eval thresholds {
     variable inversion_mv 2.0
 }
 
-# Read whitespace-separated numeric records, skipping comment lines
+# Read the per-conversion records of the bench
 proc thresholds::read_records {path} {
     variable fields
-    if {![file readable $path]} {
-        error "no record file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set records {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $fields]} {
-            error "$path:$line_number: expected [llength $fields] fields, found [llength $values]"
-        }
-        set record [dict create]
-        foreach field $fields value $values {
-            if {![string is double -strict $value]} {
-                error "$path:$line_number: $field is not a number: $value"
-            }
-            dict set record $field $value
-        }
-        lappend records $record
-    }
-    if {[llength $records] == 0} {
-        error "$path holds no records"
-    }
-    return $records
+    return [stage::read_records $path $fields]
 }
 
 # Decode a comparator output against the supply
 proc thresholds::decision {volts vdd} {
-    if {$volts < 0.3 * $vdd} {
-        return 0
-    }
-    if {$volts > 0.7 * $vdd} {
-        return 1
-    }
-    error "undecided output $volts V at a supply of $vdd V"
+    return [stage::logic_bit $volts $vdd]
 }
 
 # Threshold of comparator j, midway between its highest 0 and its lowest 1

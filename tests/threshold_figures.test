@@ -95,7 +95,7 @@ test undecided-output {an output at half supply fails} -body {
     set records [ramp {0 0 0 0 0 0}]
     lset records 3 [dict replace [lindex $records 3] c1 0.9]
     thresholds::figures $records 0
-} -returnCodes error -match glob -result {undecided output*}
+} -returnCodes error -match glob -result {undecided logic level*}
 
 test no-records-judged {records that end before the first judged fail} -body {
     thresholds::figures [ramp {0 0 0 0 0 0}] 500
