@@ -53,7 +53,7 @@ xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
 * The CMFB node is reached only by capacitors, so .op leaves it anywhere. Start it at the
 * load replica's gate voltage VBP from a first operating point, where the loop settles.
 .param cmfb_start=0.6
-.ic v(xdut.xmdac.cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
+.ic v(xdut.cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
 
 .save vdd vinp vinn resp resn refp refn d0 d1 d2 xdut.vcmi xdut.vbp
 * Damp the trapezoidal rule: undamped, the input pins behind their source resistors ring by

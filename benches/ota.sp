@@ -110,8 +110,8 @@ xrinp vinp_src vinp sky130_fd_pr__res_generic_po w=1 l=2
 xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
 
 * load the core with 0.5 pF a side
-xdut vinp vinn resp resn refp refn vcmi vcm
-+ ph1 ph1b ph1e ph1eb ph2 ph2b
+xdut vinp vinn resp resn resp resn sp sn cmfb refp refn vcmi vcm
++ ph1 ph1b ph1e ph2 ph2b
 + up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6
 + dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6
 + vbn vcp vbp vdd 0 mdac_core
@@ -121,7 +121,7 @@ xcln resn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 * Start the CMFB node at VBP and the residue at VCM, because only capacitors reach
 * the CMFB node and the operating point would leave it at zero.
 .param cmfb_start=0.6
-.ic v(xdut.cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
+.ic v(cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
 .options reltol=1e-4
 
 .control
@@ -133,10 +133,10 @@ let vbp_op = v(vbp)
 alterparam cmfb_start = $&vbp_op
 reset
 
-save resp resn xdut.sp xdut.sn @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+save resp resn sp sn @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
 tran 0.2n 8400n 0 1n
 let vres = v(resp) - v(resn)
-let vin = v(xdut.sn) - v(xdut.sp)
+let vin = v(sn) - v(sp)
 let vocm = (v(resp) + v(resn)) / 2
 
 * read the settled end of each hold

@@ -1,22 +1,24 @@
 * MDAC core
 
-.subckt mdac_core VINP VINN RESP RESN VREFP VREFN VCMI VCM
-+ PH1 PH1B PH1E PH1EB PH2 PH2B
+.subckt mdac_core VINP VINN OUTP OUTN RESP RESN SP SN CMFB VREFP VREFN VCMI VCM
++ PH1 PH1B PH1E PH2 PH2B
 + UP1 UP2 UP3 UP4 UP5 UP6 UPB1 UPB2 UPB3 UPB4 UPB5 UPB6
 + DN1 DN2 DN3 DN4 DN5 DN6 DNB1 DNB2 DNB3 DNB4 DNB5 DNB6
 + VBN VCP VBP VDD VSS
 
-* PH1EB is left open because the top-plate switch is a lone NMOS.
+* OUTP and OUTN are the OTA outputs and RESP and RESN the feedback side. They are
+* separate ports so that a loop probe can go between them; armstage_core joins them.
+* SP, SN and CMFB are probe ports, left open above.
 
 * place the VINP array, top plates on SP
-XCP1 BP1 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCP2 BP2 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCP3 BP3 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCP4 BP4 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCP5 BP5 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCP6 BP6 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCP7 BP7 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCP8 BP8 SP sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP1 SP BP1 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP2 SP BP2 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP3 SP BP3 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP4 SP BP4 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP5 SP BP5 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP6 SP BP6 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP7 SP BP7 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCP8 SP BP8 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
 
 * sample VINP
 XSP1 VINP BP1 PH1 PH1B VDD VSS sw_input
@@ -47,14 +49,14 @@ XPP6 VREFP BP6 UPB6 VDD sw_refp
 XNP6 VREFN BP6 DN6 VSS sw_refn
 
 * place the VINN array, top plates on SN
-XCN1 BN1 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCN2 BN2 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCN3 BN3 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCN4 BN4 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCN5 BN5 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCN6 BN6 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCN7 BN7 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
-XCN8 BN8 SN sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN1 SN BN1 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN2 SN BN2 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN3 SN BN3 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN4 SN BN4 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN5 SN BN5 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN6 SN BN6 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN7 SN BN7 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
+XCN8 SN BN8 sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1
 
 * sample VINN
 XSN1 VINN BN1 PH1 PH1B VDD VSS sw_input
@@ -92,29 +94,7 @@ XTN SN VCMI PH1E VSS sw_top
 XR RESP RESN PH1 PH1B VDD VSS sw_reset
 
 * put the VINP array on the inverting input
-XOTA SN SP RESP RESN CMFB VBN VCP VBP VDD VSS ota
+XOTA SN SP OUTP OUTN CMFB VBN VCP VBP VDD VSS ota
 XCM RESP RESN VCM VBP CMFB PH1 PH1B PH2 PH2B VDD VSS cmfb
-
-* estimated wire loads
-CwSP SP VSS 20f
-CwSN SN VSS 20f
-CwRP RESP VSS 15f
-CwRN RESN VSS 15f
-CwP1 BP1 VSS 3f
-CwP2 BP2 VSS 3f
-CwP3 BP3 VSS 3f
-CwP4 BP4 VSS 3f
-CwP5 BP5 VSS 3f
-CwP6 BP6 VSS 3f
-CwP7 BP7 VSS 3f
-CwP8 BP8 VSS 3f
-CwN1 BN1 VSS 3f
-CwN2 BN2 VSS 3f
-CwN3 BN3 VSS 3f
-CwN4 BN4 VSS 3f
-CwN5 BN5 VSS 3f
-CwN6 BN6 VSS 3f
-CwN7 BN7 VSS 3f
-CwN8 BN8 VSS 3f
 
 .ends mdac_core

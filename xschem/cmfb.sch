@@ -111,7 +111,3 @@ C {lab_pin.sym} 420 930 0 0 {name=l69 lab=VBP}
 C {lab_pin.sym} 380 900 0 0 {name=l70 lab=PH2B}
 C {lab_pin.sym} 420 870 0 0 {name=l71 lab=SB2}
 C {lab_pin.sym} 420 900 0 0 {name=l72 lab=VDD}
-T {wire loads} 0 1050 0 0 0.3 0.3 {}
-C {capa.sym} 0 1200 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 1170 0 0 {name=l73 lab=CMFB}
-C {lab_pin.sym} 0 1230 0 0 {name=l74 lab=VSS}

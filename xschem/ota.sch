@@ -92,22 +92,3 @@ C {lab_pin.sym} 420 630 0 0 {name=l49 lab=G2}
 C {lab_pin.sym} 380 600 0 0 {name=l50 lab=VBP}
 C {lab_pin.sym} 420 570 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 420 600 0 0 {name=l52 lab=VDD}
-T {wire loads} 0 750 0 0 0.3 0.3 {}
-C {capa.sym} 0 900 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 0 870 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 0 930 0 0 {name=l54 lab=VSS}
-C {capa.sym} 400 900 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 400 870 0 0 {name=l55 lab=OUTN}
-C {lab_pin.sym} 400 930 0 0 {name=l56 lab=VSS}
-C {capa.sym} 800 900 0 0 {name=Cw3 m=1 value=4f}
-C {lab_pin.sym} 800 870 0 0 {name=l57 lab=X1}
-C {lab_pin.sym} 800 930 0 0 {name=l58 lab=VSS}
-C {capa.sym} 1200 900 0 0 {name=Cw4 m=1 value=4f}
-C {lab_pin.sym} 1200 870 0 0 {name=l59 lab=X2}
-C {lab_pin.sym} 1200 930 0 0 {name=l60 lab=VSS}
-C {capa.sym} 1600 900 0 0 {name=Cw5 m=1 value=4f}
-C {lab_pin.sym} 1600 870 0 0 {name=l61 lab=Y1}
-C {lab_pin.sym} 1600 930 0 0 {name=l62 lab=VSS}
-C {capa.sym} 2000 900 0 0 {name=Cw6 m=1 value=4f}
-C {lab_pin.sym} 2000 870 0 0 {name=l63 lab=Y2}
-C {lab_pin.sym} 2000 930 0 0 {name=l64 lab=VSS}
