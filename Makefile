@@ -12,11 +12,11 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xsche
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic stage tcltest signoff bench-times test clean
+.PHONY: all netlists logic layout stage tcltest signoff bench-times crossings layout-png test clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,27 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@rm -f $@
 	$(XSCHEM) -o $(CURDIR)/build/netlist $(CURDIR)/$<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# mdac_core with its leaves, the schematic that LVS compares the layout with
+CORE_LEAVES := ota cmfb sw_input sw_feedback sw_top sw_reset sw_refp sw_refn
+build/netlist/mdac_core_lvs.spice: netlist/mdac_core.spice $(patsubst %,build/netlist/%.spice,$(CORE_LEAVES))
+	cat $(patsubst %,build/netlist/%.spice,$(CORE_LEAVES)) netlist/mdac_core.spice > $@.tmp
+	mv $@.tmp $@
+
+# draw mdac_core in Magic with the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+layout: build/layout/mdac_core.gds build/netlist/mdac_core_lvs.spice
+
+build/layout/mdac_core.gds: $(LAYOUT_SOURCES)
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/mdac_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS for mdac_core"; tail -20 $(@D)/magic.log; exit 1; }
+
+# picture of the drawn core for the documents
+layout-png: build/layout/mdac_core.gds
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/mdac_core.gds doc/mdac_core_layout.png
 
 logic: build/netlist/test_seq.spice
 
@@ -59,6 +80,10 @@ bench-times:
 		end=$$(stat -c %Y $$run/run.log); \
 		printf "%6d s  %s\n" $$((end - start)) "$${run#build/signoff/}"; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	signoff run sweeps/crossings.toml --only spec -v | tee build/crossings.log
 
 test: all tcltest signoff
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,0 +1,621 @@
+# Capacitor array with its switches
+
+load mdac_array
+set mdac_array_snap [snap]
+snap internal
+
+namespace eval mdac_array {
+
+    # Paint one rectangle, corners in um
+    proc rect {layer x1 y1 x2 y2} {
+        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        paint $layer
+    }
+
+    # Draw a kit via centred on a point
+    proc via {level x y} {
+        set half [dict get {1 0.13 2 0.14 3 0.16 4 0.59} $level]
+        box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
+            [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
+        sky130::via${level}_draw
+    }
+
+    # Label a port on its stub and record it for the caller
+    proc pin {name layer edge x1 y1 x2 y2} {
+        foreach corner {x1 y1 x2 y2} {
+            set $corner [expr {double([format %.3f [set $corner]])}]
+        }
+        rect $layer $x1 $y1 $x2 $y2
+        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        label $name c $layer
+        port make
+        set ::pins(mdac_array,$name) [list $layer $edge $x1 $y1 $x2 $y2]
+    }
+
+    # Describe each switch device by its generator call, boundary size,
+    # outer and inner stripes, stripe bottom and gate pads (y1 y2 x1 x2),
+    # all relative to the device centre
+    variable devices {
+        in_n {gen nfet_01v8_lvt args {w 2 l 0.15 nf 2 viagb 100} width 2.1 height 3.57
+              outer {-0.48 0.48} inner {0} stripe -1.0
+              top {1.16 1.39 0.095 0.385} bottom {-1.39 -1.16 -0.385 -0.095}}
+        in_p {gen pfet_01v8_lvt args {w 2 l 0.35 nf 4 botc 0 viagb 100} width 3.7 height 3.31
+              outer {-1.28 0 1.28} inner {-0.64 0.64} stripe -1.18
+              top {1.025 1.255 -1.115 1.115} bottom {}}
+        fb_n {gen nfet_01v8_lvt args {w 3 l 0.15 nf 4 viagb 100} width 3.06 height 4.57
+              outer {-0.96 0 0.96} inner {-0.48 0.48} stripe -1.5
+              top {1.66 1.89 -0.385 0.865} bottom {-1.89 -1.66 -0.865 0.385}}
+        fb_p {gen pfet_01v8_lvt args {w 3 l 0.35 nf 4 botc 0 viagb 100} width 3.7 height 4.31
+              outer {-1.28 0 1.28} inner {-0.64 0.64} stripe -1.68
+              top {1.525 1.755 -1.115 1.115} bottom {}}
+        top_n {gen nfet_01v8_lvt args {w 3 l 0.5 nf 2 botc 0 viagb 100} width 2.72 height 4.26
+               outer {-0.79 0.79} inner {0} stripe -1.655
+               top {1.505 1.735 -0.625 0.625} bottom {}}
+    }
+
+    # Place a switch device with its boundary bottom at y, centred on x,
+    # and strap its stripes: outer ones low in metal2 out to the side
+    # given by reach, inner ones higher up with a via2 at the centre.
+    # Returns the device centre y.
+    proc device {name kind x y reach} {
+        variable devices
+        set d [dict get $devices $kind]
+        set half [expr {[dict get $d width] / 2.0}]
+        box [format %.3fum [expr {$x - $half}]] [format %.3fum $y] \
+            [format %.3fum [expr {$x - $half}]] [format %.3fum $y]
+        magic::gencell sky130::sky130_fd_pr__[dict get $d gen] $name {*}[dict get $d args]
+        set cy [expr {$y + [dict get $d height] / 2.0}]
+        set base [expr {$cy + [dict get $d stripe]}]
+
+        # strap the outer stripes low
+        set outer [dict get $d outer]
+        set left [expr {min([lindex $outer 0] - 0.18, $reach - 0.19)}]
+        set right [expr {max([lindex $outer end] + 0.18, $reach + 0.19)}]
+        rect m2 [expr {$x + $left}] [expr {$base + 0.1}] [expr {$x + $right}] [expr {$base + 0.5}]
+        foreach stripe $outer {
+            via 1 [expr {$x + $stripe}] [expr {$base + 0.3}]
+        }
+
+        # strap the inner stripes high
+        set inner [dict get $d inner]
+        rect m2 [expr {$x + min([lindex $inner 0], 0) - 0.2}] [expr {$base + 0.8}] \
+            [expr {$x + max([lindex $inner end], 0) + 0.2}] [expr {$base + 1.9}]
+        foreach stripe $inner {
+            via 1 [expr {$x + $stripe}] [expr {$base + 1.0}]
+        }
+        via 2 $x [expr {$base + 1.6}]
+        return $cy
+    }
+
+    # Find the via2 on the inner strap
+    proc inner_y {kind cy} {
+        variable devices
+        return [expr {$cy + [dict get $devices $kind stripe] + 1.6}]
+    }
+
+    # Find the outer strap, where the side connection lands
+    proc outer_y {kind cy} {
+        variable devices
+        return [expr {$cy + [dict get $devices $kind stripe] + 0.3}]
+    }
+
+    # Join the gate pads in metal1 and run each bar out to x_gate.
+    # Returns the bar centres.
+    proc gate {kind x cy x_gate} {
+        variable devices
+        set result {}
+        foreach side {top bottom} {
+            set pads [dict get $devices $kind $side]
+            if {$pads eq ""} continue
+            lassign $pads y1 y2 x1 x2
+            set bar_left [expr {min($x + $x1, $x_gate - 0.18)}]
+            set bar_right [expr {max($x + $x2, $x_gate + 0.18)}]
+            rect m1 $bar_left [expr {$cy + $y1}] $bar_right [expr {$cy + $y2}]
+            lappend result [expr {$cy + ($y1 + $y2) / 2.0}]
+        }
+        return $result
+    }
+
+    # List the names that the drawing steps share
+    variable shared {
+        units unit_width unit_height channel row_pitch bank_x slice_pitch array_x
+        vdd_strap vss_strap row_refn row_refp row_fbp row_inp row_inn buses
+        clock_lines slice_count bank_right riser_x wires feedback_slices
+        switch_gates array_y array_right array_top centre_y east_edge north_edge
+        sp_bar sn_bar descent
+    }
+    # Link the shared names into the calling step
+    proc shared {} {
+        uplevel 1 {foreach shared_name $::mdac_array::shared {variable $shared_name}}
+    }
+
+    # Size the array grid, whose columns and rows 0 and 5 are dummies
+    variable unit_width 10.66
+    variable unit_height 9.2
+    variable channel 4.6
+    variable row_pitch 10.5
+
+    # Place the units by name, side, column and row. Each side's units 7
+    # and 8 sit on a diagonal through the centre, each pair of DAC units
+    # is point-symmetric about it, and the N side mirrors the P side.
+    variable units {
+        P1 P 1 1  N4 N 1 2  P3 P 1 3  N2 N 1 4
+        N6 N 2 1  P7 P 2 2  N8 N 2 3  P5 P 2 4
+        P6 P 3 1  N7 N 3 2  P8 P 3 3  N5 N 3 4
+        N1 N 4 1  P4 P 4 2  N3 N 4 3  P2 P 4 4
+    }
+
+    # Plan the floor
+    variable bank_x 8.0
+    variable slice_pitch 6.0
+    variable array_x [expr {$bank_x + 9.3}]
+    variable vdd_strap {2.0 4.0}
+    variable vss_strap {4.8 6.8}
+
+    # Find the left edge of array column i
+    proc column_x {i} {
+        variable array_x
+        variable unit_width
+        variable channel
+        if {$i == 0} {return $array_x}
+        return [expr {$array_x + $unit_width + 1.3 + ($i - 1) * ($unit_width + $channel)}]
+    }
+
+    # Find the centre of track k in the channel right of column i
+    proc track_x {i k} {
+        variable unit_width
+        return [expr {[column_x $i] + $unit_width + 0.6 + 0.8 * $k}]
+    }
+
+    # Find the bottom edge of array row j
+    proc row_y {j} {
+        variable array_y
+        variable row_pitch
+        return [expr {$array_y + $j * $row_pitch}]
+    }
+
+    # Summing stripes run along the plate edges, so that they overlap the
+    # other side's top plates by only 0.7 um where they pass them.
+    proc stripe_x {side i} {
+        set offset [expr {$side eq "P" ? 0.3 : 8.9}]
+        return [expr {[column_x $i] + $offset}]
+    }
+
+    # Find the centre of a unit's top-plate via
+    proc tap_x {side i} {
+        set offset [expr {$side eq "P" ? 1.6 : 7.6}]
+        return [expr {[column_x $i] + $offset}]
+    }
+
+    # Connect one unit's top plate to its stripe with one stub and via4
+    proc top_tap {instance} {
+        variable units
+        set name [string range $instance 2 end]
+        set index [lsearch -exact $units $name]
+        lassign [lrange $units $index [expr {$index + 3}]] name side i j
+        set x [tap_x $side $i]
+        set y [expr {[row_y $j] + 4.6}]
+        set stripe [stripe_x $side $i]
+        rect m5 [expr {min($x - 0.71, $stripe)}] [expr {$y - 0.8}] [expr {max($x + 0.71, $stripe)}] [expr {$y + 0.8}]
+        via 4 $x $y
+    }
+}
+
+proc mdac_array::bank {} {
+    shared
+
+    # Set the rows of the switch bank by boundary bottom
+    set row_refn 3.5
+    set row_refp 9.6
+    set row_fbp 14.5
+    set row_inp 19.41
+    set row_inn 24.22
+
+    # Run metal4 buses across the bank
+    set buses {
+        VREFN {5.6 6.6}  VREFP {11.3 12.3}
+        RESP {16.2 17.2} RESN {17.6 18.6}
+        VINP {21.0 22.0} VINN {22.6 23.6}
+    }
+
+    # Keep metal3 lines below the bank for the feedback clocks
+    set clock_lines {PH2 {1.0 1.5} PH2B {2.0 2.5}}
+
+    set slice_count [expr {[llength $units] / 4}]
+    set bank_right [expr {$bank_x + $slice_count * $slice_pitch}]
+    set riser_x {}
+    foreach {clock offset} {PH2 1.0 PH2B 2.0 PH1B 3.0 PH1 4.0 PH1E 5.5} {
+        dict set riser_x $clock [expr {$bank_right + $offset}]
+    }
+
+    # Draw the switch slices, one per unit in channel order
+    set slice 0
+    set wires {}
+    set feedback_slices {}
+    set switch_gates {}
+    foreach {name side i j} $units {
+        set number [string index $name 1]
+        set x0 [expr {$bank_x + $slice * $slice_pitch}]
+        set x [expr {$x0 + 3.9}]
+        set x_side [expr {$x + 1.75}]
+        set x_gate [expr {$x - 2.1}]
+        set line_low [list [expr {$x0 + 1.1}] [expr {$x0 + 1.6}]]
+        set line_high [list [expr {$x0 + 0.3}] [expr {$x0 + 0.8}]]
+        set input [expr {$side eq "P" ? "VINP" : "VINN"}]
+
+        # draw the input switch pair
+        set cy_n [device XS${name}_n in_n $x $row_inn 1.75]
+        set cy_p [device XS${name}_p in_p $x $row_inp 1.75]
+        set y_low [outer_y in_p $cy_p]
+        set y_high [outer_y in_n $cy_n]
+        rect m3 [expr {$x_side - 0.2}] [expr {$y_low - 0.2}] [expr {$x_side + 0.2}] [expr {$y_high + 0.2}]
+        via 2 $x_side $y_low
+        via 2 $x_side $y_high
+        via 3 $x_side [expr {[lindex [dict get $buses $input] 0] + 0.5}]
+        gate in_n $x $cy_n $x_gate
+        gate in_p $x $cy_p $x_gate
+        if {$number >= 7} {
+            # draw the feedback switch with its PMOS split in two halves
+            set feedback [expr {$side eq "P" ? "RESP" : "RESN"}]
+            set cy_fn [device XF${name}_n fb_n $x $row_refn 1.75]
+            set cy_fp_low [device XF${name}_pa fb_p $x $row_refp 1.75]
+            set cy_fp_high [device XF${name}_pb fb_p $x $row_fbp 1.75]
+            set y_low [outer_y fb_n $cy_fn]
+            set y_high [outer_y fb_p $cy_fp_high]
+            set y_bus [expr {[lindex [dict get $buses $feedback] 0] + 0.5}]
+            rect m3 [expr {$x_side - 0.2}] [expr {$y_low - 0.2}] [expr {$x_side + 0.2}] [expr {$y_bus + 0.2}]
+            via 2 $x_side $y_low
+            via 2 $x_side [outer_y fb_p $cy_fp_low]
+            via 2 $x_side $y_high
+            via 3 $x_side $y_bus
+
+            # take the feedback clocks from the lines below the bank
+            set gates_low [gate fb_n $x $cy_fn $x_gate]
+            set gates_high [concat [gate fb_p $x $cy_fp_low $x_gate] [gate fb_p $x $cy_fp_high $x_gate]]
+            set bottom_plate_low [inner_y fb_n $cy_fn]
+            lappend feedback_slices [list $line_low $line_high $gates_low $gates_high]
+        } else {
+            # draw the reference switches, each with its own control line
+            set cy_rn [device XN${name}_n in_n $x $row_refn 1.75]
+            set cy_rp [device XP${name}_p in_p $x $row_refp 1.75]
+            set y_n [outer_y in_n $cy_rn]
+            set y_p [outer_y in_p $cy_rp]
+            set bus_n [expr {[lindex [dict get $buses VREFN] 0] + 0.5}]
+            set bus_p [expr {[lindex [dict get $buses VREFP] 0] + 0.5}]
+            rect m3 [expr {$x_side - 0.2}] [expr {$y_n - 0.2}] [expr {$x_side + 0.2}] [expr {$bus_n + 0.2}]
+            via 2 $x_side $y_n
+            via 3 $x_side $bus_n
+            rect m3 [expr {$x_side - 0.2}] [expr {$y_p - 0.2}] [expr {$x_side + 0.2}] [expr {$bus_p + 0.2}]
+            via 2 $x_side $y_p
+            via 3 $x_side $bus_p
+
+            # steer the P side with DNk and UPBk, the N side with UPk and DNBk
+            if {$side eq "P"} {
+                set control_low DN$number
+                set control_high UPB$number
+            } else {
+                set control_low UP$number
+                set control_high DNB$number
+            }
+            set gates_low [gate in_n $x $cy_rn $x_gate]
+            set gates_high [gate in_p $x $cy_rp $x_gate]
+            set bottom_plate_low [inner_y in_n $cy_rn]
+            lappend switch_gates [list $control_low $line_low $gates_low $control_high $line_high $gates_high]
+        }
+
+        # run the gate lines up the gap left of the devices
+        foreach {line targets} [list $line_low $gates_low $line_high $gates_high] {
+            lassign $line x1 x2
+            set top [expr {[tcl::mathfunc::max {*}$targets] + 0.18}]
+            rect m2 $x1 [expr {$number >= 7 ? 0.8 : 0}] $x2 $top
+            foreach y $targets {
+                rect m2 $x1 [expr {$y - 0.18}] [expr {$x_gate + 0.13}] [expr {$y + 0.18}]
+                via 1 $x_gate $y
+            }
+        }
+
+        lappend wires [list $name $i $j $x $bottom_plate_low]
+        incr slice
+    }
+}
+
+proc mdac_array::supplies {} {
+    shared
+
+    # Run supply rails along the ring bottoms out to the straps
+    foreach {row net} [list $row_refn VSS $row_refp VDD $row_fbp VDD $row_inp VDD $row_inn VSS] {
+        set strap [expr {$net eq "VDD" ? $vdd_strap : $vss_strap}]
+        rect m1 [lindex $strap 0] [expr {$row - 0.115}] $bank_right [expr {$row + 0.115}]
+        via 1 [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}] $row
+    }
+    rect nwell [expr {$bank_x + 1.7}] [expr {$row_refp - 0.265}] [expr {$bank_right + 0.1}] [expr {$row_inp + 3.575}]
+
+    # Run the input clocks along the input rows
+    set cy_n [expr {$row_inn + 1.785}]
+    set cy_p [expr {$row_inp + 1.655}]
+    set clock_rows [list PH1 [expr {$cy_n + 1.275}] PH1 [expr {$cy_n - 1.275}] PH1B [expr {$cy_p + 1.14}]]
+    foreach {clock y} $clock_rows {
+        set riser [dict get $riser_x $clock]
+        rect m1 [expr {$bank_x + 1.6}] [expr {$y - 0.115}] [expr {$riser + 0.5}] [expr {$y + 0.115}]
+        via 1 [expr {$riser + 0.25}] $y
+    }
+
+    # Feed the feedback clocks below the bank
+    foreach {clock span} $clock_lines {
+        lassign $span y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        set riser [dict get $riser_x $clock]
+        set first [expr {[lindex $feedback_slices 0 1 0] - 0.3}]
+        rect m3 $first $y1 [expr {$riser + 0.5}] $y2
+        via 2 [expr {$riser + 0.25}] $y
+    }
+    foreach slice $feedback_slices {
+        lassign $slice line_low line_high
+        via 2 [expr {([lindex $line_low 0] + [lindex $line_low 1]) / 2.0}] 1.25
+        via 2 [expr {([lindex $line_high 0] + [lindex $line_high 1]) / 2.0}] 2.25
+    }
+
+    # Bring the clocks up from the south edge
+    set riser_top [dict create PH2 1.5 PH2B 2.5 PH1B [expr {$cy_p + 1.32}] PH1 [expr {$cy_n + 1.455}]]
+    dict for {clock top} $riser_top {
+        set riser [dict get $riser_x $clock]
+        rect m2 $riser 0 [expr {$riser + 0.5}] $top
+        pin $clock m2 S $riser 0 [expr {$riser + 0.5}] 1.0
+    }
+
+    # Label the reference control ports
+    foreach slice $switch_gates {
+        lassign $slice control_low line_low gates_low control_high line_high gates_high
+        pin $control_low m2 S {*}[lindex $line_low 0] 0 [lindex $line_low 1] 1.0
+        pin $control_high m2 S {*}[lindex $line_high 0] 0 [lindex $line_high 1] 1.0
+    }
+}
+
+proc mdac_array::array {} {
+    shared
+
+    # Route the bottom plates from the bank to the channels. Each wire drops
+    # from its track to a jog level and runs across to its slice. Levels
+    # are ordered so that no jog crosses another wire's vertical.
+    set count [llength $wires]
+    set spans {}
+    foreach wire $wires {
+        lassign $wire name i j x
+        set t [track_x $i [expr {$j - 1}]]
+        lappend spans [list $t $x [expr {min($t, $x)}] [expr {max($t, $x)}]]
+    }
+    set below [lrepeat $count {}]
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $spans $a] ta sa lo hi
+        for {set b 0} {$b < $count} {incr b} {
+            if {$a == $b} continue
+            lassign [lindex $spans $b] tb sb
+            if {$tb > $lo - 0.6 && $tb < $hi + 0.6} {
+                lset below $b [concat [lindex $below $b] $a]
+            }
+            if {$sb > $lo - 0.6 && $sb < $hi + 0.6} {
+                lset below $a [concat [lindex $below $a] $b]
+            }
+        }
+    }
+    set level [lrepeat $count 0]
+    for {set pass 0} {$pass <= $count} {incr pass} {
+        set changed 0
+        for {set a 0} {$a < $count} {incr a} {
+            foreach b [lindex $below $a] {
+                if {[lindex $level $a] <= [lindex $level $b]} {
+                    lset level $a [expr {[lindex $level $b] + 1}]
+                    set changed 1
+                }
+            }
+        }
+        if {!$changed} break
+    }
+    if {$changed} {error "bottom-plate jogs cannot be ordered"}
+    set levels [expr {[tcl::mathfunc::max {*}$level] + 1}]
+
+    set jog_base 28.6
+    set array_y [expr {$jog_base + 0.8 * $levels + 0.8}]
+
+    set index 0
+    foreach wire $wires span $spans {
+        lassign $wire name i j x y_low
+        lassign $span t s lo hi
+        set y [expr {$jog_base + 0.2 + 0.8 * [lindex $level $index]}]
+        rect m3 [expr {$x - 0.2}] [expr {$y_low - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect m3 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+        set tab [row_y $j]
+        rect m3 [expr {$t - 0.2}] [expr {$y - 0.2}] [expr {$t + 0.2}] [expr {$tab + 1.4}]
+        rect m3 [expr {[column_x $i] + $unit_width - 0.1}] [expr {$tab + 0.4}] [expr {$t + 0.2}] [expr {$tab + 1.4}]
+        incr index
+    }
+
+    # Place the capacitors, dummies around the active 4 x 4
+    foreach {name side i j} $units {
+        set unit_at($i,$j) $name
+    }
+    for {set i 0} {$i <= 5} {incr i} {
+        for {set j 0} {$j <= 5} {incr j} {
+            set x [column_x $i]
+            set y [row_y $j]
+            box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+            if {[info exists unit_at($i,$j)]} {
+                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$unit_at($i,$j) w 8.8 l 8.8
+            } else {
+                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XD$i$j w 8.8 l 8.8
+
+                # short the dummy top plate to its bottom plate contact
+                rect m4 [expr {$x + 8.6}] [expr {$y + 3.6}] [expr {$x + 10.4}] [expr {$y + 5.6}]
+            }
+        }
+    }
+
+    # Join the dummy ring in metal4
+    for {set i 0} {$i < 5} {incr i} {
+        foreach j {0 5} {
+            set y [row_y $j]
+            rect m4 [expr {[column_x $i] + 10.4}] [expr {$y + 3.6}] [expr {[column_x [expr {$i + 1}]] + 1.0}] [expr {$y + 5.6}]
+        }
+    }
+    for {set j 0} {$j < 5} {incr j} {
+        foreach i {0 5} {
+            set x [column_x $i]
+            rect m4 [expr {$x + 3.0}] [expr {[row_y $j] + 8.0}] [expr {$x + 5.0}] [expr {[row_y [expr {$j + 1}]] + 1.0}]
+        }
+    }
+
+    # Tie the dummy ring to the VSS strap
+    foreach j {0 5} {
+        set y [expr {[row_y $j] + 2.25}]
+        rect m2 [expr {[lindex $vss_strap 1] - 0.1}] [expr {$y - 0.25}] [expr {$array_x + 9.65}] [expr {$y + 0.25}]
+        via 2 [expr {$array_x + 9.45}] $y
+    }
+
+    set array_right [expr {[column_x 5] + $unit_width}]
+    set array_top [expr {[row_y 5] + $unit_height}]
+    set centre_y [expr {([row_y 0] + $array_top) / 2.0}]
+    set east_edge [expr {$array_right + 13.0}]
+    set north_edge [expr {$array_top + 1.5}]
+}
+
+proc mdac_array::summing {} {
+    shared
+
+    # Draw the summing nodes in metal5 as a stripe per column and side,
+    # gathered above the array for SP and below it for SN
+    set sp_bar [expr {[row_y 4] + 9.05}]
+    set sn_bar [expr {[row_y 0] + 9.05}]
+    for {set i 1} {$i <= 4} {incr i} {
+        foreach {name side column j} $units {
+            if {$column == $i} {lappend rows($side) $j}
+        }
+        set x [stripe_x P $i]
+        set y [expr {[row_y [tcl::mathfunc::min {*}$rows(P)]] + 3.8}]
+        rect m5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
+        set x [stripe_x N $i]
+        set y [expr {[row_y [tcl::mathfunc::max {*}$rows(N)]] + 5.4}]
+        rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] $y
+        unset rows
+    }
+    set descent [expr {$array_right + 0.8}]
+    rect m5 [expr {[stripe_x P 1] - 0.8}] $sp_bar [expr {$descent + 2.0}] [expr {$sp_bar + 1.6}]
+    rect m5 [expr {[stripe_x N 1] - 0.8}] $sn_bar [expr {$descent + 2.0}] [expr {$sn_bar + 1.6}]
+    rect m5 $descent [expr {$centre_y + 1.2}] [expr {$descent + 2.0}] [expr {$sp_bar + 1.6}]
+    rect m5 $descent $sn_bar [expr {$descent + 2.0}] [expr {$centre_y - 1.2}]
+}
+
+mdac_array::bank
+mdac_array::supplies
+mdac_array::array
+mdac_array::summing
+
+# Tap each unit's top plate on its own line
+mdac_array::top_tap XCP1
+mdac_array::top_tap XCP2
+mdac_array::top_tap XCP3
+mdac_array::top_tap XCP4
+mdac_array::top_tap XCP5
+mdac_array::top_tap XCP6
+mdac_array::top_tap XCP7
+mdac_array::top_tap XCP8
+mdac_array::top_tap XCN1
+mdac_array::top_tap XCN2
+mdac_array::top_tap XCN3
+mdac_array::top_tap XCN4
+mdac_array::top_tap XCN5
+mdac_array::top_tap XCN6
+mdac_array::top_tap XCN7
+mdac_array::top_tap XCN8
+
+proc mdac_array::edges {} {
+    shared
+
+    # Bring SP and SN down to metal3 beside the array
+    foreach {sign net} {1 SP -1 SN} {
+        set y_via [expr {$centre_y + $sign * 2.0}]
+        via 4 [expr {$descent + 1.0}] $y_via
+        set y1 [expr {$centre_y + $sign * 1.2}]
+        set y2 [expr {$centre_y + $sign * 2.8}]
+        rect m4 $descent [expr {min($y1, $y2)}] [expr {$descent + 2.6}] [expr {max($y1, $y2)}]
+        via 3 [expr {$descent + 2.2}] [expr {$centre_y + $sign * 1.95}]
+        set y2 [expr {$centre_y + $sign * 2.7}]
+        pin $net m3 E [expr {$descent + 1.9}] [expr {min($y1, $y2)}] $east_edge [expr {max($y1, $y2)}]
+    }
+
+    # Draw the top-plate switches to VCMI, alike above SP and below SN
+    set x_top [expr {$array_right + 5.5}]
+    set x_phase [dict get $riser_x PH1E]
+    set dummy_x [column_x 5]
+    set phase_top 0
+    foreach {net bottom link} [list SP [expr {$centre_y + 3.3}] [expr {$centre_y + 2.6}] \
+                                    SN [expr {$centre_y - 7.56}] [expr {$centre_y - 2.6}]] {
+        set cy [device XT$net top_n $x_top $bottom -1.75]
+        set y_drain [inner_y top_n $cy]
+        rect m3 [expr {$x_top - 0.2}] [expr {min($y_drain, $link) - 0.2}] \
+            [expr {$x_top + 0.2}] [expr {max($y_drain, $link) + 0.2}]
+
+        # take the source from the VCMI line
+        set y_source [outer_y top_n $cy]
+        rect m2 [expr {$x_top - 2.0}] [expr {min($y_source, $centre_y) - 0.25}] \
+            [expr {$x_top - 1.5}] [expr {max($y_source, $centre_y) + 0.25}]
+
+        # take the gate from the PH1E riser
+        set y_gate [gate top_n $x_top $cy [expr {$x_top + 2.1}]]
+        via 1 [expr {$x_top + 2.1}] $y_gate
+        rect m2 [expr {$x_top + 1.97}] [expr {$y_gate - 0.18}] [expr {$x_phase + 0.5}] [expr {$y_gate + 0.18}]
+        set phase_top [expr {max($phase_top, $y_gate + 0.18)}]
+
+        # tie the ring to VSS through the east dummy column
+        rect m1 [expr {$dummy_x + 9.85}] [expr {$bottom - 0.115}] $x_top [expr {$bottom + 0.115}]
+        via 1 [expr {$dummy_x + 10.05}] $bottom
+        rect m2 [expr {$dummy_x + 9.3}] [expr {$bottom - 0.18}] [expr {$dummy_x + 10.2}] [expr {$bottom + 0.18}]
+        via 2 [expr {$dummy_x + 9.45}] $bottom
+    }
+    rect m2 $x_phase 0 [expr {$x_phase + 0.5}] $phase_top
+    pin PH1E m2 S $x_phase 0 [expr {$x_phase + 0.5}] 1.0
+
+    # Run VCMI under the array from the west edge
+    rect m2 7.0 [expr {$centre_y - 0.25}] [expr {$x_top - 1.5}] [expr {$centre_y + 0.25}]
+    via 2 7.3 $centre_y
+    pin VCMI m3 W 0 [expr {$centre_y - 0.5}] 7.6 [expr {$centre_y + 0.5}]
+
+    # Take the input and reference buses to the west edge
+    dict for {net span} $buses {
+        lassign $span y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        switch $net {
+            RESP {set east [expr {$array_right + 12.0}]}
+            RESN {set east [expr {$array_right + 10.15}]}
+            default {set east [expr {$bank_right - 0.1}]}
+        }
+        if {$net in {RESP RESN}} {
+            rect m4 [expr {$bank_x + 5.0}] $y1 $east $y2
+        } else {
+            rect m4 0.6 $y1 $east $y2
+            via 3 1.0 $y
+            pin $net m3 W 0 $y1 1.4 $y2
+        }
+    }
+
+    # Take the feedback outputs to the east edge
+    via 3 [expr {$array_right + 9.9}] 18.1
+    pin RESN m3 E [expr {$array_right + 9.6}] 17.6 $east_edge 18.6
+    set y_resp [expr {[row_y 4] + 9.2}]
+    rect m4 [expr {$array_right + 11.0}] 16.2 [expr {$array_right + 12.0}] [expr {$y_resp + 0.75}]
+    via 3 [expr {$array_right + 11.5}] $y_resp
+    pin RESP m3 E [expr {$array_right + 11.1}] [expr {$y_resp - 0.75}] $east_edge [expr {$y_resp + 0.75}]
+
+    # Run the supply straps up the west side to the north edge
+    foreach {net strap bottom} [list VDD $vdd_strap [expr {$row_refp - 0.3}] VSS $vss_strap [expr {$row_refn - 0.3}]] {
+        lassign $strap x1 x2
+        rect m2 $x1 $bottom $x2 $north_edge
+        foreach x [list [expr {$x1 + 0.5}] [expr {$x1 + 1.0}] [expr {$x1 + 1.5}]] {
+            via 2 $x [expr {$north_edge - 1.0}]
+        }
+        pin $net m3 N $x1 [expr {$north_edge - 2.5}] $x2 $north_edge
+    }
+}
+
+mdac_array::edges
+
+snap $mdac_array_snap
