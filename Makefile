@@ -62,13 +62,24 @@ stage: all
 tcltest:
 	tclsh tests/all.tcl
 
+# Run the configurations side by side, each line tagged with its name, then repeat each
+# verdict. A configuration's exit status is kept in a file because a pipe would hide it.
 signoff: all
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@mkdir -p build && rm -f $(patsubst signoff/%.toml,build/%.status,$(CONFIGS))
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+		{ signoff run $$config; echo $$? > build/$$name.status; } 2>&1 | sed -u "s/^/[$$name] /" & \
 	done; \
+	wait; \
 	$(MAKE) --no-print-directory bench-times; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		code=$$(cat build/$$name.status 2>/dev/null || echo missing); \
+		echo "signoff run $$config: exit $$code"; \
+		test "$$code" = 0 || status=1; \
+	done; \
 	exit $$status
 
 # wall time of each bench run, from its deck to its last log line

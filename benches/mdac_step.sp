@@ -162,55 +162,33 @@ meas tran icore avg vddcore#branch from=5n to=40n
 let core_start_ua = -1e6 * icore
 echo "core_start_ua = $&core_start_ua"
 
-* error of each conversion against 4 x - k Vref at 96 ns
+* one record per conversion, input at the fall of PH1E, residue at 96 ns
+* Roles: 1 full scale, 2 and 3 the codes below and above a threshold, 4 zero input,
+* 5 and 6 the gain points.
+compose role values (0) (1) (1) (1) (1) (1) (1) (1) (1) (1) (1) (1) (2) (3) (2) (3) (2) (3) (2) (3) (2) (3) (2) (3) (4) (5) (6)
 compose kcode values (0) (3) (-3) (0) (1) (-2) (2) (-2) (1) (-3) (3) (0) (-3) (-2) (-2) (-1) (-1) (0) (0) (1) (1) (2) (2) (3) (0) (0) (0)
 let xin = v(vinp) - v(vinn)
 let vref = v(refp) - v(refn)
 let vres = v(resp) - v(resn)
-let conv_x = vector(27)
-let conv_err = vector(27)
-let n = 1
-while n < 27
-  let tsample = n*100e-9 + 46e-9
-  let tresidue = n*100e-9 + 96e-9
-  meas tran xs find xin at=$&tsample
-  meas tran vr find vref at=$&tresidue
-  meas tran rs find vres at=$&tresidue
-  let kn = kcode[n]
-  let conv_x[n] = xs
-  let conv_err[n] = rs - (4*xs - kn*vr)
-  let err_mv = 1000*conv_err[n]
-  echo "conversion $&n: x $&xs V, k $&kn, error $&err_mv mV"
-  let n = n + 1
-end
-
-* residue error over the full-scale conversions 1 to 11
-let residue_err_mv = 1000*vecmax(abs(conv_err[1,11]))
-
-* each DAC step from the pair of codes about its threshold, conversions 12 to 23
-let steps = vector(6)
-let j = 0
-while j < 6
-  let steps[j] = 1000*(conv_err[12 + 2*j] - conv_err[13 + 2*j])
-  let step_mv = steps[j]
-  let jn = j + 1
-  echo "step $&jn error $&step_mv mV"
-  let j = j + 1
-end
-let step_err_max_mv = vecmax(abs(steps))
-
-* offset at zero input, gain from +-0.1 V, conversions 24 to 26
-let offset_mv = 1000*conv_err[24]
-let gain = 4 + (conv_err[25] - conv_err[26])/(conv_x[25] - conv_x[26])
-let gain_err_pct = 100*(gain/4 - 1)
-
 if (core_start_ua lt 60) or (core_start_ua gt 300)
-  echo "core supply current outside 60 to 300 uA at the start, no figures"
+  echo "core supply current outside 60 to 300 uA at the start, no record"
 else
-  echo "residue_err_mv = $&residue_err_mv"
-  echo "step_err_max_mv = $&step_err_max_mv"
-  echo "offset_mv = $&offset_mv"
-  echo "gain_err_pct = $&gain_err_pct"
+  echo "# n role x_mv k res_mv vref_mv" > steps.txt
+  let n = 0
+  while n < 27
+    let tsample = n*100e-9 + 46e-9
+    let tresidue = n*100e-9 + 96e-9
+    meas tran xs find xin at=$&tsample
+    meas tran vr find vref at=$&tresidue
+    meas tran rs find vres at=$&tresidue
+    let rn = role[n]
+    let kn = kcode[n]
+    let x_mv = 1000*xs
+    let res_mv = 1000*rs
+    let vref_mv = 1000*vr
+    echo "$&n $&rn $&x_mv $&kn $&res_mv $&vref_mv" >> steps.txt
+    let n = n + 1
+  end
 end
 .endc
 .end

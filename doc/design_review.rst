@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design work began. Reviewers who had no part in it were given
 only the requirements and the plan, worked concrete cases through it, and reported the faults
-they could show. A second reading of the plan later added two cases (S1 and S2). Each row
-gives the failing case, its severity, the fix (or the reason for none) and the test or run that
-covers it.
+they could show. A second reading of the plan later added two cases (S1 and S2). The first
+transistor cut was then reviewed by reading its netlists, benches, pending list and CI, and by
+one clean-clone CI run (R12 to R18), and the plan's sections on the drawn core, the model and
+the logic were read once more against it (R19 to R23). Each row gives the failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. Rows whose test
+comes with the stage model or the logic bench say so, and those parts stand in
+``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +117,92 @@ covers it.
        synchronised EN is low. TEST must be held low for a few PH2 periods after power-up.
      - RTL; the logic-bench case from random state with EN held high is not built yet and is
        listed in ``signoff/pending``
+   * - R12
+     - The half-units put the summing nodes on the MIM bottom plates (metal3, over the
+       substrate), so a drawn core adds the bottom-plate parasitic to Cp and couples substrate
+       noise into the summing nodes.
+     - margin of noise and beta once drawn
+     - The summing nodes are on the first terminal of every half-unit (the top plate, capm
+       reached from metal4), in ``netlist/mdac_core.spice`` and in the drawn array.
+     - LVS of the drawn core in ``signoff/mdac_core.toml``, where the extracted MIM devices have
+       SP or SN first; the ``noise`` bench prints ``c_par_ff`` from the extracted core
+   * - R13
+     - The noise and stability benches repeated the core's arrays, switches and wire loads, so
+       neither a change of the core nor its extracted netlist reached them.
+     - blocks noise and both phase margins on the drawn core
+     - mdac_core has separate OTA-output (OUTP, OUTN) and feedback-side (RESP, RESN) ports,
+       joined in ``armstage_core``, and SP, SN and CMFB as probe ports. Both benches instantiate
+       the core itself, probe between the port pairs and hold the probe ports through
+       inductors.
+     - ``noise`` and ``stability`` benches at every corner of ``signoff/armstage.toml``, on the
+       extracted core
+   * - R14
+     - The phase margins were shown only with the 0.5 pF load, while in test mode the residue
+       also drives the test mux and 10 pF per side.
+     - may block pm_dm in test mode
+     - The stability bench runs the loop gain with both loads and prints both margins for each.
+     - ``stability`` bench, both loads judged by ``pm_dm`` and ``pm_cm`` at every corner
+   * - R15
+     - CI took 28 minutes on 8 cores with 90 minutes of summed bench time, and the drawn core,
+       the mismatch runs and the model would push a 2-core run past its 120-minute limit.
+     - CI time
+     - KLU and a maximum step on the transient stage benches, only measured vectors saved, and
+       each bench's run time printed with their sum.
+     - CI log (``make bench-times``); before and after in ``doc/design_notes.rst``
+   * - R16
+     - The OTA offset reaches the residue multiplied by about 4.4 and is measured nowhere.
+     - margin of the residue range, model agreement
+     - The ``mdac_step`` bench prints the stage offset, gain error and each DAC step error of
+       every mismatch sample. The offset is a converter offset, so it has no row of its own.
+     - ``mdac_step`` bench, eight samples in ``signoff/mdac_core.toml``; the datasheet's offset
+       sigma comes with the datasheet, which is pending
+   * - R17
+     - A configuration named ``signoff/dev_*.toml`` was left out of CI by the Makefile.
+     - sign-off gap
+     - The Makefile runs every configuration in ``signoff/``. Runs outside CI keep their
+       configurations elsewhere (``sweeps/crossings.toml``).
+     - ``make signoff``
+   * - R18
+     - Once the core is drawn, a feedback half-unit made small in the netlist no longer reaches
+       the extracted core that the model's block run sees.
+     - the model fault can miss
+     - The fault patches the Magic script of the array (one feedback half-unit drawn 3 %
+       small).
+     - comes with the stage model; ``fault_feedback_unit`` in ``signoff/pending``
+   * - R19
+     - Device probes such as ``@m.xdut.xota.xm0...[id]`` fail on the flat, renumbered
+       extracted core, so the runs that use them are void.
+     - blocks noise, both phase margins, start-up and mdac_step
+     - Benches that use the drawn core judge its operating point on port quantities (its own
+       supply current through a separate source, the output common mode, gm from an AC run at
+       the probe ports). Start-up is judged on the bias block, which stays schematic.
+     - ``noise``, ``stability``, ``ota`` and ``mdac_step`` benches on the extracted core
+   * - R20
+     - A model with noise on every conversion can't agree with noiseless transistor runs, and
+       differencing the sides of a differential input doubles or cancels the residue.
+     - blocks the model's rows
+     - Noise is a model input, on for the spectrum only. Each side takes +-x/2 and +-Vref/2.
+     - comes with the stage model (``model`` in ``signoff/pending``)
+   * - R21
+     - A 0.5 mV step-error limit fails most seed sets although a 0.65 mV step is 0.17 LSB of
+       DNL, and capacitor mismatch can't be read from netlist text.
+     - a false failure, DNL blind to mismatch
+     - The step-error row is 1.5 mV at the residue (0.38 LSB). Capacitances come from
+       simulation.
+     - ``dac_step`` row (eight samples) in ``signoff/mdac_core.toml``; ``half_unit`` bench by AC
+       simulation (``unit_mismatch`` row, 32 samples)
+   * - R22
+     - A test_seq that holds 19 periods passes every check of the planned logic bench, and only
+       one planted fault is in a circuit.
+     - blocks the faults check
+     - The logic bench counts PH2 rises with HOLD high for each code. A second circuit fault,
+       a negative-threshold comparator with its ladder taps unswapped, must fail spec:dnl.
+     - comes with the logic bench and the model; ``fault_hold_19`` and
+       ``fault_taps_unswapped`` in ``signoff/pending``
+   * - R23
+     - Rerunning the block benches for every corner and sample of the model's benches costs
+       hours of CPU.
+     - CI on 2 cores
+     - Each model bench runs one short parameter deck. The mdac_step rows are judged in
+       ``signoff/mdac_core.toml`` only.
+     - comes with the stage model; ``signoff/mdac_core.toml`` now
