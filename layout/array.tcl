@@ -6,14 +6,28 @@ snap internal
 
 namespace eval mdac_array {
 
+    # Mirror line of the drawing steps, empty when they draw as given
+    variable mirror {}
+
+    # Map a y coordinate through the mirror line
+    proc flip_y {y} {
+        variable mirror
+        if {$mirror eq ""} {return $y}
+        return [expr {2.0 * $mirror - $y}]
+    }
+
     # Paint one rectangle, corners in um
     proc rect {layer x1 y1 x2 y2} {
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        set y1 [flip_y $y1]
+        set y2 [flip_y $y2]
+        box [format %.3fum $x1] [format %.3fum [expr {min($y1, $y2)}]] \
+            [format %.3fum $x2] [format %.3fum [expr {max($y1, $y2)}]]
         paint $layer
     }
 
     # Draw a kit via centred on a point
     proc via {level x y} {
+        set y [flip_y $y]
         set half [dict get {1 0.13 2 0.14 3 0.16 4 0.59} $level]
         box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
             [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
@@ -60,10 +74,17 @@ namespace eval mdac_array {
     proc device {name kind x y reach} {
         variable devices
         set d [dict get $devices $kind]
+        variable mirror
         set half [expr {[dict get $d width] / 2.0}]
-        box [format %.3fum [expr {$x - $half}]] [format %.3fum $y] \
-            [format %.3fum [expr {$x - $half}]] [format %.3fum $y]
+        set bottom [expr {$mirror eq "" ? $y : [flip_y [expr {$y + [dict get $d height]}]]}]
+        box [format %.3fum [expr {$x - $half}]] [format %.3fum $bottom] \
+            [format %.3fum [expr {$x - $half}]] [format %.3fum $bottom]
         magic::gencell sky130::sky130_fd_pr__[dict get $d gen] $name {*}[dict get $d args]
+        if {$mirror ne ""} {
+            select cell $name
+            upsidedown
+            select clear
+        }
         set cy [expr {$y + [dict get $d height] / 2.0}]
         set base [expr {$cy + [dict get $d stripe]}]
 
@@ -174,30 +195,21 @@ namespace eval mdac_array {
         return [expr {$array_y + $j * $row_pitch}]
     }
 
-    # Summing stripes run along the plate edges, so that they overlap the
-    # other side's top plates by only 0.7 um where they pass them.
+    # Each column carries an SP and an SN stripe in metal5, placed alike about the
+    # plate centre and 1.6 um inside the top-plate metal4, so that neither reaches
+    # over a bottom plate and every unit sees both.
     proc stripe_x {side i} {
-        set offset [expr {$side eq "P" ? 0.3 : 8.9}]
+        set offset [expr {$side eq "P" ? 2.8 : 6.4}]
         return [expr {[column_x $i] + $offset}]
     }
 
-    # Find the centre of a unit's top-plate via
-    proc tap_x {side i} {
-        set offset [expr {$side eq "P" ? 1.6 : 7.6}]
-        return [expr {[column_x $i] + $offset}]
-    }
-
-    # Connect one unit's top plate to its stripe with one stub and via4
+    # Connect one unit's top plate to its stripe with one via4
     proc top_tap {instance} {
         variable units
         set name [string range $instance 2 end]
         set index [lsearch -exact $units $name]
         lassign [lrange $units $index [expr {$index + 3}]] name side i j
-        set x [tap_x $side $i]
-        set y [expr {[row_y $j] + 4.6}]
-        set stripe [stripe_x $side $i]
-        rect m5 [expr {min($x - 0.71, $stripe)}] [expr {$y - 0.8}] [expr {max($x + 0.71, $stripe)}] [expr {$y + 0.8}]
-        via 4 $x $y
+        via 4 [stripe_x $side $i] [expr {[row_y $j] + 4.6}]
     }
 }
 
@@ -414,7 +426,9 @@ proc mdac_array::array {} {
     if {$changed} {error "bottom-plate jogs cannot be ordered"}
     set levels [expr {[tcl::mathfunc::max {*}$level] + 1}]
 
-    set jog_base 28.6
+    # Put the array centre at 66.45 um, level with the amplifier's SP and SN pins
+    # in the core, so that the summing lines are mirror images out to the amplifier.
+    set jog_base 28.4
     set array_y [expr {$jog_base + 0.8 * $levels + 0.8}]
 
     set index 0
@@ -427,6 +441,12 @@ proc mdac_array::array {} {
         set tab [row_y $j]
         rect m3 [expr {$t - 0.2}] [expr {$y - 0.2}] [expr {$t + 0.2}] [expr {$tab + 1.4}]
         rect m3 [expr {[column_x $i] + $unit_width - 0.1}] [expr {$tab + 0.4}] [expr {$t + 0.2}] [expr {$tab + 1.4}]
+
+        # name the bottom plate after its unit
+        set plate [string map {P BP N BN} $name]
+        box [format %.3fum [expr {$t - 0.2}]] [format %.3fum [expr {$tab + 0.4}]] \
+            [format %.3fum [expr {$t + 0.2}]] [format %.3fum [expr {$tab + 1.4}]]
+        label $plate c m3
         incr index
     }
 
@@ -443,36 +463,46 @@ proc mdac_array::array {} {
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$unit_at($i,$j) w 8.8 l 8.8
             } else {
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XD$i$j w 8.8 l 8.8
-
-                # short the dummy top plate to its bottom plate contact
-                rect m4 [expr {$x + 8.6}] [expr {$y + 3.6}] [expr {$x + 10.4}] [expr {$y + 5.6}]
             }
         }
     }
 
-    # Join the dummy ring in metal4
-    for {set i 0} {$i < 5} {incr i} {
-        foreach j {0 5} {
-            set y [row_y $j]
-            rect m4 [expr {[column_x $i] + 10.4}] [expr {$y + 3.6}] [expr {[column_x [expr {$i + 1}]] + 1.0}] [expr {$y + 5.6}]
-        }
-    }
-    for {set j 0} {$j < 5} {incr j} {
-        foreach i {0 5} {
+    set array_right [expr {[column_x 5] + $unit_width}]
+    set array_top [expr {[row_y 5] + $unit_height}]
+
+    # Shield the gaps between plates with VSS metal4, cleared 0.4 um around every
+    # top plate and bottom-plate contact. The shield stops the fringe of each top
+    # plate at its own bottom plate and keeps the channels away from the stripes.
+    rect m4 [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
+    for {set i 0} {$i <= 5} {incr i} {
+        for {set j 0} {$j <= 5} {incr j} {
             set x [column_x $i]
-            rect m4 [expr {$x + 3.0}] [expr {[row_y $j] + 8.0}] [expr {$x + 5.0}] [expr {[row_y [expr {$j + 1}]] + 1.0}]
+            set y [row_y $j]
+            foreach {x1 y1 x2 y2} {-0.005 -0.005 9.205 9.205  9.76 -0.34 11.04 9.54} {
+                box [format %.3fum [expr {$x + $x1}]] [format %.3fum [expr {$y + $y1}]] \
+                    [format %.3fum [expr {$x + $x2}]] [format %.3fum [expr {$y + $y2}]]
+                erase m4
+            }
         }
     }
 
-    # Tie the dummy ring to the VSS strap
+    # Tie each dummy's plates to the shield
+    for {set i 0} {$i <= 5} {incr i} {
+        for {set j 0} {$j <= 5} {incr j} {
+            if {[info exists unit_at($i,$j)]} continue
+            set x [column_x $i]
+            set y [row_y $j]
+            rect m4 [expr {$x + 8.6}] [expr {$y + 3.6}] [expr {$x + 11.2}] [expr {$y + 5.6}]
+        }
+    }
+
+    # Tie the shield to the VSS strap through the west dummies
     foreach j {0 5} {
         set y [expr {[row_y $j] + 2.25}]
         rect m2 [expr {[lindex $vss_strap 1] - 0.1}] [expr {$y - 0.25}] [expr {$array_x + 9.65}] [expr {$y + 0.25}]
         via 2 [expr {$array_x + 9.45}] $y
     }
 
-    set array_right [expr {[column_x 5] + $unit_width}]
-    set array_top [expr {[row_y 5] + $unit_height}]
     set centre_y [expr {([row_y 0] + $array_top) / 2.0}]
     set east_edge [expr {$array_right + 13.0}]
     set north_edge [expr {$array_top + 1.5}]
@@ -481,25 +511,35 @@ proc mdac_array::array {} {
 proc mdac_array::summing {} {
     shared
 
-    # Draw the summing nodes in metal5 as a stripe per column and side,
-    # gathered above the array for SP and below it for SN
-    set sp_bar [expr {[row_y 4] + 9.05}]
-    set sn_bar [expr {[row_y 0] + 9.05}]
-    for {set i 1} {$i <= 4} {incr i} {
-        foreach {name side column j} $units {
-            if {$column == $i} {lappend rows($side) $j}
-        }
-        set x [stripe_x P $i]
-        set y [expr {[row_y [tcl::mathfunc::min {*}$rows(P)]] + 3.8}]
-        rect m5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
-        set x [stripe_x N $i]
-        set y [expr {[row_y [tcl::mathfunc::max {*}$rows(N)]] + 5.4}]
-        rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] $y
-        unset rows
+    # Gather SP over the north dummy row and SN over the south one. The two
+    # halves are mirror images about the array centre.
+    set sp_bar [expr {[row_y 5] + 3.8}]
+    set sn_bar [expr {[row_y 0] + 3.8}]
+    set west [expr {[stripe_x P 1] - 0.8}]
+    set descent [expr {$array_right + 1.6}]
+    foreach bar [list $sp_bar $sn_bar] {
+        rect m5 $west $bar [expr {$descent + 2.0}] [expr {$bar + 1.6}]
     }
-    set descent [expr {$array_right + 0.8}]
-    rect m5 [expr {[stripe_x P 1] - 0.8}] $sp_bar [expr {$descent + 2.0}] [expr {$sp_bar + 1.6}]
-    rect m5 [expr {[stripe_x N 1] - 0.8}] $sn_bar [expr {$descent + 2.0}] [expr {$sn_bar + 1.6}]
+
+    # Run both stripes of a column over every row between the bars
+    for {set i 1} {$i <= 4} {incr i} {
+        set x [stripe_x P $i]
+        rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
+        set x [stripe_x N $i]
+        rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
+    }
+
+    # Give the dummy columns the same stripes, tied to their plates
+    foreach i {0 5} {
+        foreach side {P N} {
+            set x [stripe_x $side $i]
+            rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
+            for {set j 1} {$j <= 4} {incr j} {
+                via 4 $x [expr {[row_y $j] + 4.6}]
+            }
+        }
+    }
+
     rect m5 $descent [expr {$centre_y + 1.2}] [expr {$descent + 2.0}] [expr {$sp_bar + 1.6}]
     rect m5 $descent $sn_bar [expr {$descent + 2.0}] [expr {$centre_y - 1.2}]
 }
@@ -542,13 +582,15 @@ proc mdac_array::edges {} {
         pin $net m3 E [expr {$descent + 1.9}] [expr {min($y1, $y2)}] $east_edge [expr {max($y1, $y2)}]
     }
 
-    # Draw the top-plate switches to VCMI, alike above SP and below SN
+    # Draw the top-plate switch to VCMI above SP, then its mirror image below SN
+    variable mirror
     set x_top [expr {$array_right + 5.5}]
     set x_phase [dict get $riser_x PH1E]
     set dummy_x [column_x 5]
-    set phase_top 0
-    foreach {net bottom link} [list SP [expr {$centre_y + 3.3}] [expr {$centre_y + 2.6}] \
-                                    SN [expr {$centre_y - 7.56}] [expr {$centre_y - 2.6}]] {
+    set bottom [expr {$centre_y + 3.3}]
+    set link [expr {$centre_y + 2.6}]
+    foreach net {SP SN} {
+        set mirror [expr {$net eq "SP" ? "" : $centre_y}]
         set cy [device XT$net top_n $x_top $bottom -1.75]
         set y_drain [inner_y top_n $cy]
         rect m3 [expr {$x_top - 0.2}] [expr {min($y_drain, $link) - 0.2}] \
@@ -563,7 +605,6 @@ proc mdac_array::edges {} {
         set y_gate [gate top_n $x_top $cy [expr {$x_top + 2.1}]]
         via 1 [expr {$x_top + 2.1}] $y_gate
         rect m2 [expr {$x_top + 1.97}] [expr {$y_gate - 0.18}] [expr {$x_phase + 0.5}] [expr {$y_gate + 0.18}]
-        set phase_top [expr {max($phase_top, $y_gate + 0.18)}]
 
         # tie the ring to VSS through the east dummy column
         rect m1 [expr {$dummy_x + 9.85}] [expr {$bottom - 0.115}] $x_top [expr {$bottom + 0.115}]
@@ -571,7 +612,11 @@ proc mdac_array::edges {} {
         rect m2 [expr {$dummy_x + 9.3}] [expr {$bottom - 0.18}] [expr {$dummy_x + 10.2}] [expr {$bottom + 0.18}]
         via 2 [expr {$dummy_x + 9.45}] $bottom
     }
-    rect m2 $x_phase 0 [expr {$x_phase + 0.5}] $phase_top
+    set mirror {}
+
+    # Run PH1E on above the SP switch as far as it comes up below the SN switch
+    # within reach of the summing lines, so that both lines see the same clock wire.
+    rect m2 $x_phase 0 [expr {$x_phase + 0.5}] [expr {$centre_y + 17.0}]
     pin PH1E m2 S $x_phase 0 [expr {$x_phase + 0.5}] 1.0
 
     # Run VCMI under the array from the west edge
@@ -601,8 +646,18 @@ proc mdac_array::edges {} {
     via 3 [expr {$array_right + 9.9}] 18.1
     pin RESN m3 E [expr {$array_right + 9.6}] 17.6 $east_edge 18.6
     set y_resp [expr {[row_y 4] + 9.2}]
-    rect m4 [expr {$array_right + 11.0}] 16.2 [expr {$array_right + 12.0}] [expr {$y_resp + 0.75}]
-    via 3 [expr {$array_right + 11.5}] $y_resp
+    set x_resp [expr {$array_right + 11.5}]
+    rect m4 [expr {$x_resp - 0.5}] 16.2 [expr {$x_resp + 0.5}] [expr {$centre_y - 6.0}]
+    rect m4 [expr {$x_resp - 0.5}] [expr {$centre_y + 6.0}] [expr {$x_resp + 0.5}] [expr {$y_resp + 0.75}]
+    via 3 $x_resp $y_resp
+
+    # Lift RESP into metal5 where it passes SP and SN, over a VSS plate that
+    # shields both lines alike
+    rect m5 [expr {$x_resp - 0.8}] [expr {$centre_y - 6.8}] [expr {$x_resp + 0.8}] [expr {$centre_y + 6.8}]
+    via 4 $x_resp [expr {$centre_y - 6.0}]
+    via 4 $x_resp [expr {$centre_y + 6.0}]
+    rect m4 [expr {$x_resp - 1.1}] [expr {$centre_y - 5.0}] [expr {$x_resp + 1.1}] [expr {$centre_y + 5.0}]
+    rect m4 [expr {$array_right + 0.5}] [expr {$centre_y - 0.5}] [expr {$x_resp - 1.0}] [expr {$centre_y + 0.5}]
     pin RESP m3 E [expr {$array_right + 11.1}] [expr {$y_resp - 0.75}] $east_edge [expr {$y_resp + 0.75}]
 
     # Run the supply straps up the west side to the north edge
