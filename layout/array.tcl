@@ -470,15 +470,16 @@ proc mdac_array::array {} {
     set array_right [expr {[column_x 5] + $unit_width}]
     set array_top [expr {[row_y 5] + $unit_height}]
 
-    # Shield the gaps between plates with VSS metal4, cleared 0.4 um around every
-    # top plate and bottom-plate contact. The shield stops the fringe of each top
-    # plate at its own bottom plate and keeps the channels away from the stripes.
+    # Shield the gaps between plates with VSS metal4, cleared 0.8 um around every
+    # top plate and 0.4 um around every bottom-plate contact. The shield stops the
+    # fringe of each top plate at its own bottom plate and keeps the channels away
+    # from the stripes. The wider gap at the top plates keeps SP and SN lighter.
     rect m4 [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
     for {set i 0} {$i <= 5} {incr i} {
         for {set j 0} {$j <= 5} {incr j} {
             set x [column_x $i]
             set y [row_y $j]
-            foreach {x1 y1 x2 y2} {-0.005 -0.005 9.205 9.205  9.76 -0.34 11.04 9.54} {
+            foreach {x1 y1 x2 y2} {-0.405 -0.405 9.76 9.605  9.76 -0.34 11.04 9.54} {
                 box [format %.3fum [expr {$x + $x1}]] [format %.3fum [expr {$y + $y1}]] \
                     [format %.3fum [expr {$x + $x2}]] [format %.3fum [expr {$y + $y2}]]
                 erase m4
@@ -527,17 +528,6 @@ proc mdac_array::summing {} {
         rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
         set x [stripe_x N $i]
         rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
-    }
-
-    # Give the dummy columns the same stripes, tied to their plates
-    foreach i {0 5} {
-        foreach side {P N} {
-            set x [stripe_x $side $i]
-            rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
-            for {set j 1} {$j <= 4} {incr j} {
-                via 4 $x [expr {[row_y $j] + 4.6}]
-            }
-        }
     }
 
     rect m5 $descent [expr {$centre_y + 1.2}] [expr {$descent + 2.0}] [expr {$sp_bar + 1.6}]
@@ -614,9 +604,9 @@ proc mdac_array::edges {} {
     }
     set mirror {}
 
-    # Run PH1E on above the SP switch as far as it comes up below the SN switch
-    # within reach of the summing lines, so that both lines see the same clock wire.
-    rect m2 $x_phase 0 [expr {$x_phase + 0.5}] [expr {$centre_y + 17.0}]
+    # Run PH1E on up to the north edge, past the top of the SP descent as far as
+    # it runs below the SN one, so that both summing nodes see the same clock wire.
+    rect m2 $x_phase 0 [expr {$x_phase + 0.5}] [expr {$north_edge - 0.5}]
     pin PH1E m2 S $x_phase 0 [expr {$x_phase + 0.5}] 1.0
 
     # Run VCMI under the array from the west edge
