@@ -1,4 +1,5 @@
 * Loop gain in amplify
+.include $ROOT/netlist/mdac_core.spice
 
 * feed the supply and static pins
 vdd vdd 0 {vdd}
@@ -6,6 +7,9 @@ vhigh high_src 0 {vdd}
 xrhigh high_src high sky130_fd_pr__res_generic_po w=1 l=20
 vlow low_src 0 0
 xrlow low_src low sky130_fd_pr__res_generic_po w=1 l=20
+
+* feed the core from its own supply
+vddcore vdd_core 0 {vdd}
 
 * drive the references through 20 ohm
 vrefp refp_src 0 1.15
@@ -36,7 +40,8 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 xbias high low high vcmi vbn vcp vbp vdd 0 bias
 
 * Drive the clocks through 50 ohm. They hold amplify in the small-signal runs and
-* give three conversions ending in a long amplify phase in the transient.
+* give three conversions ending in a long amplify phase in the transient, up to t_end.
+.param t_end=600n
 vph1 ph1_src 0 dc 0 pwl(0 {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0 200n 0 200.2n {vdd} 247n {vdd} 247.2n 0)
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
 xiph1b ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_4
@@ -45,13 +50,13 @@ vph1e ph1e_src 0 dc 0 pwl(0 {vdd} 46n {vdd} 46.2n 0 100n 0 100.2n {vdd} 146n {vd
 xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
 xiph1eb ph1e_in 0 0 vdd vdd ph1eb sky130_fd_sc_hd__inv_4
 xiph1e ph1eb 0 0 vdd vdd ph1e sky130_fd_sc_hd__inv_4
-vph2 ph2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
+vph2 ph2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} {t_end} {vdd} {t_end+0.2e-9} 0)
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
 xiph2b ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_4
 xiph2 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
 
 * select code 0, units 1 to 3 up
-vup1 up1_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
+vup1 up1_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} {t_end} {vdd} {t_end+0.2e-9} 0)
 xrup1 up1_src up1_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb1 up1_in 0 0 vdd vdd upb1 sky130_fd_sc_hd__inv_4
 xiup1 upb1 0 0 vdd vdd up1 sky130_fd_sc_hd__inv_4
@@ -59,7 +64,7 @@ vdn1 dn1_src 0 dc 0 pwl(0 0)
 xrdn1 dn1_src dn1_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb1 dn1_in 0 0 vdd vdd dnb1 sky130_fd_sc_hd__inv_4
 xidn1 dnb1 0 0 vdd vdd dn1 sky130_fd_sc_hd__inv_4
-vup2 up2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
+vup2 up2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} {t_end} {vdd} {t_end+0.2e-9} 0)
 xrup2 up2_src up2_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb2 up2_in 0 0 vdd vdd upb2 sky130_fd_sc_hd__inv_4
 xiup2 upb2 0 0 vdd vdd up2 sky130_fd_sc_hd__inv_4
@@ -67,7 +72,7 @@ vdn2 dn2_src 0 dc 0 pwl(0 0)
 xrdn2 dn2_src dn2_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb2 dn2_in 0 0 vdd vdd dnb2 sky130_fd_sc_hd__inv_4
 xidn2 dnb2 0 0 vdd vdd dn2 sky130_fd_sc_hd__inv_4
-vup3 up3_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
+vup3 up3_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} {t_end} {vdd} {t_end+0.2e-9} 0)
 xrup3 up3_src up3_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb3 up3_in 0 0 vdd vdd upb3 sky130_fd_sc_hd__inv_4
 xiup3 upb3 0 0 vdd vdd up3 sky130_fd_sc_hd__inv_4
@@ -79,7 +84,7 @@ vup4 up4_src 0 dc 0 pwl(0 0)
 xrup4 up4_src up4_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb4 up4_in 0 0 vdd vdd upb4 sky130_fd_sc_hd__inv_4
 xiup4 upb4 0 0 vdd vdd up4 sky130_fd_sc_hd__inv_4
-vdn4 dn4_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
+vdn4 dn4_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} {t_end} {vdd} {t_end+0.2e-9} 0)
 xrdn4 dn4_src dn4_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb4 dn4_in 0 0 vdd vdd dnb4 sky130_fd_sc_hd__inv_4
 xidn4 dnb4 0 0 vdd vdd dn4 sky130_fd_sc_hd__inv_4
@@ -87,7 +92,7 @@ vup5 up5_src 0 dc 0 pwl(0 0)
 xrup5 up5_src up5_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb5 up5_in 0 0 vdd vdd upb5 sky130_fd_sc_hd__inv_4
 xiup5 upb5 0 0 vdd vdd up5 sky130_fd_sc_hd__inv_4
-vdn5 dn5_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
+vdn5 dn5_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} {t_end} {vdd} {t_end+0.2e-9} 0)
 xrdn5 dn5_src dn5_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb5 dn5_in 0 0 vdd vdd dnb5 sky130_fd_sc_hd__inv_4
 xidn5 dnb5 0 0 vdd vdd dn5 sky130_fd_sc_hd__inv_4
@@ -95,7 +100,7 @@ vup6 up6_src 0 dc 0 pwl(0 0)
 xrup6 up6_src up6_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb6 up6_in 0 0 vdd vdd upb6 sky130_fd_sc_hd__inv_4
 xiup6 upb6 0 0 vdd vdd up6 sky130_fd_sc_hd__inv_4
-vdn6 dn6_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
+vdn6 dn6_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} {t_end} {vdd} {t_end+0.2e-9} 0)
 xrdn6 dn6_src dn6_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb6 dn6_in 0 0 vdd vdd dnb6 sky130_fd_sc_hd__inv_4
 xidn6 dnb6 0 0 vdd vdd dn6 sky130_fd_sc_hd__inv_4
@@ -106,104 +111,34 @@ vinn vinn_src 0 0.9
 xrinp vinp_src vinp sky130_fd_pr__res_generic_po w=1 l=2
 xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
 
-* repeat the arrays and switches of the core
-xcp1 bp1 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp1 vinp bp1 ph1 ph1b vdd 0 sw_input
-xcp2 bp2 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp2 vinp bp2 ph1 ph1b vdd 0 sw_input
-xcp3 bp3 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp3 vinp bp3 ph1 ph1b vdd 0 sw_input
-xcp4 bp4 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp4 vinp bp4 ph1 ph1b vdd 0 sw_input
-xcp5 bp5 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp5 vinp bp5 ph1 ph1b vdd 0 sw_input
-xcp6 bp6 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp6 vinp bp6 ph1 ph1b vdd 0 sw_input
-xcp7 bp7 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp7 vinp bp7 ph1 ph1b vdd 0 sw_input
-xcp8 bp8 sp sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsp8 vinp bp8 ph1 ph1b vdd 0 sw_input
-xfp7 resp bp7 ph2 ph2b vdd 0 sw_feedback
-xfp8 resp bp8 ph2 ph2b vdd 0 sw_feedback
-xpp1 refp bp1 upb1 vdd sw_refp
-xnp1 refn bp1 dn1 0 sw_refn
-xpp2 refp bp2 upb2 vdd sw_refp
-xnp2 refn bp2 dn2 0 sw_refn
-xpp3 refp bp3 upb3 vdd sw_refp
-xnp3 refn bp3 dn3 0 sw_refn
-xpp4 refp bp4 upb4 vdd sw_refp
-xnp4 refn bp4 dn4 0 sw_refn
-xpp5 refp bp5 upb5 vdd sw_refp
-xnp5 refn bp5 dn5 0 sw_refn
-xpp6 refp bp6 upb6 vdd sw_refp
-xnp6 refn bp6 dn6 0 sw_refn
-xcn1 bn1 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn1 vinn bn1 ph1 ph1b vdd 0 sw_input
-xcn2 bn2 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn2 vinn bn2 ph1 ph1b vdd 0 sw_input
-xcn3 bn3 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn3 vinn bn3 ph1 ph1b vdd 0 sw_input
-xcn4 bn4 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn4 vinn bn4 ph1 ph1b vdd 0 sw_input
-xcn5 bn5 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn5 vinn bn5 ph1 ph1b vdd 0 sw_input
-xcn6 bn6 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn6 vinn bn6 ph1 ph1b vdd 0 sw_input
-xcn7 bn7 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn7 vinn bn7 ph1 ph1b vdd 0 sw_input
-xcn8 bn8 sn sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 mf=1 m=1
-xsn8 vinn bn8 ph1 ph1b vdd 0 sw_input
-xfn7 resn bn7 ph2 ph2b vdd 0 sw_feedback
-xfn8 resn bn8 ph2 ph2b vdd 0 sw_feedback
-xpn1 refp bn1 dnb1 vdd sw_refp
-xnn1 refn bn1 up1 0 sw_refn
-xpn2 refp bn2 dnb2 vdd sw_refp
-xnn2 refn bn2 up2 0 sw_refn
-xpn3 refp bn3 dnb3 vdd sw_refp
-xnn3 refn bn3 up3 0 sw_refn
-xpn4 refp bn4 dnb4 vdd sw_refp
-xnn4 refn bn4 up4 0 sw_refn
-xpn5 refp bn5 dnb5 vdd sw_refp
-xnn5 refn bn5 up5 0 sw_refn
-xpn6 refp bn6 dnb6 vdd sw_refp
-xnn6 refn bn6 up6 0 sw_refn
-xtp sp vcmi ph1e 0 sw_top
-xtn sn vcmi ph1e 0 sw_top
-xr resp resn ph1 ph1b vdd 0 sw_reset
-xcm resp resn vcm vbp cmfb ph1 ph1b ph2 ph2b vdd 0 cmfb
-
-* add the wire loads of the core
-cwsp sp 0 20f
-cwsn sn 0 20f
-cwrp resp 0 15f
-cwrn resn 0 15f
-cwp1 bp1 0 3f
-cwp2 bp2 0 3f
-cwp3 bp3 0 3f
-cwp4 bp4 0 3f
-cwp5 bp5 0 3f
-cwp6 bp6 0 3f
-cwp7 bp7 0 3f
-cwp8 bp8 0 3f
-cwn1 bn1 0 3f
-cwn2 bn2 0 3f
-cwn3 bn3 0 3f
-cwn4 bn4 0 3f
-cwn5 bn5 0 3f
-cwn6 bn6 0 3f
-cwn7 bn7 0 3f
-cwn8 bn8 0 3f
-
-* load the residue
-xclp resp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
-xcln resn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
-
-* break both loops at the OTA outputs
-xota sn sp outp outn cmfb vbn vcp vbp vdd 0 ota
+* break both loops between the OTA outputs and the feedback side
+xdut vinp vinn outp outn resp resn sp sn cmfb refp refn vcmi vcm
++ ph1 ph1b ph1e ph2 ph2b
++ up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6
++ dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6
++ vbn vcp vbp vdd_core 0 mdac_core
 vprobep resp outp dc 0 ac 0
 vproben resn outn dc 0 ac 0
 iprobep 0 resp dc 0 ac 0
 iproben 0 resn dc 0 ac 0
+
+* load the residue with the next stage, 0.5 pF per side
+xclp 0 resp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcln 0 resn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+
+* add the test mux and its pins, 10 pF per side, selected by test_on
+.param test_on=0
+vtest test 0 {test_on*vdd}
+xmux resp resn testp testn test vdd 0 testmux
+xctestp 0 testp sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
+xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
+
+* Floating test pins behind the open mux stop the transient at the first PH1E edge, so
+* they are tied to 0.9 V through 1 Gohm while TEST is low, and let go while it is high.
+.param r_pin={test_on > 0.5 ? 1e15 : 1e9}
+vpin pin_dc 0 0.9
+rpinp testp pin_dc {r_pin}
+rpinn testn pin_dc {r_pin}
 
 * hold the floating nodes at DC only
 .param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6
@@ -218,117 +153,136 @@ lhcm hcm cmfb 1k
 .ic v(resp)=0.9 v(resn)=0.9
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
+* At these tolerances the sparse solver stalls at the clock edges of the transient, and KLU
+* does not.
+.options klu
+
 * Both loops are broken at the OTA outputs by a Middlebrook probe: a voltage and a
 * current injection, differential then common mode, combined as
 * T = (Tv Ti - 1) / (Tv + Ti + 2).
 .control
 set num_threads=1
+save vcmi vbp sp sn cmfb resp resn outp outn vddcore#branch vprobep#branch vproben#branch
 
 * start the holds at VCMI and VBP from a first operating point
 op
 let vbp_op = v(vbp)
 let vcmi_op = v(vcmi)
-alterparam hold_cmfb = $&vbp_op
-alterparam hold_sp = $&vcmi_op
-alterparam hold_sn = $&vcmi_op
-reset
+set vbp_dc = $&vbp_op
+set vcmi_dc = $&vcmi_op
 
-* run into amplify and read the settled nodes
-save sp sn cmfb resp resn @m.xota.xm0.msky130_fd_pr__nfet_01v8[id]
-tran 0.2n 600n 0 0.5n
-let tjudge = 596e-9
-meas tran tr_sp find v(sp) at=$&tjudge
-meas tran tr_sn find v(sn) at=$&tjudge
-meas tran tr_cmfb find v(cmfb) at=$&tjudge
-meas tran tr_tail find @m.xota.xm0.msky130_fd_pr__nfet_01v8[id] at=$&tjudge
-meas tran tr_resp find v(resp) at=$&tjudge
-meas tran tr_resn find v(resn) at=$&tjudge
-let tr_ocm = (tr_resp + tr_resn) / 2
-set tail_tran = $&tr_tail
-set ocm_tran = $&tr_ocm
+* normal load, then the test-mode load
+foreach test_level 0 1
+  * The test-mode load slows the common-mode loop, so its amplify phase runs to the end
+  * of a 2 us hold before the nodes are read.
+  if $test_level = 0
+    echo "load: next stage, test mux off"
+    set t_stop = 600e-9
+  else
+    echo "load: next stage, test mux on with 10 pF test pins"
+    set t_stop = 2600e-9
+  end
+  alterparam test_on = $test_level
+  alterparam t_end = $t_stop
+  alterparam hold_sp = $vcmi_dc
+  alterparam hold_sn = $vcmi_dc
+  alterparam hold_cmfb = $vbp_dc
+  reset
 
-* hold those nodes and compare the operating point
-alterparam hold_sp = $&tr_sp
-alterparam hold_sn = $&tr_sn
-alterparam hold_cmfb = $&tr_cmfb
-reset
-op
-let op_tail = @m.xota.xm0.msky130_fd_pr__nfet_01v8[id]
-let op_ocm = (v(resp) + v(resn)) / 2
-let tail_ua = op_tail * 1e6
-let tail_tran_ua = $tail_tran * 1e6
-let ocm_mv = op_ocm * 1000
-let ocm_tran_mv = $ocm_tran * 1000
-echo "tail_ua = $&tail_ua"
-echo "tail_tran_ua = $&tail_tran_ua"
-echo "ocm_mv = $&ocm_mv"
-echo "ocm_tran_mv = $&ocm_tran_mv"
-let op_ok = (abs(tail_ua / tail_tran_ua - 1) lt 0.02) and (abs(ocm_mv / ocm_tran_mv - 1) lt 0.02)
+  * run into amplify and read the settled nodes
+  tran 0.2n $t_stop 0 0.5n
+  let tjudge = $t_stop - 4e-9
+  meas tran tr_sp find v(sp) at=$&tjudge
+  meas tran tr_sn find v(sn) at=$&tjudge
+  meas tran tr_cmfb find v(cmfb) at=$&tjudge
+  meas tran tr_idd find i(vddcore) at=$&tjudge
+  meas tran tr_resp find v(resp) at=$&tjudge
+  meas tran tr_resn find v(resn) at=$&tjudge
+  let tr_ocm = (tr_resp + tr_resn) / 2
+  set idd_tran = $&tr_idd
+  set ocm_tran = $&tr_ocm
 
-if op_ok = 0
-  echo "operating point differs from the transient by over 2 %, no phase margin"
-else
-  save outp outn resp resn vprobep#branch vproben#branch
+  * hold those nodes and compare the operating point
+  alterparam hold_sp = $&tr_sp
+  alterparam hold_sn = $&tr_sn
+  alterparam hold_cmfb = $&tr_cmfb
+  reset
+  op
+  let idd_core_ua = -i(vddcore) * 1e6
+  let idd_core_tran_ua = -1e6 * $idd_tran
+  let ocm_mv = (v(resp) + v(resn)) / 2 * 1000
+  let ocm_tran_mv = $ocm_tran * 1000
+  echo "idd_core_ua = $&idd_core_ua"
+  echo "idd_core_tran_ua = $&idd_core_tran_ua"
+  echo "ocm_mv = $&ocm_mv"
+  echo "ocm_tran_mv = $&ocm_tran_mv"
+  let op_ok = (abs(idd_core_ua / idd_core_tran_ua - 1) lt 0.02) and (abs(ocm_mv / ocm_tran_mv - 1) lt 0.02)
 
-  * inject differential voltage, then current
-  alter @vprobep[acmag] = 0.5
-  alter @vproben[acmag] = 0.5
-  alter @vproben[acphase] = 180
-  ac dec 40 1k 10g
-  set run1 = $curplot
-  alter @vprobep[acmag] = 0
-  alter @vproben[acmag] = 0
-  alter @iprobep[acmag] = 0.5
-  alter @iproben[acmag] = 0.5
-  alter @iproben[acphase] = 180
-  ac dec 40 1k 10g
-  set run2 = $curplot
+  if op_ok = 0
+    echo "operating point differs from the transient by over 2 %, no phase margin"
+  else
+    * inject differential voltage, then current
+    alter @vprobep[acmag] = 0.5
+    alter @vproben[acmag] = 0.5
+    alter @vproben[acphase] = 180
+    ac dec 40 1k 10g
+    set run1 = $curplot
+    alter @vprobep[acmag] = 0
+    alter @vproben[acmag] = 0
+    alter @iprobep[acmag] = 0.5
+    alter @iproben[acmag] = 0.5
+    alter @iproben[acphase] = 180
+    ac dec 40 1k 10g
+    set run2 = $curplot
 
-  * inject common-mode voltage, then current
-  alter @iprobep[acmag] = 0
-  alter @iproben[acmag] = 0
-  alter @iproben[acphase] = 0
-  alter @vprobep[acmag] = 0.5
-  alter @vproben[acmag] = 0.5
-  alter @vproben[acphase] = 0
-  ac dec 40 1k 10g
-  set run3 = $curplot
-  alter @vprobep[acmag] = 0
-  alter @vproben[acmag] = 0
-  alter @iprobep[acmag] = 0.5
-  alter @iproben[acmag] = 0.5
-  ac dec 40 1k 10g
-  set run4 = $curplot
+    * inject common-mode voltage, then current
+    alter @iprobep[acmag] = 0
+    alter @iproben[acmag] = 0
+    alter @iproben[acphase] = 0
+    alter @vprobep[acmag] = 0.5
+    alter @vproben[acmag] = 0.5
+    alter @vproben[acphase] = 0
+    ac dec 40 1k 10g
+    set run3 = $curplot
+    alter @vprobep[acmag] = 0
+    alter @vproben[acmag] = 0
+    alter @iprobep[acmag] = 0.5
+    alter @iproben[acmag] = 0.5
+    ac dec 40 1k 10g
+    set run4 = $curplot
+    alter @iprobep[acmag] = 0
+    alter @iproben[acmag] = 0
 
-  * combine the four runs
-  let tv_dm = -({$run1}.outp - {$run1}.outn) / ({$run1}.resp - {$run1}.resn)
-  let ti_dm = ({$run2}.vprobep#branch - {$run2}.vproben#branch) / (1 - ({$run2}.vprobep#branch - {$run2}.vproben#branch))
-  let tv_cm = -({$run3}.outp + {$run3}.outn) / ({$run3}.resp + {$run3}.resn)
-  let ti_cm = ({$run4}.vprobep#branch + {$run4}.vproben#branch) / (1 - ({$run4}.vprobep#branch + {$run4}.vproben#branch))
-  let t_dm = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
-  let t_cm = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
-  let dm_db = db(t_dm)
-  let cm_db = db(t_cm)
-  let dm_deg = cph(t_dm) * 180 / pi
-  let cm_deg = cph(t_cm) * 180 / pi
-  let dm_low_db = dm_db[40]
-  let cm_low_db = cm_db[40]
-  echo "loop_dm_10k_db = $&dm_low_db"
-  echo "loop_cm_10k_db = $&cm_low_db"
+    * combine the four runs
+    let tv_dm = -({$run1}.outp - {$run1}.outn) / ({$run1}.resp - {$run1}.resn)
+    let ti_dm = ({$run2}.vprobep#branch - {$run2}.vproben#branch) / (1 - ({$run2}.vprobep#branch - {$run2}.vproben#branch))
+    let tv_cm = -({$run3}.outp + {$run3}.outn) / ({$run3}.resp + {$run3}.resn)
+    let ti_cm = ({$run4}.vprobep#branch + {$run4}.vproben#branch) / (1 - ({$run4}.vprobep#branch + {$run4}.vproben#branch))
+    let t_dm = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
+    let t_cm = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
+    let dm_db = db(t_dm)
+    let cm_db = db(t_cm)
+    let dm_deg = cph(t_dm) * 180 / pi
+    let cm_deg = cph(t_cm) * 180 / pi
+    let dm_low_db = dm_db[40]
+    let cm_low_db = cm_db[40]
+    echo "loop_dm_10k_db = $&dm_low_db"
+    echo "loop_cm_10k_db = $&cm_low_db"
 
-  * read the phase margin at 0 dB
-  meas ac f_dm when dm_db=0 fall=last
-  meas ac f_cm when cm_db=0 fall=last
-  meas ac ph_dm find dm_deg at=f_dm
-  meas ac ph_cm find cm_deg at=f_cm
-  let pm_dm_deg = 180 + ph_dm
-  let pm_cm_deg = 180 + ph_cm
-  let f_dm_mhz = f_dm / 1e6
-  let f_cm_mhz = f_cm / 1e6
-  echo "f_dm_mhz = $&f_dm_mhz"
-  echo "f_cm_mhz = $&f_cm_mhz"
-  echo "pm_dm_deg = $&pm_dm_deg"
-  echo "pm_cm_deg = $&pm_cm_deg"
+    * read the phase margin at 0 dB
+    meas ac f_dm when dm_db=0 fall=last
+    meas ac f_cm when cm_db=0 fall=last
+    meas ac ph_dm find dm_deg at=f_dm
+    meas ac ph_cm find cm_deg at=f_cm
+    let pm_dm_deg = 180 + ph_dm
+    let pm_cm_deg = 180 + ph_cm
+    let f_dm_mhz = f_dm / 1e6
+    let f_cm_mhz = f_cm / 1e6
+    echo "f_dm_mhz = $&f_dm_mhz"
+    echo "f_cm_mhz = $&f_cm_mhz"
+    echo "pm_dm_deg = $&pm_dm_deg"
+    echo "pm_cm_deg = $&pm_cm_deg"
+  end
 end
 .endc
 .end
