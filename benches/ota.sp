@@ -11,6 +11,9 @@ xrhigh high_src high sky130_fd_pr__res_generic_po w=1 l=20
 vlow low_src 0 0
 xrlow low_src low sky130_fd_pr__res_generic_po w=1 l=20
 
+* feed the core from its own supply
+vddcore vdd_core 0 {vdd}
+
 * drive the references through 20 ohm
 vrefp refp_src 0 1.15
 vrefn refn_src 0 0.65
@@ -39,84 +42,101 @@ xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 * bias the core, TRIM=01
 xbias high low high vcmi vbn vcp vbp vdd 0 bias
 
-* drive the clocks through 50 ohm, holding amplify 2 us
-vph1 ph1_src 0 pwl(0 {vdd} 47n {vdd} 47.2n 0 2100n 0 2100.2n {vdd} 2147n {vdd} 2147.2n 0 4200n 0 4200.2n {vdd} 4247n {vdd} 4247.2n 0 6300n 0 6300.2n {vdd} 6347n {vdd} 6347.2n 0)
+* Drive the clocks through 50 ohm, holding amplify 2 us. At DC they hold the amplify
+* phase of the third hold, with code 0 and its input.
+vph1 ph1_src 0 dc 0 pwl(0 {vdd} 47n {vdd} 47.2n 0 2100n 0 2100.2n {vdd} 2147n {vdd} 2147.2n 0 4200n 0 4200.2n {vdd} 4247n {vdd} 4247.2n 0 6300n 0 6300.2n {vdd} 6347n {vdd} 6347.2n 0)
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
 xiph1b ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_4
 xiph1 ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_4
-vph1e ph1e_src 0 pwl(0 {vdd} 46n {vdd} 46.2n 0 2100n 0 2100.2n {vdd} 2146n {vdd} 2146.2n 0 4200n 0 4200.2n {vdd} 4246n {vdd} 4246.2n 0 6300n 0 6300.2n {vdd} 6346n {vdd} 6346.2n 0)
+vph1e ph1e_src 0 dc 0 pwl(0 {vdd} 46n {vdd} 46.2n 0 2100n 0 2100.2n {vdd} 2146n {vdd} 2146.2n 0 4200n 0 4200.2n {vdd} 4246n {vdd} 4246.2n 0 6300n 0 6300.2n {vdd} 6346n {vdd} 6346.2n 0)
 xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
 xiph1eb ph1e_in 0 0 vdd vdd ph1eb sky130_fd_sc_hd__inv_4
 xiph1e ph1eb 0 0 vdd vdd ph1e sky130_fd_sc_hd__inv_4
-vph2 ph2_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+vph2 ph2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
 xiph2b ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_4
 xiph2 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
 
 * set the thermometer code, high only in amplify
-vup1 up1_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+vup1 up1_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
 xrup1 up1_src up1_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb1 up1_in 0 0 vdd vdd upb1 sky130_fd_sc_hd__inv_4
 xiup1 upb1 0 0 vdd vdd up1 sky130_fd_sc_hd__inv_4
-vdn1 dn1_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
+vdn1 dn1_src 0 dc 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
 xrdn1 dn1_src dn1_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb1 dn1_in 0 0 vdd vdd dnb1 sky130_fd_sc_hd__inv_4
 xidn1 dnb1 0 0 vdd vdd dn1 sky130_fd_sc_hd__inv_4
-vup2 up2_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+vup2 up2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
 xrup2 up2_src up2_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb2 up2_in 0 0 vdd vdd upb2 sky130_fd_sc_hd__inv_4
 xiup2 upb2 0 0 vdd vdd up2 sky130_fd_sc_hd__inv_4
-vdn2 dn2_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
+vdn2 dn2_src 0 dc 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
 xrdn2 dn2_src dn2_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb2 dn2_in 0 0 vdd vdd dnb2 sky130_fd_sc_hd__inv_4
 xidn2 dnb2 0 0 vdd vdd dn2 sky130_fd_sc_hd__inv_4
-vup3 up3_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+vup3 up3_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
 xrup3 up3_src up3_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb3 up3_in 0 0 vdd vdd upb3 sky130_fd_sc_hd__inv_4
 xiup3 upb3 0 0 vdd vdd up3 sky130_fd_sc_hd__inv_4
-vdn3 dn3_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
+vdn3 dn3_src 0 dc 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
 xrdn3 dn3_src dn3_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb3 dn3_in 0 0 vdd vdd dnb3 sky130_fd_sc_hd__inv_4
 xidn3 dnb3 0 0 vdd vdd dn3 sky130_fd_sc_hd__inv_4
-vup4 up4_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
+vup4 up4_src 0 dc 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
 xrup4 up4_src up4_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb4 up4_in 0 0 vdd vdd upb4 sky130_fd_sc_hd__inv_4
 xiup4 upb4 0 0 vdd vdd up4 sky130_fd_sc_hd__inv_4
-vdn4 dn4_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+vdn4 dn4_src 0 dc {vdd} pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
 xrdn4 dn4_src dn4_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb4 dn4_in 0 0 vdd vdd dnb4 sky130_fd_sc_hd__inv_4
 xidn4 dnb4 0 0 vdd vdd dn4 sky130_fd_sc_hd__inv_4
-vup5 up5_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
+vup5 up5_src 0 dc 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
 xrup5 up5_src up5_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb5 up5_in 0 0 vdd vdd upb5 sky130_fd_sc_hd__inv_4
 xiup5 upb5 0 0 vdd vdd up5 sky130_fd_sc_hd__inv_4
-vdn5 dn5_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+vdn5 dn5_src 0 dc {vdd} pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
 xrdn5 dn5_src dn5_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb5 dn5_in 0 0 vdd vdd dnb5 sky130_fd_sc_hd__inv_4
 xidn5 dnb5 0 0 vdd vdd dn5 sky130_fd_sc_hd__inv_4
-vup6 up6_src 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
+vup6 up6_src 0 dc 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
 xrup6 up6_src up6_in sky130_fd_pr__res_generic_po w=2 l=2
 xiupb6 up6_in 0 0 vdd vdd upb6 sky130_fd_sc_hd__inv_4
 xiup6 upb6 0 0 vdd vdd up6 sky130_fd_sc_hd__inv_4
-vdn6 dn6_src 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
+vdn6 dn6_src 0 dc {vdd} pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
 xrdn6 dn6_src dn6_in sky130_fd_pr__res_generic_po w=2 l=2
 xidnb6 dn6_in 0 0 vdd vdd dnb6 sky130_fd_sc_hd__inv_4
 xidn6 dnb6 0 0 vdd vdd dn6 sky130_fd_sc_hd__inv_4
 
 * step the inputs through 100 ohm, 60 ns into amplify
-vinp vinp_src 0 pwl(0 1.1575 60n 1.1575 60.2n 0.6425 2160n 0.6425 2160.2n 0.90625 4260n 0.90625 4260.2n 0.89375)
-vinn vinn_src 0 pwl(0 0.6425 60n 0.6425 60.2n 1.1575 2160n 1.1575 2160.2n 0.89375 4260n 0.89375 4260.2n 0.90625)
+vinp vinp_src 0 dc 0.90625 pwl(0 1.1575 60n 1.1575 60.2n 0.6425 2160n 0.6425 2160.2n 0.90625 4260n 0.90625 4260.2n 0.89375)
+vinn vinn_src 0 dc 0.89375 pwl(0 0.6425 60n 0.6425 60.2n 1.1575 2160n 1.1575 2160.2n 0.89375 4260n 0.89375 4260.2n 0.90625)
 xrinp vinp_src vinp sky130_fd_pr__res_generic_po w=1 l=2
 xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
 
-* load the core with 0.5 pF a side
-xdut vinp vinn resp resn resp resn sp sn cmfb refp refn vcmi vcm
+* load the core with 0.5 pF a side, OTA outputs joined to the feedback side through
+* sources that read their current
+xdut vinp vinn outp outn resp resn sp sn cmfb refp refn vcmi vcm
 + ph1 ph1b ph1e ph2 ph2b
 + up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6
 + dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6
-+ vbn vcp vbp vdd 0 mdac_core
++ vbn vcp vbp vdd_core 0 mdac_core
+voutp resp outp 0
+voutn resn outn 0
 xclp resp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 xcln resn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
+
+* The probe ports are held through 1 ohm at the operating point and the gm run, and left
+* to the core through 1e15 ohm in the transient. c_short puts 1 F on the residue in the
+* gm run only.
+.param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6 r_hold=1 c_short=1e-18
+vhsp hsp 0 dc {hold_sp} ac 0
+vhsn hsn 0 dc {hold_sn} ac 0
+vhcm hcm 0 {hold_cmfb}
+rhsp hsp sp {r_hold}
+rhsn hsn sn {r_hold}
+rhcm hcm cmfb {r_hold}
+cshp resp 0 {c_short}
+cshn resn 0 {c_short}
 
 * Start the CMFB node at VBP and the residue at VCM, because only capacitors reach
 * the CMFB node and the operating point would leave it at zero.
@@ -126,21 +146,25 @@ xcln resn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 
 .control
 set num_threads=1
+save vcmi vbp resp resn sp sn cmfb vddcore#branch voutp#branch voutn#branch
 
-* take VBP from a first operating point
+* take VBP and VCMI from a first operating point, then free the probe ports
 op
 let vbp_op = v(vbp)
+let vcmi_op = v(vcmi)
 alterparam cmfb_start = $&vbp_op
+alterparam hold_cmfb = $&vbp_op
+alterparam hold_sp = $&vcmi_op
+alterparam hold_sn = $&vcmi_op
+alterparam r_hold = 1e15
 reset
 
-save resp resn sp sn @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id]
 tran 0.2n 8400n 0 1n
 let vres = v(resp) - v(resn)
 let vin = v(sn) - v(sp)
 let vocm = (v(resp) + v(resn)) / 2
 
 * read the settled end of each hold
-
 meas tran res0 find vres at=2040n
 meas tran in0 find vin at=2040n
 meas tran res1 find vres at=4140n
@@ -150,21 +174,55 @@ meas tran in2 find vin at=6240n
 meas tran res3 find vres at=8340n
 meas tran in3 find vin at=8340n
 meas tran cm0 find vocm at=2040n
-meas tran gm find @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] at=6240n
-meas tran itail find @m.xdut.xota.xm0.msky130_fd_pr__nfet_01v8[id] at=6240n
 
 * take the secant gain and the gain at the common mode
 let dc_gain_db = 20 * log10((res0 - res1) / (in0 - in1))
 let gain_cm_db = 20 * log10((res2 - res3) / (in2 - in3))
-let gm_ms = gm * 1000
-let itail_ua = itail * 1e6
 let swing_mv = 500 * (res0 - res1)
 let vocm_mv = cm0 * 1000
 echo "dc_gain_db = $&dc_gain_db"
 echo "gain_cm_db = $&gain_cm_db"
-echo "gm_ms = $&gm_ms"
-echo "itail_ua = $&itail_ua"
 echo "swing_mv = $&swing_mv"
 echo "vocm_mv = $&vocm_mv"
+
+* read the probe ports and the core supply late in the third hold
+meas tran tr_sp find v(sp) at=6240n
+meas tran tr_sn find v(sn) at=6240n
+meas tran tr_cmfb find v(cmfb) at=6240n
+meas tran tr_idd find i(vddcore) at=6240n
+meas tran tr_ocm find vocm at=6240n
+set idd_tran = $&tr_idd
+set ocm_tran = $&tr_ocm
+
+* hold the probe ports there and compare the operating point
+alterparam hold_sp = $&tr_sp
+alterparam hold_sn = $&tr_sn
+alterparam hold_cmfb = $&tr_cmfb
+alterparam r_hold = 1
+alterparam c_short = 1
+reset
+op
+let idd_core_ua = -i(vddcore) * 1e6
+let idd_core_tran_ua = -1e6 * $idd_tran
+let ocm_mv = (v(resp) + v(resn)) / 2 * 1000
+let ocm_tran_mv = $ocm_tran * 1000
+echo "idd_core_ua = $&idd_core_ua"
+echo "idd_core_tran_ua = $&idd_core_tran_ua"
+echo "ocm_mv = $&ocm_mv"
+echo "ocm_tran_mv = $&ocm_tran_mv"
+let op_ok = (abs(idd_core_ua / idd_core_tran_ua - 1) lt 0.02) and (abs(ocm_mv / ocm_tran_mv - 1) lt 0.02)
+
+if op_ok = 0
+  echo "operating point differs from the transient by over 2 %, no gm figure"
+else
+  * drive the summing nodes in antiphase with the residue shorted, and read the OTA output current
+  alter @vhsp[acmag] = 0.5
+  alter @vhsn[acmag] = 0.5
+  alter @vhsn[acphase] = 180
+  ac lin 1 1k 1k
+  let gm = mag(voutp#branch - voutn#branch) / mag(v(sn) - v(sp))
+  let gm_ms = gm * 1000
+  echo "gm_ms = $&gm_ms"
+end
 .endc
 .end
