@@ -3,29 +3,12 @@
 .include $ROOT/netlist/subadc.spice
 .include $ROOT/netlist/armstage_core.spice
 .include $ROOT/netlist/armstage.spice
+.include $ROOT/benches/stage_pins.inc
 
-* supply and static pins, TEST high before EN rises
-vdd vdd 0 {vdd}
+* TEST high before EN rises
 vtest test 0 {vdd}
 ven en_src 0 pwl(0 0 150n 0 150.2n {vdd})
 xren en_src en sky130_fd_pr__res_generic_po w=2 l=2
-vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 0
-vload vload 0 {vdd}
-
-* references through 20 ohm
-vrefp refp_src 0 1.15
-vrefn refn_src 0 0.65
-xrrefp refp_src refp sky130_fd_pr__res_generic_po w=5 l=2
-xrrefn refn_src refn sky130_fd_pr__res_generic_po w=5 l=2
-
-* clocks through 50 ohm, 0.2 ns edges
-vph1 ph1_src 0 pulse({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
-vph1e ph1e_src 0 pulse({vdd} 0 46n 0.2n 0.2n 53.6n 100n)
-vph2 ph2_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
-xrph1 ph1_src ph1 sky130_fd_pr__res_generic_po w=2 l=2
-xrph1e ph1e_src ph1e sky130_fd_pr__res_generic_po w=2 l=2
-xrph2 ph2_src ph2 sky130_fd_pr__res_generic_po w=2 l=2
 
 * input for forced code k: 125 k + 100 mV for k <= 0, 125 k - 100 mV for k > 0
 * Each level changes mid-way through the previous code's hold, when no sample is taken.
@@ -48,15 +31,6 @@ xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
 
 xdut vdd 0 vinp vinn refp refn resp resn testp testn ph1 ph1e ph2
 + d2 d1 d0 en test trim1 trim0 armstage
-
-* next stage, test pin loads of 10 pF, code inputs
-xcresp 0 resp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcresn 0 resn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xctestp 0 testp sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
-xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
-xld0 d0 0 0 vload vload d0_load sky130_fd_sc_hd__inv_1
-xld1 d1 0 0 vload vload d1_load sky130_fd_sc_hd__inv_1
-xld2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
 
 .save vdd xdut.hold resp resn testp testn d2 d1 d0
 * Damp the trapezoidal rule: undamped, the input pins behind their source resistors ring by
