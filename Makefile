@@ -50,15 +50,18 @@ signoff: all
 	$(MAKE) --no-print-directory bench-times; \
 	exit $$status
 
-# wall time of each bench run, from its deck to its last log line
+# wall time of each bench run, from its deck to its last log line, and their sum
 bench-times:
 	@echo "bench run times:"
-	@for run in $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/*/*/); do \
+	@total=0; \
+	for run in $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/*/*/); do \
 		test -f $$run/run.log || continue; \
 		start=$$(stat -c %Y $$run/run.sp); \
 		end=$$(stat -c %Y $$run/run.log); \
 		printf "%6d s  %s\n" $$((end - start)) "$${run#build/signoff/}"; \
-	done
+		total=$$((total + end - start)); \
+	done; \
+	printf "%6d.%d min  summed over every bench run\n" $$((total / 60)) $$((total % 60 / 6))
 
 test: all tcltest signoff
 	@echo "signoff/pending:"; cat signoff/pending
