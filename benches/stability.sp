@@ -133,13 +133,6 @@ xmux resp resn testp testn test vdd 0 testmux
 xctestp 0 testp sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 
-* Floating test pins behind the open mux stop the transient at the first PH1E edge, so
-* they are tied to 0.9 V through 1 Gohm while TEST is low, and let go while it is high.
-.param r_pin={test_on > 0.5 ? 1e15 : 1e9}
-vpin pin_dc 0 0.9
-rpinp testp pin_dc {r_pin}
-rpinn testn pin_dc {r_pin}
-
 * hold the floating nodes at DC only
 .param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6
 vhsp hsp 0 {hold_sp}
@@ -276,6 +269,20 @@ foreach test_level 0 1
     meas ac ph_cm find cm_deg at=f_cm
     let pm_dm_deg = 180 + ph_dm
     let pm_cm_deg = 180 + ph_cm
+
+    * The continuous phase can start a turn away, so bring each margin into -180 to 180 deg.
+    while pm_dm_deg > 180
+      let pm_dm_deg = pm_dm_deg - 360
+    end
+    while pm_dm_deg le -180
+      let pm_dm_deg = pm_dm_deg + 360
+    end
+    while pm_cm_deg > 180
+      let pm_cm_deg = pm_cm_deg - 360
+    end
+    while pm_cm_deg le -180
+      let pm_cm_deg = pm_cm_deg + 360
+    end
     let f_dm_mhz = f_dm / 1e6
     let f_cm_mhz = f_cm / 1e6
     echo "f_dm_mhz = $&f_dm_mhz"
