@@ -33,12 +33,17 @@ xdut vdd 0 vinp vinn refp refn resp resn testp testn ph1 ph1e ph2
 * +-0.4 mV from one time point to the next, which would pass for sampled input.
 .option xmu=0.4
 
+* KLU and steps of up to 5 ns run the stage faster than the sparse solver with 1 ns steps,
+* and the figures stay within their numerical noise. Device bypass is left off, because
+* it spreads the residue error of the function bench by several tenths of a millivolt.
+.option klu
+
 .control
 op
 let vbp_op = v(xdut.vbp)
 alterparam cmfb_start = $&vbp_op
 reset
-tran 1n 13u
+tran 1n 13u 0 5n
 
 * check the bias before judging
 meas tran vcmi_start find v(xdut.vcmi) at=40n

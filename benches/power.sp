@@ -26,12 +26,17 @@ xdut vdd 0 vinp vinn refp refn resp resn testp testn ph1 ph1e ph2
 * +-0.4 mV from one time point to the next, which would pass for sampled input.
 .option xmu=0.4
 
+* KLU and steps of up to 5 ns run the stage faster than the sparse solver with 1 ns steps,
+* and the figures stay within their numerical noise. Device bypass is left off, because
+* it spreads the residue error of the function bench by several tenths of a millivolt.
+.option klu
+
 .control
 op
 let vbp_op = v(xdut.vbp)
 alterparam cmfb_start = $&vbp_op
 reset
-tran 1n 2.2u
+tran 1n 2.2u 0 5n
 meas tran vcmi_start find v(xdut.vcmi) at=40n
 meas tran idd_avg avg i(vdd) from=200n to=2.2u
 let power_uw = -1e6*idd_avg*v(vdd)[0]
