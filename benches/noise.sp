@@ -174,7 +174,6 @@ meas tran tr_resn find v(resn) at=$&tjudge
 let tr_ocm = (tr_resp + tr_resn) / 2
 set idd_tran = $&tr_idd
 set ocm_tran = $&tr_ocm
-set cmfb_tran = $&tr_cmfb
 
 * hold those nodes and compare the operating point
 alterparam hold_sp = $&tr_sp
