@@ -112,10 +112,16 @@ xmux resp resn testp testn mux_test vdd 0 testmux
 xltp 0 testp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xltn 0 testn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-.save vdd hold p1 p1b p1e p1eb p2 p2b up1 dn1 up2 dn2 up3 dn3 up4 dn4 up5 dn5 up6 dn6
-+ d0 d1 d2 resp resn testp testn
+.save vdd p1 p1b p1e p1eb p2 p2b up1 dn1 up2 dn2 up3 dn3 up4 dn4 up5 dn5 up6 dn6
++ d0 d1 d2 resp testp
+
+* KLU and steps of up to 1 ns run about four times faster than the sparse solver with
+* 0.1 ns steps. The gap and code figures stay within 0.02 ns and exactly, while the UP and
+* DN overlap reads about 14 mV in place of 3 mV.
+.option klu
+
 .control
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 1n
 
 let vlow = 0.1*v(vdd)[0]
 let vhigh = 0.9*v(vdd)[0]
