@@ -133,14 +133,15 @@ xmux resp resn testp testn test vdd 0 testmux
 xctestp 0 testp sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 
-* hold the floating nodes at DC only
+* Hold the floating nodes at DC only. The inductors are 1 MH because a 1 kH hold gathers
+* enough current in the long test-mode transient to move the held output common mode by 2 %.
 .param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6
 vhsp hsp 0 {hold_sp}
 vhsn hsn 0 {hold_sn}
 vhcm hcm 0 {hold_cmfb}
-lhsp hsp sp 1k
-lhsn hsn sn 1k
-lhcm hcm cmfb 1k
+lhsp hsp sp 1meg
+lhsn hsn sn 1meg
+lhcm hcm cmfb 1meg
 
 * Start the residue at VCM, so the CMFB capacitors begin with their settled charge.
 .ic v(resp)=0.9 v(resn)=0.9
