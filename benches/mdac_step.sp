@@ -1,6 +1,9 @@
 * MDAC core step response and DAC steps at 10 MS/s
 .include $ROOT/netlist/mdac_core.spice
 
+* The bias generator is not drawn yet, so this bench takes its schematic.
+.include $ROOT/build/netlist/bias.spice
+
 * feed the supply and static pins, the core on its own source
 vdd vdd 0 {vdd}
 vddcore vddcore 0 {vdd}
