@@ -159,10 +159,11 @@ alterparam hold_sp = $&vcmi_op
 alterparam hold_sn = $&vcmi_op
 reset
 
-* Run into amplify and read the settled nodes. At these tolerances the sparse solver stalls
-* at the clock edges of this transient and KLU does not. KLU breaks .noise, so it is chosen
-* for the transient alone, and the next reset returns to the sparse solver.
-option klu
+* Run into amplify and read the settled nodes. The transient runs on KLU at looser
+* tolerances, because with the extracted core the tight ones stall it at the clock edges.
+* KLU breaks .noise, so the next reset returns to the sparse solver and the deck's
+* tolerances.
+option klu reltol=1e-4 vntol=1e-7 abstol=1e-13
 tran 0.2n 600n 0 0.5n
 let tjudge = 596e-9
 meas tran tr_sp find v(sp) at=$&tjudge

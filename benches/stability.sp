@@ -183,7 +183,10 @@ foreach test_level 0 1
   alterparam hold_cmfb = $vbp_dc
   reset
 
-  * run into amplify and read the settled nodes
+  * Run into amplify and read the settled nodes, at looser tolerances because the tight
+  * ones stall the transient of the extracted core at the clock edges. The reset before the
+  * operating point returns to the deck's tolerances.
+  option reltol=1e-4 vntol=1e-7 abstol=1e-13
   tran 0.2n $t_stop 0 0.5n
   let tjudge = $t_stop - 4e-9
   meas tran tr_sp find v(sp) at=$&tjudge
