@@ -169,7 +169,9 @@ let tjudge = 596e-9
 meas tran tr_sp find v(sp) at=$&tjudge
 meas tran tr_sn find v(sn) at=$&tjudge
 meas tran tr_cmfb find v(cmfb) at=$&tjudge
-meas tran tr_idd find i(vddcore) at=$&tjudge
+* Average the supply current, because a source current rings from one time point to the next.
+let tstart = tjudge - 36e-9
+meas tran tr_idd avg i(vddcore) from=$&tstart to=$&tjudge
 meas tran tr_resp find v(resp) at=$&tjudge
 meas tran tr_resn find v(resn) at=$&tjudge
 let tr_ocm = (tr_resp + tr_resn) / 2

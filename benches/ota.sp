@@ -189,7 +189,8 @@ echo "vocm_mv = $&vocm_mv"
 meas tran tr_sp find v(sp) at=6240n
 meas tran tr_sn find v(sn) at=6240n
 meas tran tr_cmfb find v(cmfb) at=6240n
-meas tran tr_idd find i(vddcore) at=6240n
+* Average the supply current, because a source current rings from one time point to the next.
+meas tran tr_idd avg i(vddcore) from=6204n to=6240n
 meas tran tr_ocm find vocm at=6240n
 set idd_tran = $&tr_idd
 set ocm_tran = $&tr_ocm

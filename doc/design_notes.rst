@@ -114,3 +114,63 @@ Trapezoidal ringing on the input pins
    from 14 to 35 minutes. The stage benches now damp the trapezoidal rule with ``xmu=0.4``,
    which gave a flat input (-502.004 mV at every time point before the sampling edge in a
    0.3 us run) at the speed of the plain rule.
+
+Hold inductors of the stability bench
+   With 1 kH holds on SP, SN and CMFB, the held and transient output common modes differed by
+   1.96 % in test mode at ss_hot, right at the 2 % check. The stability bench now holds those
+   nodes through 1 MH, which gave at most 0.5 %. The noise bench keeps 1 kH.
+
+Noise capacitance from a common-mode drive
+   C_side and Cp of the noise estimate first came from an AC drive of VCMI, which moves both
+   summing nodes together. The input pair's tail then follows its gates, so most of the gate
+   capacitance was hidden (Cp of 126 fF against 167 fF on the schematic at tt). The bench now
+   drives SP and SN in antiphase through their holds, as the differential noise sees them.
+
+Drawn core
+----------
+
+These notes come from the drawn MDAC core. Its figures are from the extracted core (capacitance
+only) unless a note says otherwise.
+
+Port labels from inside a namespace
+   Called as ``::port make``, Magic's port command fails with an empty message, even at the
+   global level. The top-level script calls it as ``port make``, and its own label procedure is
+   named ``core_port`` so that it does not hide Magic's command.
+
+Unequal units in the first array wiring
+   The first drawn array ran the summing-node stripes over the bottom-plate channels. Each unit
+   then had 7.56 to 8.38 fF of wiring to its own summing node and 0.03 to 1.08 fF to the other
+   one, which spread the differential units by about 1 %. The ``mdac_step`` bench at tt read a
+   residue error of 1.03 mV, an offset of -0.55 mV and DAC step errors from -0.22 to +0.68 mV,
+   and 1.48 mV of residue error at ss_hot against the 1.5 mV limit. The stripes now run over the
+   plate interiors, a VSS metal4 shield fills the gaps between plates over the channels, the
+   top-plate switches are exact mirror images and PH1E passes both of them alike. Each unit now
+   nets 7.36 to 7.56 fF, the offset is -0.011 mV, the six steps agree within 0.04 mV and the
+   residue error is 0.54 mV at tt and 1.17 mV at ss_hot. The shield raised each summing node's
+   wiring from 130 to 180 fF, which shows as a common gain error of -0.10 % at tt.
+
+Undrawn bias in the core's configuration
+   ``signoff/mdac_core.toml`` first listed the bias block, which is not drawn, as a cell with no
+   layout. The sign-off then judged both of its rows as met on the schematic, which fails. The
+   ``mdac_step`` bench includes the bias schematic itself, as part of the testbench, and the
+   configuration lists only the drawn core.
+
+Settling transients stalled on the extracted core
+   The noise and stability benches ran their settling transients at reltol 1e-6, vntol 1e-9 and
+   abstol 1e-15. On the extracted core the time step collapsed at the first sampling edge
+   (46 ns), so no figure came out. The transients now run at reltol 1e-4, vntol 1e-7 and abstol
+   1e-13, and the reset before the held operating point returns to the tight tolerances.
+
+Summing-node parasitic above the plan
+   The extracted core has a Cp of about 325 fF a side in the noise bench at tt (167 fF on the
+   schematic, 150 fF in the plan's budget), mostly the array shield and the SP-SN coupling of the
+   stripes, which the differential drive counts twice. Beta falls to about 0.19. The noise and
+   residue rows still pass with it; the figures are in the README.
+
+Supply current read at one time point
+   The noise bench at ff_hot gave no figure in the first whole run on the extracted core,
+   because the core's supply current read 167.05 uA at 596 ns in the transient against
+   163.11 uA at the held operating point (2.4 %). The current through a source rings from one
+   time point to the next under the trapezoidal rule, so a single point is not the settled
+   value. The noise, stability and ota benches now average it over the last 36 ns before the
+   nodes are read, which gave 163.11 uA against 163.11 uA.

@@ -34,6 +34,9 @@ for name, layer, datatype, colour in layers:
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
 
-# write a small picture
-view.save_image(png, 900, 600)
+# write a small picture with the layout's own aspect ratio
+box = view.cellview(index).layout().top_cell().dbbox()
+width = 900
+height = max(200, int(width * box.height() / box.width()))
+view.save_image(png, width, height)
 print(f"layout_png: wrote {png}")
