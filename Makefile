@@ -97,7 +97,7 @@ bench-times:
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
-	signoff run sweeps/crossings.toml --only spec -v | tee build/crossings.log
+	set -o pipefail; signoff run sweeps/crossings.toml --only spec -v | tee build/crossings.log
 
 test: all tcltest signoff
 	@echo "signoff/pending:"; cat signoff/pending

@@ -166,6 +166,7 @@ set vbp_dc = $&vbp_op
 set vcmi_dc = $&vcmi_op
 
 * normal load, then the test-mode load
+set cases_ok = 1
 foreach test_level 0 1
   * The test-mode load slows the common-mode loop, so its amplify phase runs to the end
   * of a 2 us hold before the nodes are read.
@@ -220,6 +221,7 @@ foreach test_level 0 1
 
   if op_ok = 0
     echo "operating point differs from the transient by over 2 %, no phase margin"
+    set cases_ok = 0
   else
     * inject differential voltage, then current
     alter @vprobep[acmag] = 0.5
@@ -294,9 +296,26 @@ foreach test_level 0 1
     let f_cm_mhz = f_cm / 1e6
     echo "f_dm_mhz = $&f_dm_mhz"
     echo "f_cm_mhz = $&f_cm_mhz"
-    echo "pm_dm_deg = $&pm_dm_deg"
-    echo "pm_cm_deg = $&pm_cm_deg"
+    if $test_level = 0
+      set dm_normal = $&pm_dm_deg
+      set cm_normal = $&pm_cm_deg
+    else
+      set dm_test = $&pm_dm_deg
+      set cm_test = $&pm_cm_deg
+    end
   end
+end
+
+* Print the margins only when both loads gave them, so a load without a figure fails the row.
+if $cases_ok = 1
+  echo "next-stage load: pm_dm $dm_normal deg, pm_cm $cm_normal deg"
+  echo "test-mode load: pm_dm $dm_test deg, pm_cm $cm_test deg"
+  echo "pm_dm_deg = $dm_normal"
+  echo "pm_cm_deg = $cm_normal"
+  echo "pm_dm_deg = $dm_test"
+  echo "pm_cm_deg = $cm_test"
+else
+  echo "a load gave no phase margin, so neither is printed"
 end
 .endc
 .end

@@ -126,6 +126,42 @@ Noise capacitance from a common-mode drive
    capacitance was hidden (Cp of 126 fF against 167 fF on the schematic at tt). The bench now
    drives SP and SN in antiphase through their holds, as the differential noise sees them.
 
+CI time
+-------
+
+The whole-stage transients took most of the CI time, so the function, power and test-mode
+benches now run on the KLU solver with a 5 ns maximum step, and the logic-cells bench on KLU with
+a 1 ns maximum step in place of 0.1 ns, saving only the nodes that it measures. Run one at a time
+through ``signoff sim`` on schematic netlists on a shared 8-core machine, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - ``function`` at tt
+     - 0.423 mV, 771 s
+     - 0.364 mV, 654 s
+   * - ``function`` at ss_cold
+     - 0.61 mV, 795 s
+     - 0.58 mV, 666 s
+   * - ``testmode`` at tt
+     - pin error 0.0007 mV, 7 codes, 2046 s
+     - pin error 0.0007 mV, 7 codes, 1066 s
+   * - ``logic_cells`` at tt
+     - phase gap 2.727 ns, 310 s
+     - phase gap 2.713 ns, 75 s
+
+The forced test-mode residues moved by less than 0.01 mV. The function bench gained less than
+the 1.8 times of a 1.5 us cut, because its time steps are set by the clock and comparator edges.
+The UP and DN overlap of the logic-cells bench, which has no row, reads about 14 mV in place of
+3 mV with any step above 0.1 ns. Device bypass brought the function bench to 506 s but spread its
+residue error to 0.82 mV, so it is not used. In the first whole run with the extracted core
+(run A of the README) the stage configuration took 23 minutes on 8 cores, with the test-mode bench
+at 1162 s and each function corner near 800 s, and every bench run of both configurations added
+up to 150 minutes.
+
 Drawn core
 ----------
 

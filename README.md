@@ -23,50 +23,69 @@ in turn and brings the residue out to a test pin.
 
 ## Results
 
-Every figure below is from schematic netlists (no layout is drawn yet), simulated in ngspice
-through `signoff` on the kit's models. The stage rows come from the whole stage on transistors,
-with the logic that acts during the run. Noise is an estimate from `.noise` in the amplify phase
-plus the sampled kT/C, because ngspice has no periodic noise analysis. Each column is a corner of
-`signoff/armstage.limits.toml`: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and
-85 C, ff_hot 1.9 V and 85 C, with resistors and capacitors at their high corner for ss and low
-for ff.
+The MDAC core (OTA, CMFB, capacitor array and switches) is drawn in Magic and signed off in
+`signoff/mdac_core.toml`: zero DRC errors in KLayout's and Magic's decks, an LVS match against
+`netlist/mdac_core.spice` with its leaves, and the core's own rows below on its extracted netlist
+(capacitance only). Every other block is still a schematic. The stage rows come from the whole
+stage on transistors, with the extracted core inside it and the logic that acts during the run.
+Noise is an estimate from `.noise` in the amplify phase plus the sampled kT/C, because ngspice has
+no periodic noise analysis. Each column is a corner of `signoff/armstage.limits.toml`: tt is 1.8 V
+and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and 85 C, with resistors and
+capacitors at their high corner for ss and low for ff.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
-| residue error, full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.414 | 0.579 | 0.771 | 0.338 | A |
+| residue error, full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.662 | 1.117 | 1.459 | 0.497 | A |
 | wrong sub-ADC decisions | 0 | 0 | 0 | 0 | 0 | A |
 | judged span (mV), conversions | 1000, 128 | 1004, 128 | 1004, 128 | 1004, 128 | 1004, 128 | A |
-| input-referred noise at 85 C, estimate (uV) | 150 | 123.0 | 115.4 | 115.4 | 132.4 | B |
-| differential loop phase margin (deg) | 60 | 88.7 | 88.7 | 88.8 | 88.0 | B |
-| common-mode loop phase margin (deg) | 60 | 97.5 | 97.4 | 96.6 | 97.9 | B |
-| bias start-up (us) | 2.0 | 0.645 | 0.745 | 0.645 | 0.745 | B |
-| core supply power (uW) | 500 at tt | 329.5 | | | | C |
-| test pin against residue, seven codes (mV) | 0.5 at tt | 0.0008 | | | | B |
-| forced codes held and judged | 7 at tt | 7 | | | | B |
-| OTA secant gain over +-0.28 V a side (dB) | 72 at ss_cold (stretch) | 80.9 | 79.0 | 74.9 | 80.7 | B |
-| OTA input gm (mS) | 0.85 (plan) | 1.11 | 1.00 | 0.99 | 1.27 | B |
-| VCMI (mV) | 800 (plan) | 737 | 747 | 752 | 738 | B |
-| largest comparator threshold error (mV) | 10 (plan) | 1.24 | 4.24 | 3.28 | 2.04 | B |
+| input-referred noise at 85 C, estimate (uV) | 150 | 123.9 | 115.9 | 115.9 | 133.5 | A, B |
+| summing-node Cp in the noise estimate (fF) | | 325 | 321 | 321 | 328 | A, B |
+| differential loop phase margin, normal and test-mode load (deg) | 60 | 88.6, 95.5 | 88.5, 103.7 | 88.7, 100.0 | 88.1, 94.0 | A |
+| common-mode loop phase margin, normal and test-mode load (deg) | 60 | 98.5, 92.7 | 98.4, 94.2 | 97.6, 93.5 | 98.7, 92.5 | A |
+| bias start-up (us) | 2.0 | 0.645 | 0.745 | 0.645 | 0.745 | A |
+| core supply power (uW) | 500 at tt | 341.9 | | | | A |
+| test pin against residue, seven codes (mV) | 0.5 at tt | 0.0006 | | | | A |
+| forced codes held and judged | 7 at tt | 7 | | | | A |
+| OTA secant gain over +-0.28 V a side (dB) | 72 at ss_cold (stretch), 68 (plan) | 81.1 | 79.4 | 75.5 | 80.9 | A |
+| OTA input gm (mS) | 0.85 (plan) | 1.11 | 0.99 | 0.98 | 1.28 | A |
+| VCMI (mV) | 800 (plan) | 737 | 747 | 752 | 738 | A |
+| largest comparator threshold error (mV) | 10 (plan) | 1.24 | 4.24 | 3.28 | 2.04 | A |
+| MDAC core alone, residue error (mV) | 1.5 (plan) | 0.543 | 0.859 | 1.167 | 0.449 | C |
 
-The model rows (agreement, DNL, INL, the model side of test mode, SNDR), the logic bench and
-flow, and the drawn and extracted MDAC core are not built yet. They are listed in
-`signoff/pending`, so `signoff run` ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+Rows with fixed-seed mismatch, at tt:
 
-Runs, all on 2026-12-21 on schematic netlists:
-- A: `signoff sim signoff/armstage.toml function`, four corners.
-- B: `signoff run signoff/armstage.toml`, the whole configuration. Its stage benches (function,
-  power, testmode) then used Gear integration, since replaced by a damped trapezoidal rule; the
-  other benches are unchanged since.
-- C: `signoff sim signoff/armstage.toml power --corner tt`.
+| figure | limit | result | run |
+|---|---|---|---|
+| half-unit capacitance, sigma over mean, 32 samples | 0.2 % | 0.059 % | A |
+| comparator threshold error with offset, worst of 8 samples (mV) | 40 | 16.9 | A |
+| DAC step error at the residue, worst of 8 samples, extracted core (mV) | 1.5 | 1.18 | C |
+| stage offset at the residue, 8 samples, extracted core (mV) | none, a converter offset | -13.1 to +7.8, standard deviation 7.0 | C |
+
+The model rows (agreement, DNL, INL, the model side of test mode, SNDR) and the logic bench and
+flow are not built yet. They are listed in `signoff/pending`, so `signoff run
+signoff/armstage.toml` ends `SIGNOFF OPEN`, not `SIGNOFF PASS`. `signoff run
+signoff/mdac_core.toml` ends `SIGNOFF PASS`, with its planted layout fault (the via of one
+half-unit's top plate left out) caught by LVS.
+
+Runs, all on 2026-12-22, with the MDAC core extracted and every other block on its schematic:
+- A: `signoff run signoff/armstage.toml`, the whole configuration. Its noise run at ff_hot gave no
+  figure then, because of a supply-current check since mended (see `doc/design_notes.rst`).
+- B: `signoff sim signoff/armstage.toml noise --corner ff_hot`, after that mend.
+- C: `signoff run signoff/mdac_core.toml`, the whole configuration.
+
+The crossings of the ranges (slow and cold, fast and hot at low supply, passives against
+transistors) are recorded in `doc/crossings.rst`. A picture of the drawn core, made from the built
+GDS by `make layout-png`, is in `doc/mdac_core_layout.png`.
 
 ## Use
 
-You need the machine's tools on PATH: xschem, ngspice, Yosys, tclsh with tcllib, make, and
-`signoff`, the sign-off command that this project is judged by. The PDK is sky130A under
-`PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it needs (make, tcl,
-tcllib) and checks that the other tools are there.
+You need the machine's tools on PATH: xschem, ngspice, Yosys, Magic, netgen, KLayout, tclsh with
+tcllib, make, and `signoff`, the sign-off command that this project is judged by. The PDK is
+sky130A under `PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it needs
+(make, tcl, tcllib) and checks that the other tools are there.
 
-Build the netlists and run the stage at the typical corner on transistors:
+Build the netlists, the logic and the layout of the MDAC core (build/layout/mdac_core.gds), and
+run the stage at the typical corner on transistors:
 
     make stage
 
@@ -76,7 +95,13 @@ Build everything from source, run the Tcl tests and `signoff run` on every confi
     make test
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means every
-failure is on the list in `signoff/pending`, which CI prints.
+failure is on the list in `signoff/pending`, which CI prints. The configurations run side by
+side, each output line tagged with the configuration's name, and each bench's run time and their
+sum are printed at the end.
+
+Two targets run outside CI: `make crossings` runs each block's shortest bench at the crossings of
+the ranges (`sweeps/crossings.toml`), and `make layout-png` draws `doc/mdac_core_layout.png`
+from the built layout.
 
 ## Top ports
 
@@ -110,9 +135,11 @@ number of comparators above their thresholds less three.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
 | `netlist/` | hand-written SPICE above the leaves: mdac_core, subadc, armstage_core, armstage |
+| `layout/` | Magic scripts of the MDAC core: the array with its switches, the OTA with its CMFB, the joined core |
 | `rtl/` | test_seq in SystemVerilog |
 | `benches/` | ngspice testbenches |
-| `scripts/` | Tcl measurements, the gate-to-SPICE converter, the Yosys script |
+| `scripts/` | Tcl measurements, the gate-to-SPICE converter, the Yosys script, the layout picture |
 | `tests/` | tcltest files, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (the stage, and the drawn core), the locked limits and the pending list |
+| `sweeps/` | the configuration of the crossings, run outside CI |
+| `doc/` | design review, design notes, the crossings and the layout picture |
