@@ -173,6 +173,11 @@ Port labels from inside a namespace
    global level. The top-level script calls it as ``port make``, and its own label procedure is
    named ``core_port`` so that it does not hide Magic's command.
 
+Metal3 beside the CMFB capacitors
+   Magic's full rules keep unrelated metal3 1.34 um from a capacitor's capm (capm.11), which
+   KLayout's deck does not ask. The four CMFB capacitors of the amplifier are therefore placed
+   9.6 um apart, with their top plates reached through metal4 tabs.
+
 Unequal units in the first array wiring
    The first drawn array ran the summing-node stripes over the bottom-plate channels. Each unit
    then had 7.56 to 8.38 fF of wiring to its own summing node and 0.03 to 1.08 fF to the other
