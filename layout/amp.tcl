@@ -2,7 +2,7 @@
 
 namespace eval amp {}
 
-# define drawing helpers
+# define drawing procedures
 
 proc amp::rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
