@@ -64,12 +64,20 @@ tcltest:
 
 # Run the configurations side by side, each line tagged with its name, then repeat each
 # verdict. A configuration's exit status is kept in a file because a pipe would hide it.
+# The cores are shared out so that the two runs never ask for more than the machine has,
+# which would stretch every bench's run time.
+CORES := $(shell nproc)
+JOBS_mdac_core := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+JOBS_armstage := $(shell echo $$(( $(CORES) - $(JOBS_mdac_core) > 1 ? $(CORES) - $(JOBS_mdac_core) : 1 )))
+
 signoff: all
 	@mkdir -p build && rm -f $(patsubst signoff/%.toml,build/%.status,$(CONFIGS))
-	@for config in $(CONFIGS); do \
+	@for entry in $(foreach config,$(CONFIGS),$(config):$(or $(JOBS_$(basename $(notdir $(config)))),$(CORES))); do \
+		config=$${entry%%:*}; \
+		jobs=$${entry##*:}; \
 		name=$$(basename $$config .toml); \
-		echo "signoff run $$config"; \
-		{ signoff run $$config; echo $$? > build/$$name.status; } 2>&1 | sed -u "s/^/[$$name] /" & \
+		echo "signoff run $$config -j $$jobs"; \
+		{ signoff run $$config -j $$jobs; echo $$? > build/$$name.status; } 2>&1 | sed -u "s/^/[$$name] /" & \
 	done; \
 	wait; \
 	$(MAKE) --no-print-directory bench-times; \

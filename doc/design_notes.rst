@@ -160,7 +160,10 @@ The UP and DN overlap of the logic-cells bench, which has no row, reads about 14
 residue error to 0.82 mV, so it is not used. In the first whole run with the extracted core
 (run A of the README) the stage configuration took 23 minutes on 8 cores, with the test-mode bench
 at 1162 s and each function corner near 800 s, and every bench run of both configurations added
-up to 150 minutes.
+up to 150 minutes. A clean-clone CI run of 2026-12-22 with both configurations side by side took
+25 minutes on 8 cores and printed 197.8 minutes of summed bench time, 138 minutes of CPU. The sum
+was stretched because each configuration asked for every core, so the Makefile now shares the
+cores out, three quarters to the stage and a quarter to the drawn core.
 
 Drawn core
 ----------
