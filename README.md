@@ -96,8 +96,8 @@ Build everything from source, run the Tcl tests and `signoff run` on every confi
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means every
 failure is on the list in `signoff/pending`, which CI prints. The configurations run side by
-side, each output line tagged with the configuration's name, and each bench's run time and their
-sum are printed at the end.
+side on shares of the machine's cores, each output line tagged with the configuration's name, and
+each bench's run time and their sum are printed at the end, with the wall time of the whole run.
 
 Two targets run outside CI: `make crossings` runs each block's shortest bench at the crossings of
 the ranges (`sweeps/crossings.toml`), and `make layout-png` draws `doc/mdac_core_layout.png`
