@@ -66,6 +66,18 @@ proc amp::ring {tap x1 y1 x2 y2} {
     rect m1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
 }
 
+# generate a kit device and place its cell with the origin on (x, y)
+proc amp::generate {name x y device args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$device $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+    select clear
+}
+
 # place a kit transistor with its channel centred on (x, y), gate contacts on both, top or bottom.
 # The generator centres the whole cell, so a one-sided device is shifted to put the channel on y.
 proc amp::mos {name device x y w l nf {contacts both}} {
@@ -76,14 +88,7 @@ proc amp::mos {name device x y w l nf {contacts both}} {
     set origin $y
     if {$contacts eq "top"} { set origin [expr {$y + $shift}] }
     if {$contacts eq "bottom"} { set origin [expr {$y - $shift}] }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$device $name w $w l $l nf $nf guard 0 topc $top botc $bottom
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $origin]
-    identify $name
-    select clear
+    generate $name $x $origin $device w $w l $l nf $nf guard 0 topc $top botc $bottom
     set ::amp::device($name) [dict create x $x y $y w $w l $l nf $nf \
         pitch [expr {$l + 0.29}] poly_gap [expr {$pmos ? 0.32 : 0.275}] \
         pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]]
@@ -533,14 +538,7 @@ proc amp::draw {} {
     set caps {C3 SA1 SB1 1 C1 RESP CMFB 5 C2 RESN CMFB 9 C4 SA2 SB2 13}
     foreach {name top bottom slot} $caps {
         set x [expr {$x_column0 + $column_pitch * $slot}]
-        box [format %.3fum $x] [format %.3fum $y_cap] [format %.3fum $x] [format %.3fum $y_cap]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l 5
-        set def [instance list celldef $name]
-        select cell $name
-        delete
-        getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y_cap]
-        identify $name
-        select clear
+        generate $name $x $y_cap sky130_fd_pr__cap_mim_m3_1 w 5 l 5
         set xt [expr {$x - $column_pitch}]
         set xb [expr {$x + $column_pitch}]
         set ytab [expr {$y_cap - 4.1}]
