@@ -168,8 +168,11 @@ cores out, three quarters to the stage and a quarter to the drawn core.
 Drawn core
 ----------
 
-These notes come from the drawn MDAC core. Its figures are from the extracted core (capacitance
-only) unless a note says otherwise.
+These notes come from the drawn MDAC core. Their figures come from runs of 2026-12-22 on the
+extracted core (capacitance only), with every other block on its schematic: ``signoff sim
+signoff/mdac_core.toml mdac_step`` for the core alone, ``signoff sim signoff/armstage.toml BENCH``
+or run A of the README for the others, at the corner named, and ``signoff extract`` for the wiring
+capacitances.
 
 Port labels from inside a namespace
    Called as ``::port make``, Magic's port command fails with an empty message, even at the

@@ -1,17 +1,9 @@
 # MDAC step bench figures
 source [file join [file dirname [info script]] step_figures.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "SIGNOFF_DIR is not set"
-    exit 1
-}
-
-if {[catch {
+stage::post mdac_step {
     set records [stage::read_records [file join $env(SIGNOFF_DIR) steps.txt] $steps::record_fields]
     set figures [steps::figures $records]
-} message]} {
-    puts stderr "mdac_step: $message"
-    exit 1
 }
 
 # report each step, then the figures

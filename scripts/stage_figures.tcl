@@ -133,3 +133,16 @@ proc stage::check_bias {record {vcmi_range {0.50 0.85}} {cm_range {0.85 0.95}}} 
     }
     return ok
 }
+
+# Run a post script's body at the global level in the bench's run folder, and leave with a
+# message and a non-zero status when the folder is not given or the body fails
+proc stage::post {bench body} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+}

@@ -1,17 +1,9 @@
 # Test-mode bench figures
 source [file join [file dirname [info script]] testmode_figures.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "SIGNOFF_DIR is not set"
-    exit 1
-}
-
-if {[catch {
+stage::post testmode {
     set rows [testmode::read_table [file join $env(SIGNOFF_DIR) testmode.txt] $testmode::columns]
     set figures [testmode::figures $rows]
-} message]} {
-    puts stderr "testmode: $message"
-    exit 1
 }
 
 # report each hold, then the figures

@@ -1,18 +1,10 @@
 # Sub-ADC threshold bench figures
 source [file join [file dirname [info script]] threshold_figures.tcl]
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "SIGNOFF_DIR is not set"
-    exit 1
-}
-
 # judge from the third conversion, after the latches have settled
-if {[catch {
+stage::post thresholds {
     set records [thresholds::read_records [file join $env(SIGNOFF_DIR) thresholds.txt]]
     set figures [thresholds::figures $records 2]
-} message]} {
-    puts stderr "thresholds: $message"
-    exit 1
 }
 
 # report each comparator, then the figures

@@ -148,4 +148,39 @@ test bias-check {a summing-node bias off its range fails, a good one passes} -bo
     list [stage::check_bias $good] [catch {stage::check_bias $bad}]
 } -result {ok 1}
 
+# Run a post script in a child tclsh and return its status and first error line
+proc run_post {script folder} {
+    set path [file join [file dirname [file normalize [info script]]] .. scripts $script]
+    if {$folder eq ""} {
+        set command [list env -u SIGNOFF_DIR [info nameofexecutable] $path]
+    } else {
+        set command [list env SIGNOFF_DIR=$folder [info nameofexecutable] $path]
+    }
+    set status [catch {exec {*}$command} output]
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+test post-no-folder {a post script without its run folder fails} -body {
+    run_post function_post.tcl ""
+} -result {1 {SIGNOFF_DIR is not set}}
+
+test post-empty-folder {a post script whose record is missing fails and names its bench} -body {
+    set folder [makeDirectory empty_run]
+    lassign [run_post function_post.tcl $folder] status message
+    list $status [string match "function: no record file*" $message]
+} -result {1 1}
+
+test post-known-record {a post script prints the figures of a good record} -body {
+    set folder [makeDirectory good_run]
+    set channel [open [file join $folder conversions.txt] w]
+    puts $channel "# n x_mv res_mv vref_mv d2 d1 d0 vdd vcmi cm"
+    foreach record [staircase] {
+        puts $channel [join [dict values $record]]
+    }
+    close $channel
+    set path [file join [file dirname [file normalize [info script]]] .. scripts function_post.tcl]
+    set output [exec env SIGNOFF_DIR=$folder [info nameofexecutable] $path]
+    regexp -inline {residue_err_mv = \S+} $output
+} -result {{residue_err_mv = 0}}
+
 cleanupTests
