@@ -1,0 +1,99 @@
+// armstage model runner
+
+`timescale 1ns / 1ps
+
+module model_run;
+
+    localparam real PeriodNs = 100.0;
+    localparam real SampleEndNs = 46.0;
+    localparam real AmplifyStartNs = 50.0;
+    localparam real AmplifyEndNs = 97.0;
+
+    logic       ph1e, ph2, hold, test;
+    logic [6:1] forced;
+    real        vin, vref, res;
+    logic [2:0] d;
+    logic [9:0] code;
+
+    real x_mv[$];
+    real vref_mv[$];
+    int  forced_k[$];
+
+    armstage_model stage (
+        .PH1E(ph1e), .PH2(ph2), .HOLD(hold), .TEST(test), .F(forced),
+        .VIN(vin), .VREF(vref), .RES(res), .D(d), .CODE(code)
+    );
+
+    // Read one conversion a line
+    task automatic read_inputs(string path);
+        int    file, line_number, count, k;
+        string line, x_text, vref_text, forced_text, extra;
+        real   x_value, vref_value;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "%s: cannot open the input file", path);
+        line_number = 0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            count = $sscanf(line, "%s %s %s %s", x_text, vref_text, forced_text, extra);
+            if (count <= 0 || x_text.substr(0, 0) == "#") continue;
+            if (count != 3) $fatal(1, "%s:%0d: expected x_mv, vref_mv and a forced code", path, line_number);
+            if ($sscanf(x_text, "%f%s", x_value, extra) != 1)
+                $fatal(1, "%s:%0d: x_mv is not a number: %s", path, line_number, x_text);
+            if ($sscanf(vref_text, "%f%s", vref_value, extra) != 1 || vref_value <= 0.0)
+                $fatal(1, "%s:%0d: vref_mv is not a positive number: %s", path, line_number, vref_text);
+            if (forced_text == "none") begin
+                k = 99;
+            end else if ($sscanf(forced_text, "%d%s", k, extra) != 1 || k < -3 || k > 3) begin
+                $fatal(1, "%s:%0d: forced code is neither -3 to 3 nor none: %s", path, line_number,
+                       forced_text);
+            end
+            x_mv.push_back(x_value);
+            vref_mv.push_back(vref_value);
+            forced_k.push_back(k);
+        end
+        $fclose(file);
+        if (x_mv.size() == 0) $fatal(1, "%s: no conversions", path);
+    endtask
+
+    initial begin
+        string input_path, output_path;
+        int    file;
+
+        ph1e = 1'b0;
+        ph2 = 1'b0;
+        hold = 1'b0;
+        test = 1'b0;
+        forced = '0;
+        vin = 0.0;
+        vref = 0.5;
+
+        if (!$value$plusargs("inputs=%s", input_path)) $fatal(1, "no +inputs=FILE");
+        if (!$value$plusargs("outputs=%s", output_path)) $fatal(1, "no +outputs=FILE");
+        read_inputs(input_path);
+        file = $fopen(output_path, "w");
+        if (file == 0) $fatal(1, "%s: cannot write the output file", output_path);
+        $fdisplay(file, "# x_mv k res_mv code");
+        $fdisplay(file, "# conversions %0d", x_mv.size());
+
+        // Run each conversion in one 100 ns period
+        for (int n = 0; n < x_mv.size(); n++) begin
+            vin = x_mv[n] / 1000.0;
+            vref = vref_mv[n] / 1000.0;
+            test = forced_k[n] != 99;
+            forced = test ? 6'((1 << (forced_k[n] + 3)) - 1) : '0;
+            ph1e = 1'b1;
+            #(SampleEndNs) ph1e = 1'b0;
+            #(AmplifyStartNs - SampleEndNs) ph2 = 1'b1;
+            #(AmplifyEndNs - AmplifyStartNs);
+            $fdisplay(file, "%.9f %0d %.9f %0d", x_mv[n], int'(d) - 3, res * 1000.0, code);
+            ph2 = 1'b0;
+            #(PeriodNs - AmplifyEndNs);
+        end
+
+        $fdisplay(file, "# end");
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
