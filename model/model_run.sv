@@ -56,8 +56,23 @@ module model_run;
         if (x_mv.size() == 0) $fatal(1, "%s: no conversions", path);
     endtask
 
+    // Fill the inputs with a ramp of free-running conversions
+    task automatic make_ramp(string spec);
+        real start_mv, step_mv, ramp_vref_mv;
+        int  points;
+        string extra;
+        if ($sscanf(spec, "%f,%f,%d,%f%s", start_mv, step_mv, points, ramp_vref_mv, extra) != 4
+                || points <= 0 || ramp_vref_mv <= 0.0)
+            $fatal(1, "+ramp wants START_MV,STEP_MV,POINTS,VREF_MV, not %s", spec);
+        for (int n = 0; n < points; n++) begin
+            x_mv.push_back(start_mv + n * step_mv);
+            vref_mv.push_back(ramp_vref_mv);
+            forced_k.push_back(99);
+        end
+    endtask
+
     initial begin
-        string input_path, output_path;
+        string input_path, output_path, ramp_spec;
         int    file;
 
         ph1e = 1'b0;
@@ -68,9 +83,14 @@ module model_run;
         vin = 0.0;
         vref = 0.5;
 
-        if (!$value$plusargs("inputs=%s", input_path)) $fatal(1, "no +inputs=FILE");
         if (!$value$plusargs("outputs=%s", output_path)) $fatal(1, "no +outputs=FILE");
-        read_inputs(input_path);
+        if ($value$plusargs("inputs=%s", input_path)) begin
+            read_inputs(input_path);
+        end else if ($value$plusargs("ramp=%s", ramp_spec)) begin
+            make_ramp(ramp_spec);
+        end else begin
+            $fatal(1, "no +inputs=FILE or +ramp=START_MV,STEP_MV,POINTS,VREF_MV");
+        end
         file = $fopen(output_path, "w");
         if (file == 0) $fatal(1, "%s: cannot write the output file", output_path);
         $fdisplay(file, "# x_mv k res_mv code");
