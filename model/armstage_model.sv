@@ -42,6 +42,7 @@ module armstage_model (
     real        v_p, v_n;
     int         noise_seed;
     bit         noise_on;
+    bit         loaded = 1'b0;
 
     logic ph1e_int, ph2_int;
 
@@ -167,11 +168,12 @@ module armstage_model (
 
     // Ideal 8-bit backend after the stage
     function logic [9:0] convert(real residue, real vref, int code_k);
-        int backend, total;
+        real backend;
+        int  total;
         backend = $floor((residue + vref) * 256.0 / (2.0 * vref));
-        if (backend < 0) backend = 0;
-        if (backend > 255) backend = 255;
-        total = 128 * (code_k + 3) + backend;
+        if (backend < 0.0) backend = 0.0;
+        if (backend > 255.0) backend = 255.0;
+        total = 128 * (code_k + 3) + int'(backend);
         if (total < 0) total = 0;
         if (total > 1023) total = 1023;
         return total[9:0];
@@ -202,10 +204,12 @@ module armstage_model (
         RES = 0.0;
         D = 3'd3;
         CODE = 10'd512;
+        loaded = 1'b1;
     end
 
-    // Sample and decide
-    always @(negedge ph1e_int) begin
+    // Sample and decide. A clock edge at time zero that comes before the parameters are
+    // loaded is ignored.
+    always @(negedge ph1e_int) if (loaded) begin
         x = VIN;
         if (noise_on) x += noise_uv * 1e-6 * $dist_normal(noise_seed, 0, 1000000) / 1e6;
         if (TEST) begin
@@ -217,7 +221,7 @@ module armstage_model (
     end
 
     // Amplify, each side charging its own feedback capacitor
-    always @(posedge ph2_int) begin
+    always @(posedge ph2_int) if (loaded) begin
         v_p = (total_p * x / 2.0 - weight_p[thermometer] * VREF / 2.0) / cf_p;
         v_n = (-total_n * x / 2.0 + weight_n[thermometer] * VREF / 2.0) / cf_n;
         RES = (v_p * gain_p - v_n * gain_n) * settling + offset_mv / 1000.0;

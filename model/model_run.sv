@@ -8,6 +8,7 @@ module model_run;
     localparam real SampleEndNs = 46.0;
     localparam real AmplifyStartNs = 50.0;
     localparam real AmplifyEndNs = 97.0;
+    localparam int  NotForced = 99;
 
     logic       ph1e, ph2, hold, test;
     logic [6:1] forced;
@@ -43,7 +44,7 @@ module model_run;
             if ($sscanf(vref_text, "%f%s", vref_value, extra) != 1 || vref_value <= 0.0)
                 $fatal(1, "%s:%0d: vref_mv is not a positive number: %s", path, line_number, vref_text);
             if (forced_text == "none") begin
-                k = 99;
+                k = NotForced;
             end else if ($sscanf(forced_text, "%d%s", k, extra) != 1 || k < -3 || k > 3) begin
                 $fatal(1, "%s:%0d: forced code is neither -3 to 3 nor none: %s", path, line_number,
                        forced_text);
@@ -67,7 +68,7 @@ module model_run;
         for (int n = 0; n < points; n++) begin
             x_mv.push_back(start_mv + n * step_mv);
             vref_mv.push_back(ramp_vref_mv);
-            forced_k.push_back(99);
+            forced_k.push_back(NotForced);
         end
     endtask
 
@@ -100,7 +101,7 @@ module model_run;
         for (int n = 0; n < x_mv.size(); n++) begin
             vin = x_mv[n] / 1000.0;
             vref = vref_mv[n] / 1000.0;
-            test = forced_k[n] != 99;
+            test = forced_k[n] != NotForced;
             forced = test ? 6'((1 << (forced_k[n] + 3)) - 1) : '0;
             ph1e = 1'b1;
             #(SampleEndNs) ph1e = 1'b0;
