@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic layout stage tcltest signoff bench-times crossings layout-png test clean
+.PHONY: all netlists logic layout stage tcltest signoff bench-times crossings model-sweep logic-bench flow layout-png test clean
 
 all: netlists logic layout
 
@@ -106,6 +106,21 @@ bench-times:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	set -o pipefail; signoff run sweeps/crossings.toml --only spec -v | tee build/crossings.log
+
+# the model's linearity over many mismatch samples, outside CI
+SWEEP_SAMPLES ?= 200
+model-sweep: all
+	set -o pipefail; signoff sim signoff/armstage.toml linearity --corner tt --samples $(SWEEP_SAMPLES) \
+		-j $(CORES) --out build/model_sweep | tee build/model_sweep.log
+	set -o pipefail; tclsh scripts/sweep_yield.tcl build/model_sweep/spec/values.csv dnl 0.5 inl 1.0 \
+		| tee -a build/model_sweep.log
+
+# test_seq in Icarus around the model, and through the kit's OpenROAD flow
+logic-bench:
+	mkdir -p build/logic_bench && SIGNOFF_DIR=$(CURDIR)/build/logic_bench tclsh scripts/logic_bench.tcl
+
+flow:
+	mkdir -p build/flow && SIGNOFF_DIR=$(CURDIR)/build/flow tclsh scripts/flow.tcl
 
 test: all tcltest signoff
 	@echo "signoff/pending:"; cat signoff/pending

@@ -11,8 +11,8 @@ xrlow low_src low sky130_fd_pr__res_generic_po w=1 l=20
 vddcore vdd_core 0 {vdd}
 
 * drive the references through 20 ohm
-vrefp refp_src 0 1.15
-vrefn refn_src 0 0.65
+vrefp refp_src 0 dc 1.15 ac 0
+vrefn refn_src 0 dc 0.65 ac 0
 xrrefp refp_src refp sky130_fd_pr__res_generic_po w=5 l=2
 xrrefn refn_src refn sky130_fd_pr__res_generic_po w=5 l=2
 

@@ -32,7 +32,7 @@ xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
 xdut vdd 0 vinp vinn refp refn resp resn testp testn ph1 ph1e ph2
 + d2 d1 d0 en test trim1 trim0 armstage
 
-.save vdd xdut.hold resp resn testp testn d2 d1 d0
+.save vdd xdut.hold resp resn testp testn d2 d1 d0 vinp vinn refp refn
 * Damp the trapezoidal rule: undamped, the input pins behind their source resistors ring by
 * +-0.4 mV from one time point to the next, which would pass for sampled input.
 .option xmu=0.4
@@ -52,8 +52,10 @@ let supply = v(vdd)
 let bit2 = v(d2)
 let bit1 = v(d1)
 let bit0 = v(d0)
+let vin_mv = 1000*(v(vinp) - v(vinn))
+let vref_mv = 1000*(v(refp) - v(refn))
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.txt hold res_mv pin_mv supply bit2 bit1 bit0
+wrdata testmode.txt hold res_mv pin_mv supply bit2 bit1 bit0 vin_mv vref_mv
 .endc
 .end

@@ -2,7 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] stage_figures.tcl]
 
 namespace eval testmode {
-    variable columns {time hold res_mv pin_mv supply bit2 bit1 bit0}
+    variable columns {time hold res_mv pin_mv supply bit2 bit1 bit0 vin_mv vref_mv}
     # forced codes D = k + 3 in the order the sequencer runs them
     variable expected_codes {0 1 2 3 4 5 6}
 }
@@ -113,4 +113,57 @@ proc testmode::figures {rows {window 100e-9}} {
         lappend details [list $rise $fall $code $res $hold_error]
     }
     return [dict create pin_err_mv $worst codes $codes holds $details]
+}
+
+# Model inputs of every complete hold: the input sampled at the fall of PH1E, 4 ns before
+# HOLD rises with PH2, the reference at the end of the hold, and the code that the hold shows
+proc testmode::model_inputs {rows {window 100e-9}} {
+    set inputs {}
+    foreach hold [hold_windows $rows] {
+        lassign $hold rise fall
+        set sampled [row_at $rows [expr {$rise - 4e-9}]]
+        set judged [row_at $rows [expr {$fall - $window / 2}]]
+        lassign $judged - - - - supply d2 d1 d0 - vref_mv
+        set k [expr {[stage::output_code $d2 $d1 $d0 $supply] - 3}]
+        lappend inputs [list [lindex $sampled 8] $vref_mv $k]
+    }
+    if {[llength $inputs] == 0} {
+        error "HOLD never completes a hold"
+    }
+    return $inputs
+}
+
+# Largest difference of the internal residue in the last window of each hold from the
+# model's residue for that hold's input and code
+proc testmode::model_error {rows model_records {window 100e-9}} {
+    set windows [hold_windows $rows]
+    if {[llength $windows] != [llength $model_records]} {
+        error "[llength $windows] holds against [llength $model_records] model conversions"
+    }
+    set worst 0.0
+    set details {}
+    foreach hold $windows model $model_records {
+        lassign $hold rise fall
+        lassign $model x_mv k model_res
+        set hold_error 0.0
+        set samples 0
+        foreach row $rows {
+            lassign $row time - res
+            if {$time >= $fall - $window && $time < $fall} {
+                set difference [expr {abs($res - $model_res)}]
+                if {$difference > $hold_error} {
+                    set hold_error $difference
+                }
+                incr samples
+            }
+        }
+        if {$samples == 0} {
+            error "no samples in the last [expr {$window * 1e9}] ns of the hold ending at $fall s"
+        }
+        if {$hold_error > $worst} {
+            set worst $hold_error
+        }
+        lappend details [list $x_mv $k $model_res $hold_error]
+    }
+    return [dict create model_err_mv $worst holds $details]
 }

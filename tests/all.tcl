@@ -2,7 +2,10 @@
 package require tcltest
 namespace import tcltest::*
 
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+# Keep the tests' scratch folders in the build tree
+set scratch [file join [file dirname [file dirname [file normalize [info script]]]] build tcltest]
+file mkdir $scratch
+configure -testdir [file dirname [file normalize [info script]]] -tmpdir $scratch -singleproc 1 {*}$argv
 
 # report each file as it runs, and fail on any failed test
 proc tcltest::cleanupTestsHook {} {

@@ -13,6 +13,14 @@ proc waveform {holds offsets {stop 3e-6}} {
         set hold 0.0
         set code 3
         set res 0.0
+        set input 0.0
+        foreach h $holds {
+            lassign $h rise - - residue
+            if {$time < $rise} {
+                set input [expr {$residue / 4.0}]
+                break
+            }
+        }
         foreach h $holds {
             lassign $h rise fall forced residue
             if {$time >= $rise && $time < $fall} {
@@ -32,7 +40,7 @@ proc waveform {holds offsets {stop 3e-6}} {
         foreach weight {4 2 1} {
             lappend bits [expr {($code & $weight) ? 1.8 : 0.0}]
         }
-        lappend rows [list $time $hold $res $pin 1.8 {*}$bits]
+        lappend rows [list $time $hold $res $pin 1.8 {*}$bits $input 500.0]
     }
     return $rows
 }
@@ -107,5 +115,29 @@ test read-wrong-header {a table with other columns fails} -body {
 test read-garbled {a field that is no number fails} -body {
     testmode::read_table [file join $cases garbled.txt] $testmode::columns
 } -returnCodes error -match glob -result {*not a number: x}
+
+test model-inputs {each hold's input before its rise, reference and code} -body {
+    testmode::model_inputs [waveform $two_holds {}]
+} -result {{100.0 500.0 -3} {100.0 500.0 -2}}
+
+test model-error-worst {the larger model error wins in either order} -body {
+    set rows [waveform $two_holds {}]
+    set first [testmode::model_error $rows {{100.0 -3 400.3} {100.0 -2 399.9}}]
+    set second [testmode::model_error $rows {{100.0 -3 399.9} {100.0 -2 400.3}}]
+    list [format %.3f [dict get $first model_err_mv]] [format %.3f [dict get $second model_err_mv]]
+} -result {0.300 0.300}
+
+test model-error-sign {a model residue of the other sign shows in full} -body {
+    set rows [waveform $two_holds {}]
+    format %.1f [dict get [testmode::model_error $rows {{100.0 -3 -400.0} {100.0 -2 400.0}}] model_err_mv]
+} -result 800.0
+
+test model-error-count {a model conversion missing for a hold fails} -body {
+    testmode::model_error [waveform $two_holds {}] {{100.0 -3 400.0}}
+} -returnCodes error -match glob -result {2 holds against 1 model conversions}
+
+test model-inputs-no-hold {a waveform with no hold gives no model input} -body {
+    testmode::model_inputs [waveform {} {}]
+} -returnCodes error -match glob -result {HOLD never completes*}
 
 cleanupTests

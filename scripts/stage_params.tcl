@@ -1,0 +1,208 @@
+# Stage model parameters from block simulations
+
+namespace eval params {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable units {1 2 3 4 5 6}
+    # settling time of the residue, PH2i high to the judging time at 96 ns
+    variable amplify_ns 45.5
+}
+
+# Subcircuit names that a netlist file defines
+proc params::subcircuits {path} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {- name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# Write a deck for the run's corner and sample. The run's header and cells take the place
+# of any include whose subcircuits the run's netlist defines, such as the drawn core's
+# schematic, and $ROOT becomes the project's root.
+proc params::assemble {deck target {extra {}}} {
+    variable root
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set, so $deck has no models or cells"
+        }
+    }
+    if {![file readable $deck]} {
+        error "no deck $deck"
+    }
+    set supplied [subcircuits $::env(SIGNOFF_NETLIST)]
+    set channel [open $deck r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set output [list [lindex $lines 0] \
+        ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    lappend output {*}$extra
+    foreach line [lrange $lines 1 end] {
+        set line [string map [list {$ROOT} $root] $line]
+        if {[regexp -nocase {^\s*\.(lib|temp)\s} $line]} {
+            error "$deck loads its own models or sets its own temperature: $line"
+        }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
+            set defined [subcircuits $path]
+            set present [lmap name $defined {expr {$name in $supplied ? $name : [continue]}}]
+            if {[llength $defined] > 0 && [llength $present] == [llength $defined]} {
+                continue
+            }
+            if {[llength $present] > 0} {
+                error "$path defines [join $present {, }] beside subcircuits the run does not supply"
+            }
+        }
+        lappend output $line
+    }
+    set channel [open $target w]
+    puts $channel [join $output \n]
+    close $channel
+    return $target
+}
+
+# Run one deck in a folder with the simulator settings of the sign-off deck runs: one
+# thread, the HSPICE and PSPICE compatibility mode in which the kit's models are read, and
+# no model parameter check, which stops some binned models of the kit's cells at the slow
+# corner. Any ngspice error voids the run.
+proc params::simulate {deck folder} {
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+    set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
+
+    puts "simulating $name"
+    set start [clock seconds]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} message]
+    if {$status} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR)\y|\merror:} $line]} {
+            error "ngspice reported an error in $deck, see $log: [string trim $line]"
+        }
+    }
+    puts "simulated $name in [expr {[clock seconds] - $start}] s"
+    return $text
+}
+
+# Figures printed as name = number
+proc params::read_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (.*)$} [string trim $line] -> name value]} {
+            set value [string trim $value]
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$name is not a number: '$value'"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Pick named figures, every one of which must be there
+proc params::require {figures names} {
+    set picked [dict create]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "the parameter run printed no $name"
+        }
+        dict set picked $name [dict get $figures $name]
+    }
+    return $picked
+}
+
+# Capacitances of each side from the sampling capacitance, the node capacitance and the
+# unit weights. A unit's weight is its residue change over the reference change plus the
+# summing-node change times C_node / C_f, because the summing node moves a little too.
+proc params::capacitances {figures} {
+    variable units
+    set result [dict create]
+    foreach side {p n} {
+        set c_side [dict get $figures c_side_${side}_ff]
+        set c_node [dict get $figures c_node_${side}_ff]
+        if {$c_side <= 0 || $c_node <= $c_side} {
+            error "side [string toupper $side]: node capacitance $c_node fF is not above sampling capacitance $c_side fF"
+        }
+        set weights {}
+        foreach unit $units {
+            lappend weights [dict get $figures ratio_$side$unit]
+        }
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set feedback [expr {$c_side / (1.0 + [tcl::mathop::+ {*}$weights])}]
+            set weights {}
+            foreach unit $units {
+                lappend weights [expr {[dict get $figures ratio_$side$unit]
+                    + $c_node / $feedback * [dict get $figures summing_$side$unit]}]
+            }
+        }
+        set feedback [expr {$c_side / (1.0 + [tcl::mathop::+ {*}$weights])}]
+        dict set result cf_${side}_ff $feedback
+        foreach unit $units weight $weights {
+            if {$weight <= 0} {
+                error "unit $unit of side [string toupper $side] has weight $weight"
+            }
+            dict set result cu_$side${unit}_ff [expr {$weight * $feedback}]
+        }
+        dict set result cp_${side}_ff [expr {$c_node - $c_side}]
+    }
+    return $result
+}
+
+# Model parameters, less the offset, from the figures of both parameter decks
+proc params::from_figures {core thresholds} {
+    variable units
+    variable amplify_ns
+    set names {a0 tau_ns c_side_p_ff c_side_n_ff c_node_p_ff c_node_n_ff}
+    foreach unit $units {
+        lappend names ratio_p$unit ratio_n$unit summing_p$unit summing_n$unit
+    }
+    set core [require $core $names]
+    set parameters [capacitances $core]
+    if {[dict get $core a0] <= 1} {
+        error "OTA gain [dict get $core a0] is not an amplifier's"
+    }
+    if {[dict get $core tau_ns] <= 0} {
+        error "time constant [dict get $core tau_ns] ns is not positive"
+    }
+    dict set parameters a0 [dict get $core a0]
+    dict set parameters tau_ns [dict get $core tau_ns]
+    dict set parameters t_amp_ns $amplify_ns
+    foreach unit $units {
+        set threshold [dict get [require $thresholds thr$unit] thr$unit]
+        if {abs($threshold) >= 699} {
+            error "threshold $unit at $threshold mV lies at the end of its bracket"
+        }
+        dict set parameters thr${unit}_mv $threshold
+    }
+    return $parameters
+}
+
+# Run both parameter decks in a folder and return the model's parameters with the
+# operating-point gain, and the three transient conversions at code 0 (about +250 mV,
+# -250 mV and zero residue) that set the effective gain and the offset
+proc params::measure {folder} {
+    variable root
+    file mkdir $folder
+    set core_deck [assemble [file join $root benches stage_params.sp] \
+        [file join $folder stage_params.sp]]
+    set threshold_deck [assemble [file join $root benches stage_thresholds.sp] \
+        [file join $folder stage_thresholds.sp]]
+    set core [read_figures [simulate $core_deck $folder]]
+    set thresholds [read_figures [simulate $threshold_deck $folder]]
+    set parameters [from_figures $core $thresholds]
+    set points [require $core {x1_mv res1_mv vref1_mv x2_mv res2_mv vref2_mv x3_mv res3_mv vref3_mv}]
+    dict set points a0_op [dict get $core a0]
+    return [list $parameters $points]
+}

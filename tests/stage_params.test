@@ -1,0 +1,170 @@
+# Stage parameter extraction tests
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts stage_params.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases stage_params]
+set scratch [makeDirectory stage_params_run]
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Figures of a core whose six units weigh exactly half of the feedback pair. The summing
+# node moves by `move` per volt of reference, which the printed ratio leaves out.
+proc core_figures {{move 0.0} {side_ff 1400.0} {node_ff 1700.0}} {
+    set figures [dict create a0 10000 tau_ns 5.0]
+    foreach side {p n} {
+        dict set figures c_side_${side}_ff $side_ff
+        dict set figures c_node_${side}_ff $node_ff
+        set feedback [expr {$side_ff / 4.0}]
+        foreach unit {1 2 3 4 5 6} {
+            dict set figures summing_$side$unit $move
+            dict set figures ratio_$side$unit [expr {0.5 - $node_ff / $feedback * $move}]
+        }
+    }
+    return $figures
+}
+
+proc threshold_figures {{shift 0.0}} {
+    set figures [dict create]
+    foreach unit {1 2 3 4 5 6} {
+        dict set figures thr$unit [expr {(2 * $unit - 7) * 62.5 + $shift}]
+    }
+    return $figures
+}
+
+test capacitances-known {equal half-units give C_f, units and Cp} -body {
+    set values [params::capacitances [core_figures]]
+    lmap name {cf_p_ff cu_p3_ff cu_n6_ff cp_n_ff} {format %.6f [dict get $values $name]}
+} -result {350.000000 175.000000 175.000000 300.000000}
+
+test capacitances-summing {the summing-node correction restores the true weight} -body {
+    set values [params::capacitances [core_figures 0.002]]
+    lmap name {cf_p_ff cu_p1_ff cu_n4_ff} {format %.6f [dict get $values $name]}
+} -result {350.000000 175.000000 175.000000}
+
+test capacitances-sign {a correction of the wrong sign is caught} -body {
+    set figures [core_figures 0.002]
+    dict for {name value} $figures {
+        if {[string match summing_* $name]} {
+            dict set figures $name [expr {-$value}]
+        }
+    }
+    set values [params::capacitances $figures]
+    expr {abs([dict get $values cu_p1_ff] - 175.0) > 1.0}
+} -result 1
+
+test capacitances-one-unit {one unit larger shows in that unit alone} -body {
+    set figures [core_figures]
+    dict set figures ratio_n2 0.51
+    set values [params::capacitances $figures]
+    list [format %.4f [expr {[dict get $values cu_n2_ff] / [dict get $values cf_n_ff]}]] \
+        [format %.4f [expr {[dict get $values cu_n3_ff] / [dict get $values cf_n_ff]}]] \
+        [format %.4f [expr {[dict get $values cu_p2_ff] / [dict get $values cf_p_ff]}]]
+} -result {0.5100 0.5000 0.5000}
+
+test capacitances-node-below {a node capacitance under the sampling one fails} -body {
+    params::capacitances [core_figures 0.0 1400.0 1300.0]
+} -returnCodes error -match glob -result {side P: node capacitance*}
+
+test capacitances-negative {a negative weight fails} -body {
+    set figures [core_figures]
+    dict set figures ratio_p5 -0.5
+    params::capacitances $figures
+} -returnCodes error -match glob -result {unit 5 of side P*}
+
+test from-figures-known {the model's parameters come out with the settling time} -body {
+    set parameters [params::from_figures [core_figures] [threshold_figures 1.5]]
+    list [dict get $parameters a0] [dict get $parameters tau_ns] \
+        [dict get $parameters t_amp_ns] [dict get $parameters thr1_mv] [dict get $parameters thr6_mv]
+} -result {10000 5.0 45.5 -311.0 314.0}
+
+test from-figures-bracket {a threshold at the end of its bracket fails} -body {
+    set thresholds [threshold_figures]
+    dict set thresholds thr4 699.8
+    params::from_figures [core_figures] $thresholds
+} -returnCodes error -match glob -result {threshold 4 at 699.8 mV*}
+
+test from-figures-missing {a missing unit ratio fails} -body {
+    params::from_figures [dict remove [core_figures] ratio_n6] [threshold_figures]
+} -returnCodes error -result {the parameter run printed no ratio_n6}
+
+test from-figures-gain {a gain of one or less fails} -body {
+    set figures [core_figures]
+    dict set figures a0 0.5
+    params::from_figures $figures [threshold_figures]
+} -returnCodes error -match glob -result {OTA gain 0.5*}
+
+test read-figures {name = number lines are read, other lines skipped} -body {
+    params::read_figures [slurp [file join $cases figures.log]]
+} -result {a0 13145.1 tau_ns 5.6 c_side_p_ff 1339.87}
+
+test read-figures-garbled {a figure that is no number fails} -body {
+    params::read_figures [slurp [file join $cases garbled.log]]
+} -returnCodes error -result {tau_ns is not a number: 'nan'}
+
+test assemble-known {cells of the run replace their include, levels above stay} -setup {
+    set env(SIGNOFF_HEADER) [file join $cases header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases cells.spice]
+} -body {
+    set deck [params::assemble [file join $cases deck.sp] [file join $scratch deck.sp] {{.param steps=4}}]
+    set lines [split [string trim [slurp $deck]] \n]
+    list [llength $lines] [lindex $lines 0] [string match *header.spice [lindex $lines 1]] \
+        [string match *cells.spice [lindex $lines 2]] [lindex $lines 3] \
+        [expr {[lindex $lines 4] eq ".include $params::root/tests/cases/stage_params/level.spice"}]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -result {8 {* Test deck} 1 1 {.param steps=4} 1}
+
+test assemble-mixed {an include that defines a supplied cell beside others fails} -setup {
+    set env(SIGNOFF_HEADER) [file join $cases header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases cells.spice]
+} -body {
+    params::assemble [file join $cases mixed_deck.sp] [file join $scratch mixed.sp]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -returnCodes error -match glob -result {*defines bias beside subcircuits*}
+
+test assemble-models {a deck that loads its own models fails} -setup {
+    set env(SIGNOFF_HEADER) [file join $cases header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases cells.spice]
+} -body {
+    params::assemble [file join $cases models_deck.sp] [file join $scratch models.sp]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -returnCodes error -match glob -result {*loads its own models*}
+
+test assemble-no-header {a deck outside a run fails} -body {
+    params::assemble [file join $cases deck.sp] [file join $scratch deck.sp]
+} -returnCodes error -match glob -result {SIGNOFF_HEADER is not set*}
+
+test simulate-error {an ngspice error voids the run} -body {
+    set deck [file join $scratch broken.sp]
+    set channel [open $deck w]
+    puts $channel "* broken deck\nv1 a 0 1\nr1 a 0 1k\n.control\nlet x = 1 / 0\necho \"x = \$&x\"\n.endc\n.end"
+    close $channel
+    params::simulate $deck $scratch
+} -returnCodes error -match glob -result {ngspice failed on *}
+
+test simulate-error-logged {an error that ngspice only logs voids the run too} -body {
+    set deck [file join $scratch logged.sp]
+    set channel [open $deck w]
+    puts $channel "* logged error\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nowhere)\n.endc\n.end"
+    close $channel
+    params::simulate $deck $scratch
+} -returnCodes error -match glob -result {ngspice reported an error*}
+
+test simulate-known {a deck's figures come back} -body {
+    set deck [file join $scratch divider.sp]
+    set channel [open $deck w]
+    puts $channel "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\necho \"half = \$&half\"\n.endc\n.end"
+    close $channel
+    dict get [params::read_figures [params::simulate $deck $scratch]] half
+} -result 1
+
+removeDirectory stage_params_run
+cleanupTests
