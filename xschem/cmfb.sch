@@ -4,110 +4,114 @@ K {}
 V {}
 S {}
 E {}
-T {Switched-capacitor CMFB} -400 -300 0 0 0.5 0.5 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=OUTP}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=OUTN}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VCM}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VBP}
-C {opin.sym} -400 160 0 0 {name=p5 lab=CMFB}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=PH1}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=PH1B}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=PH2}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=PH2B}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTP}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=CMFB}
-T {sense capacitors, about 50 fF each, so the outputs see under 0.1 pF in amplify} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=OUTN}
-C {lab_pin.sym} 400 30 0 0 {name=l4 lab=CMFB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=SA1}
-C {lab_pin.sym} 800 30 0 0 {name=l6 lab=SB1}
-T {refresh capacitors, as large as C1 so an error halves every cycle} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=SA2}
-C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=SB2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M1 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l9 lab=OUTP}
-C {lab_pin.sym} 1580 0 0 0 {name=l10 lab=PH1}
-C {lab_pin.sym} 1620 30 0 0 {name=l11 lab=SA1}
-C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=VSS}
-T {small low-Vt gates: nodes sit at mid-rail and injection only moves the common mode} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M2 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l13 lab=OUTP}
-C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=PH1B}
-C {lab_pin.sym} 2020 -30 0 0 {name=l15 lab=SA1}
-C {lab_pin.sym} 2020 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l17 lab=CMFB}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=PH1}
-C {lab_pin.sym} 20 330 0 0 {name=l19 lab=SB1}
-C {lab_pin.sym} 20 300 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=M4 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 330 0 0 {name=l21 lab=CMFB}
-C {lab_pin.sym} 380 300 0 0 {name=l22 lab=PH1B}
-C {lab_pin.sym} 420 270 0 0 {name=l23 lab=SB1}
-C {lab_pin.sym} 420 300 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M5 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l25 lab=OUTN}
-C {lab_pin.sym} 780 300 0 0 {name=l26 lab=PH1}
-C {lab_pin.sym} 820 330 0 0 {name=l27 lab=SA2}
-C {lab_pin.sym} 820 300 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M6 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l29 lab=OUTN}
-C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=PH1B}
-C {lab_pin.sym} 1220 270 0 0 {name=l31 lab=SA2}
-C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=M7 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 0 {name=l33 lab=CMFB}
-C {lab_pin.sym} 1580 300 0 0 {name=l34 lab=PH1}
-C {lab_pin.sym} 1620 330 0 0 {name=l35 lab=SB2}
-C {lab_pin.sym} 1620 300 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=M8 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 0 {name=l37 lab=CMFB}
-C {lab_pin.sym} 1980 300 0 0 {name=l38 lab=PH1B}
-C {lab_pin.sym} 2020 270 0 0 {name=l39 lab=SB2}
-C {lab_pin.sym} 2020 300 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M9 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l41 lab=VCM}
-C {lab_pin.sym} -20 600 0 0 {name=l42 lab=PH2}
-C {lab_pin.sym} 20 630 0 0 {name=l43 lab=SA1}
-C {lab_pin.sym} 20 600 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=M10 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=l45 lab=VCM}
-C {lab_pin.sym} 380 600 0 0 {name=l46 lab=PH2B}
-C {lab_pin.sym} 420 570 0 0 {name=l47 lab=SA1}
-C {lab_pin.sym} 420 600 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=M11 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l49 lab=VBP}
-C {lab_pin.sym} 780 600 0 0 {name=l50 lab=PH2}
-C {lab_pin.sym} 820 630 0 0 {name=l51 lab=SB1}
-C {lab_pin.sym} 820 600 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=M12 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 0 {name=l53 lab=VBP}
-C {lab_pin.sym} 1180 600 0 0 {name=l54 lab=PH2B}
-C {lab_pin.sym} 1220 570 0 0 {name=l55 lab=SB1}
-C {lab_pin.sym} 1220 600 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M13 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l57 lab=VCM}
-C {lab_pin.sym} 1580 600 0 0 {name=l58 lab=PH2}
-C {lab_pin.sym} 1620 630 0 0 {name=l59 lab=SA2}
-C {lab_pin.sym} 1620 600 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=M14 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 630 0 0 {name=l61 lab=VCM}
-C {lab_pin.sym} 1980 600 0 0 {name=l62 lab=PH2B}
-C {lab_pin.sym} 2020 570 0 0 {name=l63 lab=SA2}
-C {lab_pin.sym} 2020 600 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M15 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l65 lab=VBP}
-C {lab_pin.sym} -20 900 0 0 {name=l66 lab=PH2}
-C {lab_pin.sym} 20 930 0 0 {name=l67 lab=SB2}
-C {lab_pin.sym} 20 900 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=M16 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=l69 lab=VBP}
-C {lab_pin.sym} 380 900 0 0 {name=l70 lab=PH2B}
-C {lab_pin.sym} 420 870 0 0 {name=l71 lab=SB2}
-C {lab_pin.sym} 420 900 0 0 {name=l72 lab=VDD}
+T {Switched-capacitor CMFB} -1180 -440 0 0 0.5 0.5 {}
+T {sense capacitors, about 50 fF each,} -20 -200 0 0 0.2 0.2 {}
+T {so the outputs see under 0.1 pF in amplify} -20 -180 0 0 0.2 0.2 {}
+T {refresh capacitors, as large as C1} -1000 -120 0 0 0.2 0.2 {}
+T {so an error halves every cycle} -1000 -100 0 0 0.2 0.2 {}
+T {Switches: small low-Vt gates, because the nodes sit at mid-rail and injection only moves the common mode.} -1180 -400 0 0 0.25 0.25 {}
+T {PH1 puts C3 and C4 across C1 and C2 in amplify. PH2 charges them to VCM - VBP.} -1180 -370 0 0 0.25 0.25 {}
+T {Operating point at tt, 1.8 V, 27 C, from the closing operating point of benches/ota.sp on the schematic,} -600 260 0 0 0.25 0.25 {}
+T {run of 2026-12-22 by scripts/leaf_op.tcl. The outputs sit at 0.924 and 0.886 V (common mode 0.905 V,} -600 290 0 0 0.25 0.25 {}
+T {VCM 0.900 V), CMFB at 0.606 V and VBP at 0.610 V. No branch carries DC current, because every path} -600 320 0 0 0.25 0.25 {}
+T {runs through a switch into a capacitor.} -600 350 0 0 0.25 0.25 {}
+C {ipin.sym} -1180 -300 0 0 {name=p9 lab=OUTP}
+C {ipin.sym} 1180 -300 0 1 {name=p20 lab=OUTN}
+C {ipin.sym} -1180 -280 0 0 {name=p10 lab=VCM}
+C {ipin.sym} -1180 80 0 0 {name=p11 lab=VBP}
+C {opin.sym} 80 180 0 0 {name=p23 lab=CMFB}
+C {ipin.sym} -1180 220 0 0 {name=p24 lab=PH1}
+C {ipin.sym} -1180 260 0 0 {name=p25 lab=PH1B}
+C {ipin.sym} -1180 300 0 0 {name=p26 lab=PH2}
+C {ipin.sym} -1180 340 0 0 {name=p27 lab=PH2B}
+C {iopin.sym} -1180 380 0 1 {name=p28 lab=VDD}
+C {iopin.sym} -1180 420 0 1 {name=p29 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N -140 -130 -140 -300 {}
+N -140 -70 -140 120 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -670 -220 0 0 {name=M1 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -370 -220 2 0 {name=M2 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N -650 -250 -390 -250 {}
+N -650 -190 -390 -190 {}
+C {lab_pin.sym} -690 -220 0 0 {name=l1 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} -350 -220 0 1 {name=l2 sig_type=std_logic lab=PH1B}
+N -520 -300 -520 -250 {}
+N -520 -300 -140 -300 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -100 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N -520 -190 -520 -130 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -670 20 2 1 {name=M3 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -370 20 0 1 {name=M4 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N -650 50 -390 50 {}
+N -650 -10 -390 -10 {}
+C {lab_pin.sym} -690 20 0 0 {name=l3 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} -350 20 0 1 {name=l4 sig_type=std_logic lab=PH1B}
+N -520 -70 -520 -10 {}
+N -520 50 -520 120 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1150 -220 0 0 {name=M9 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -850 -220 2 0 {name=M10 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N -1130 -250 -870 -250 {}
+N -1130 -190 -870 -190 {}
+C {lab_pin.sym} -1170 -220 0 0 {name=l5 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} -830 -220 0 1 {name=l6 sig_type=std_logic lab=PH2B}
+N -1000 -190 -1000 -160 {}
+N -1000 -160 -520 -160 {}
+N -1000 -250 -1000 -280 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1150 20 2 1 {name=M11 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -850 20 0 1 {name=M12 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N -1130 50 -870 50 {}
+N -1130 -10 -870 -10 {}
+C {lab_pin.sym} -1170 20 0 0 {name=l7 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} -830 20 0 1 {name=l8 sig_type=std_logic lab=PH2B}
+N -1000 -10 -1000 -40 {}
+N -1000 -40 -520 -40 {}
+N -1000 50 -1000 80 {}
+N -520 -300 -1180 -300 {}
+N -1000 -280 -1180 -280 {}
+N -1000 80 -1180 80 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -100 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 140 -130 140 -300 {}
+N 140 -70 140 120 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 670 -220 0 1 {name=M5 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 370 -220 2 1 {name=M6 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N 650 -250 390 -250 {}
+N 650 -190 390 -190 {}
+C {lab_pin.sym} 690 -220 0 1 {name=l12 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 350 -220 0 0 {name=l13 sig_type=std_logic lab=PH1B}
+N 520 -300 520 -250 {}
+N 520 -300 140 -300 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -100 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 520 -190 520 -130 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 670 20 2 0 {name=M7 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 370 20 0 0 {name=M8 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N 650 50 390 50 {}
+N 650 -10 390 -10 {}
+C {lab_pin.sym} 690 20 0 1 {name=l14 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 350 20 0 0 {name=l15 sig_type=std_logic lab=PH1B}
+N 520 -70 520 -10 {}
+N 520 50 520 120 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1150 -220 0 1 {name=M13 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 850 -220 2 1 {name=M14 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N 1130 -250 870 -250 {}
+N 1130 -190 870 -190 {}
+C {lab_pin.sym} 1170 -220 0 1 {name=l16 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 830 -220 0 0 {name=l17 sig_type=std_logic lab=PH2B}
+N 1000 -190 1000 -160 {}
+N 1000 -160 520 -160 {}
+N 1000 -250 1000 -280 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1150 20 2 0 {name=M15 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 850 20 0 0 {name=M16 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+N 1130 50 870 50 {}
+N 1130 -10 870 -10 {}
+C {lab_pin.sym} 1170 20 0 1 {name=l18 sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 830 20 0 0 {name=l19 sig_type=std_logic lab=PH2B}
+N 1000 -10 1000 -40 {}
+N 1000 -40 520 -40 {}
+N 1000 50 1000 80 {}
+N 520 -300 1180 -300 {}
+N 1000 -280 1180 -280 {}
+C {lab_pin.sym} 1180 -280 0 1 {name=l21 sig_type=std_logic lab=VCM}
+N 1000 80 1180 80 {}
+C {lab_pin.sym} 1180 80 0 1 {name=l22 sig_type=std_logic lab=VBP}
+N -520 120 520 120 {}
+N 0 120 0 180 {}
+N 0 180 80 180 {}
