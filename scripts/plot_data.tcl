@@ -1,0 +1,137 @@
+# Datasheet plot helpers
+
+source [file join [file dirname [file normalize [info script]]] stage_figures.tcl]
+
+namespace eval plot {}
+
+# Read numeric rows of a given width, skipping blank and comment lines
+proc plot::read_columns {path width} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            error "$path:$line_number: expected $width columns, found [llength $values]"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path:$line_number: not a number: $value"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no data"
+    }
+    return $rows
+}
+
+# Name of the first column from a header comment such as "# frequency_hz dbfs"
+proc plot::first_column {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*#\s*(\S+)} $line -> name]} {
+            return $name
+        }
+        if {[string trim $line] ne ""} {
+            break
+        }
+    }
+    return ""
+}
+
+# Residue points {x_mv res_mv} of the judged conversions, and Vref
+proc plot::residue_points {path first_judged} {
+    set records [stage::read_records $path $stage::record_fields]
+    set points {}
+    foreach record [lrange $records $first_judged end] {
+        lappend points [list [dict get $record x_mv] [dict get $record res_mv]]
+    }
+    if {[llength $points] == 0} {
+        error "$path holds no judged conversion"
+    }
+    set vref_mv [dict get [lindex $records $first_judged] vref_mv]
+    return [list $points $vref_mv]
+}
+
+# Ideal residue segments {x1 y1 x2 y2}, one for each code k = -3 to 3, the outer two
+# reaching full scale
+proc plot::ideal_segments {vref_mv} {
+    set segments {}
+    foreach k {-3 -2 -1 0 1 2 3} {
+        set x1 [expr {$k == -3 ? -$vref_mv : (2 * $k - 1) * $vref_mv / 8.0}]
+        set x2 [expr {$k == 3 ? $vref_mv : (2 * $k + 1) * $vref_mv / 8.0}]
+        lappend segments [list $x1 [stage::ideal_residue $x1 $k $vref_mv] \
+            $x2 [stage::ideal_residue $x2 $k $vref_mv]]
+    }
+    return $segments
+}
+
+# Title line naming the source, the file and the date of its run
+proc plot::title {what source path} {
+    set date [clock format [file mtime $path] -format %Y-%m-%d]
+    return "$what, $source, from [file tail $path] of $date"
+}
+
+# Write rows to a data file for gnuplot
+proc plot::write_rows {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+# Run gnuplot on a script, with the terminal and output set for a small PNG
+proc plot::gnuplot {script png} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not installed (Debian package gnuplot-nox)"
+    }
+    set header "set terminal pngcairo size 800,500 font 'DejaVu Sans,10'\nset output '$png'\nset grid\n"
+    exec gnuplot << "$header$script\nunset output\n"
+    if {![file exists $png] || [file size $png] == 0} {
+        error "gnuplot wrote no $png"
+    }
+    return $png
+}
+
+# Parse "-source TEXT" and the positional arguments of a generator
+proc plot::arguments {argv usage count} {
+    set source ""
+    set rest {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        if {$word eq "-source"} {
+            incr i
+            set source [lindex $argv $i]
+        } else {
+            lappend rest $word
+        }
+    }
+    if {$source eq "" || [llength $rest] ni $count} {
+        error "usage: $usage"
+    }
+    return [list $source $rest]
+}
+
+# Run a generator body, turning any error into a message and exit status 1
+proc plot::main {name body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
