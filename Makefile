@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic layout stage tcltest signoff bench-times crossings model-sweep logic-bench flow layout-png test clean
+.PHONY: all netlists logic layout stage tcltest signoff bench-times crossings model-sweep logic-bench flow layout-png schematic-png plots test clean
 
 all: netlists logic layout
 
@@ -46,6 +46,22 @@ build/layout/mdac_core.gds: $(LAYOUT_SOURCES)
 # picture of the drawn core for the documents
 layout-png: build/layout/mdac_core.gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/mdac_core.gds doc/mdac_core_layout.png
+
+# pictures of the redrawn leaf schematics
+schematic-png: netlists
+	tclsh scripts/schematic_png.tcl
+
+# datasheet plots from the runs of `signoff run signoff/armstage.toml` left in build/signoff
+RUN := build/signoff/armstage/spec
+RUN_NAME ?= run A of the datasheet
+LINEARITY_SAMPLE ?= tt_sample_1
+plots: schematic-png
+	tclsh scripts/plot_residue.tcl -source "extracted MDAC core, function bench at tt, $(RUN_NAME)" \
+		$(RUN)/function/tt/conversions.txt doc/img/residue.png
+	tclsh scripts/plot_linearity.tcl -source "model, linearity bench at $(LINEARITY_SAMPLE), $(RUN_NAME)" \
+		$(RUN)/linearity/$(LINEARITY_SAMPLE)/linearity.txt doc/img/linearity.png
+	tclsh scripts/plot_spectrum.tcl -source "model with noise, spectrum bench at tt, $(RUN_NAME)" \
+		$(RUN)/spectrum/tt/spectrum.txt doc/img/spectrum.png
 
 logic: build/netlist/test_seq.spice
 

@@ -7,78 +7,42 @@
 * supplies, references through 20 ohm, VCM ladder and bias
 .include $ROOT/benches/core_pins.inc
 
-* Drive the clocks through 50 ohm. The transient gives four conversions at code 0, ending
-* in a long amplify phase. At DC the phases and codes come from
-* parameters: amplify with a chosen unit set, or sampling with the top plates open.
-.param amp=1 ph1_dc=0 ph1e_dc=0 ph2_dc=1
-.param up1=1 up2=1 up3=1 up4=0 up5=0 up6=0 dn1=0 dn2=0 dn3=0 dn4=1 dn5=1 dn6=1
-vph1 ph1_src 0 dc {vdd*ph1_dc} pwl(0 {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0 200n 0 200.2n {vdd} 247n {vdd} 247.2n 0 300n 0 300.2n {vdd} 347n {vdd} 347.2n 0)
+* Drive the bench clocks through 50 ohm into the stage's own phase generator. The
+* transient gives eight conversions ending in a long amplify phase. At DC the phases come
+* from parameters: amplify, or sampling with the top plates open.
+.param ph1_dc=0 ph1e_dc=0 ph2_dc=1
+vph1 ph1_src 0 dc {vdd*ph1_dc} pwl(0 {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0 200n 0 200.2n {vdd} 247n {vdd} 247.2n 0 300n 0 300.2n {vdd} 347n {vdd} 347.2n 0 400n 0 400.2n {vdd} 447n {vdd} 447.2n 0 500n 0 500.2n {vdd} 547n {vdd} 547.2n 0 600n 0 600.2n {vdd} 647n {vdd} 647.2n 0 700n 0 700.2n {vdd} 747n {vdd} 747.2n 0)
+vph1e ph1e_src 0 dc {vdd*ph1e_dc} pwl(0 {vdd} 46n {vdd} 46.2n 0 100n 0 100.2n {vdd} 146n {vdd} 146.2n 0 200n 0 200.2n {vdd} 246n {vdd} 246.2n 0 300n 0 300.2n {vdd} 346n {vdd} 346.2n 0 400n 0 400.2n {vdd} 446n {vdd} 446.2n 0 500n 0 500.2n {vdd} 546n {vdd} 546.2n 0 600n 0 600.2n {vdd} 646n {vdd} 646.2n 0 700n 0 700.2n {vdd} 746n {vdd} 746.2n 0)
+vph2 ph2_src 0 dc {vdd*ph2_dc} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 397n {vdd} 397.2n 0 450n 0 450.2n {vdd} 497n {vdd} 497.2n 0 550n 0 550.2n {vdd} 597n {vdd} 597.2n 0 650n 0 650.2n {vdd} 697n {vdd} 697.2n 0 750n 0 750.2n {vdd} 1000n {vdd} 1000.2n 0)
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1b ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_4
-xiph1 ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_4
-vph1e ph1e_src 0 dc {vdd*ph1e_dc} pwl(0 {vdd} 46n {vdd} 46.2n 0 100n 0 100.2n {vdd} 146n {vdd} 146.2n 0 200n 0 200.2n {vdd} 246n {vdd} 246.2n 0 300n 0 300.2n {vdd} 346n {vdd} 346.2n 0)
 xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1eb ph1e_in 0 0 vdd vdd ph1eb sky130_fd_sc_hd__inv_4
-xiph1e ph1eb 0 0 vdd vdd ph1e sky130_fd_sc_hd__inv_4
-vph2 ph2_src 0 dc {vdd*ph2_dc} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 700n {vdd} 700.2n 0)
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph2b ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_4
-xiph2 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
+vhold hold 0 0
+xclk ph1_in ph1e_in ph2_in hold ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 clkgen
 
-* select code 0 in the transient, units 1 to 3 up
-vup1 up1_src 0 dc {vdd*amp*up1} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 700n {vdd} 700.2n 0)
-xrup1 up1_src up1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb1 up1_in 0 0 vdd vdd upb1 sky130_fd_sc_hd__inv_4
-xiup1 upb1 0 0 vdd vdd up1 sky130_fd_sc_hd__inv_4
-vdn1 dn1_src 0 dc {vdd*amp*dn1} pwl(0 0)
-xrdn1 dn1_src dn1_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb1 dn1_in 0 0 vdd vdd dnb1 sky130_fd_sc_hd__inv_4
-xidn1 dnb1 0 0 vdd vdd dn1 sky130_fd_sc_hd__inv_4
-vup2 up2_src 0 dc {vdd*amp*up2} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 700n {vdd} 700.2n 0)
-xrup2 up2_src up2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb2 up2_in 0 0 vdd vdd upb2 sky130_fd_sc_hd__inv_4
-xiup2 upb2 0 0 vdd vdd up2 sky130_fd_sc_hd__inv_4
-vdn2 dn2_src 0 dc {vdd*amp*dn2} pwl(0 0)
-xrdn2 dn2_src dn2_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb2 dn2_in 0 0 vdd vdd dnb2 sky130_fd_sc_hd__inv_4
-xidn2 dnb2 0 0 vdd vdd dn2 sky130_fd_sc_hd__inv_4
-vup3 up3_src 0 dc {vdd*amp*up3} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 700n {vdd} 700.2n 0)
-xrup3 up3_src up3_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb3 up3_in 0 0 vdd vdd upb3 sky130_fd_sc_hd__inv_4
-xiup3 upb3 0 0 vdd vdd up3 sky130_fd_sc_hd__inv_4
-vdn3 dn3_src 0 dc {vdd*amp*dn3} pwl(0 0)
-xrdn3 dn3_src dn3_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb3 dn3_in 0 0 vdd vdd dnb3 sky130_fd_sc_hd__inv_4
-xidn3 dnb3 0 0 vdd vdd dn3 sky130_fd_sc_hd__inv_4
-vup4 up4_src 0 dc {vdd*amp*up4} pwl(0 0)
-xrup4 up4_src up4_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb4 up4_in 0 0 vdd vdd upb4 sky130_fd_sc_hd__inv_4
-xiup4 upb4 0 0 vdd vdd up4 sky130_fd_sc_hd__inv_4
-vdn4 dn4_src 0 dc {vdd*amp*dn4} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 700n {vdd} 700.2n 0)
-xrdn4 dn4_src dn4_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb4 dn4_in 0 0 vdd vdd dnb4 sky130_fd_sc_hd__inv_4
-xidn4 dnb4 0 0 vdd vdd dn4 sky130_fd_sc_hd__inv_4
-vup5 up5_src 0 dc {vdd*amp*up5} pwl(0 0)
-xrup5 up5_src up5_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb5 up5_in 0 0 vdd vdd upb5 sky130_fd_sc_hd__inv_4
-xiup5 upb5 0 0 vdd vdd up5 sky130_fd_sc_hd__inv_4
-vdn5 dn5_src 0 dc {vdd*amp*dn5} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 700n {vdd} 700.2n 0)
-xrdn5 dn5_src dn5_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb5 dn5_in 0 0 vdd vdd dnb5 sky130_fd_sc_hd__inv_4
-xidn5 dnb5 0 0 vdd vdd dn5 sky130_fd_sc_hd__inv_4
-vup6 up6_src 0 dc {vdd*amp*up6} pwl(0 0)
-xrup6 up6_src up6_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb6 up6_in 0 0 vdd vdd upb6 sky130_fd_sc_hd__inv_4
-xiup6 upb6 0 0 vdd vdd up6 sky130_fd_sc_hd__inv_4
-vdn6 dn6_src 0 dc {vdd*amp*dn6} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 297n {vdd} 297.2n 0 350n 0 350.2n {vdd} 700n {vdd} 700.2n 0)
-xrdn6 dn6_src dn6_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb6 dn6_in 0 0 vdd vdd dnb6 sky130_fd_sc_hd__inv_4
-xidn6 dnb6 0 0 vdd vdd dn6 sky130_fd_sc_hd__inv_4
+* Force the DAC code through the stage's code mux in test mode, so the reference switches
+* turn on with the stage's own timing. The transient takes code 0 but for +3 in conversion 5
+* and -3 in conversion 6. At DC each unit's code comes from a parameter, code 0 by default.
+.param f1=1 f2=1 f3=1 f4=0 f5=0 f6=0
+vtest test 0 {vdd}
+vf1 f1 0 dc {vdd*f1} pwl(0 {vdd} 620n {vdd} 620.2n 0 720n 0 720.2n {vdd})
+vf2 f2 0 dc {vdd*f2} pwl(0 {vdd} 620n {vdd} 620.2n 0 720n 0 720.2n {vdd})
+vf3 f3 0 dc {vdd*f3} pwl(0 {vdd} 620n {vdd} 620.2n 0 720n 0 720.2n {vdd})
+vf4 f4 0 dc {vdd*f4} pwl(0 0 520n 0 520.2n {vdd} 620n {vdd} 620.2n 0)
+vf5 f5 0 dc {vdd*f5} pwl(0 0 520n 0 520.2n {vdd} 620n {vdd} 620.2n 0)
+vf6 f6 0 dc {vdd*f6} pwl(0 0 520n 0 520.2n {vdd} 620n {vdd} 620.2n 0)
+xdac low low low low low low f1 f2 f3 f4 f5 f6 test ph2
++ up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6
++ dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6
++ d0 d1 d2 vdd 0 dac_logic
 
-* Step the input through 100 ohm, 60 ns into each period: zero, +62.5 mV and -62.5 mV for
-* residues of about +-250 mV, then zero for the offset and the held operating point.
-vinp vinp_src 0 dc 0.9 pwl(0 0.9 60n 0.9 60.2n 0.93125 160n 0.93125 160.2n 0.86875 260n 0.86875 260.2n 0.9)
-vinn vinn_src 0 dc 0.9 pwl(0 0.9 60n 0.9 60.2n 0.86875 160n 0.86875 160.2n 0.93125 260n 0.93125 260.2n 0.9)
+* Step the input through 100 ohm, 60 ns into each period: zero, then +-62.5 mV and
+* +-125 mV at code 0 for residues of about +-250 mV and +-500 mV, +-375 mV at codes +-3 for
+* residues near zero, and zero for the offset and the held operating point.
+vinp vinp_src 0 dc 0.9 pwl(0 0.9 60n 0.9 60.2n 0.93125 160n 0.93125 160.2n 0.86875 260n 0.86875 260.2n 0.9625
++ 360n 0.9625 360.2n 0.8375 460n 0.8375 460.2n 1.0875 560n 1.0875 560.2n 0.7125 660n 0.7125 660.2n 0.9)
+vinn vinn_src 0 dc 0.9 pwl(0 0.9 60n 0.9 60.2n 0.86875 160n 0.86875 160.2n 0.93125 260n 0.93125 260.2n 0.8375
++ 360n 0.8375 360.2n 0.9625 460n 0.9625 460.2n 0.7125 560n 0.7125 560.2n 1.0875 660n 1.0875 660.2n 0.9)
 xrinp vinp_src vinp sky130_fd_pr__res_generic_po w=1 l=2
 xrinn vinn_src vinn sky130_fd_pr__res_generic_po w=1 l=2
 
@@ -93,9 +57,14 @@ vproben resn outn dc 0 ac 0
 iprobep 0 resp dc 0 ac 0
 iproben 0 resn dc 0 ac 0
 
-* load the residue with the next stage, 0.5 pF per side
+* Load the residue as in the stage: the next stage, 0.5 pF per side, and the test mux,
+* off, with its 10 pF test pins. The mux adds a few percent to the load, which shows in the
+* settling at the slow corners.
 xclp 0 resp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcln 0 resn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xmux resp resn testp testn low vdd 0 testmux
+xctestp 0 testp sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
+xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 
 * hold the floating nodes at DC only
 .param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6
@@ -109,6 +78,10 @@ lhcm hcm cmfb 1meg
 * Start the residue at VCM, so the CMFB capacitors begin with their settled charge.
 .ic v(resp)=0.9 v(resn)=0.9
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* Damp the trapezoidal rule as the stage benches do, because undamped the input pins ring
+* by tenths of a millivolt from one time point to the next.
+.option xmu=0.4
 
 .control
 set num_threads=1
@@ -124,16 +97,16 @@ alterparam hold_sp = $&vcmi_op
 alterparam hold_sn = $&vcmi_op
 reset
 
-* Run the four conversions into the long amplify phase. The transient runs on KLU at
+* Run the eight conversions into the long amplify phase. The transient runs on KLU at
 * looser tolerances, because the tight ones stall it at the clock edges.
 option klu reltol=1e-4 vntol=1e-7 abstol=1e-13
-tran 0.2n 700n 0 0.5n
+tran 1n 1000n 0 5n
 
 * read each input at the fall of PH1E and its residue at 96 ns
 let vin = v(vinp) - v(vinn)
 let vres = v(resp) - v(resn)
 let vref = v(refp) - v(refn)
-foreach conversion 1 2 3
+foreach conversion 1 2 3 4 5 6 7
   let tsample = $conversion * 100e-9 + 46e-9
   let tresidue = $conversion * 100e-9 + 96e-9
   meas tran xs find vin at=$&tsample
@@ -148,7 +121,7 @@ foreach conversion 1 2 3
 end
 
 * read the held nodes at the end
-let tjudge = 696e-9
+let tjudge = 996e-9
 meas tran tr_sp find v(sp) at=$&tjudge
 meas tran tr_sn find v(sn) at=$&tjudge
 meas tran tr_cmfb find v(cmfb) at=$&tjudge
@@ -186,14 +159,14 @@ end
 alter @vprobep[acmag] = 0.5
 alter @vproben[acmag] = 0.5
 alter @vproben[acphase] = 180
-ac dec 20 1k 1g
+ac dec 10 1k 1g
 set run1 = $curplot
 alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
 alter @iprobep[acmag] = 0.5
 alter @iproben[acmag] = 0.5
 alter @iproben[acphase] = 180
-ac dec 20 1k 1g
+ac dec 10 1k 1g
 set run2 = $curplot
 alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
@@ -204,7 +177,7 @@ let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let gain = ({$run1}.outp - {$run1}.outn) / ({$run1}.sn - {$run1}.sp)
 let a0 = mag(gain[0])
-let loop_low = mag(loop[20])
+let loop_low = mag(loop[10])
 echo "a0 = $&a0"
 echo "loop_10k = $&loop_low"
 meas ac f_cross when loop_db=0 fall=last
@@ -225,25 +198,17 @@ alter @vrefn[acphase] = 180
 ac lin 1 10k 10k
 set base = $curplot
 foreach unit 1 2 3 4 5 6
-  alterparam up1 = 1
-  alterparam up2 = 1
-  alterparam up3 = 1
-  alterparam up4 = 0
-  alterparam up5 = 0
-  alterparam up6 = 0
-  alterparam dn1 = 0
-  alterparam dn2 = 0
-  alterparam dn3 = 0
-  alterparam dn4 = 1
-  alterparam dn5 = 1
-  alterparam dn6 = 1
+  alterparam f1 = 1
+  alterparam f2 = 1
+  alterparam f3 = 1
+  alterparam f4 = 0
+  alterparam f5 = 0
+  alterparam f6 = 0
   if $unit le 3
-    alterparam up$unit = 0
-    alterparam dn$unit = 1
+    alterparam f$unit = 0
     set sign = 1
   else
-    alterparam up$unit = 1
-    alterparam dn$unit = 0
+    alterparam f$unit = 1
     set sign = -1
   end
   reset
@@ -265,7 +230,6 @@ end
 * Switch to sampling with the top plates open, and drive the summing nodes in antiphase
 * at 1 MHz through their holds. The port current gives each node's capacitance, and the
 * current into each input its sampling capacitance.
-alterparam amp = 0
 alterparam ph1_dc = 1
 alterparam ph1e_dc = 0
 alterparam ph2_dc = 0

@@ -221,3 +221,58 @@ Supply current read at one time point
    time point to the next under the trapezoidal rule, so a single point is not the settled
    value. The noise, stability and ota benches now average it over the last 36 ns before the
    nodes are read, which gave 163.11 uA against 163.11 uA.
+
+Stage model
+-----------
+
+These notes come from the stage model's parameter decks (``benches/stage_params.sp`` and
+``benches/stage_thresholds.sp``) and its command benches, run through ``signoff sim
+signoff/armstage.toml BENCH`` on 2026-12-22 with the MDAC core extracted and every other block
+on its schematic, at the corner named.
+
+Floating units picked up the reference drive
+   The first deck weighed each DAC half-unit by switching it alone to the references, with the
+   other units floating, and driving the references in AC at 10 kHz. At tt, with no mismatch,
+   the weights against the feedback pair came out from 0.480 to 0.514 where they should agree
+   within 0.01 %. A floating bottom plate couples to the reference lines, so the other five
+   units added charge of their own. Every unit now stays on a reference, and each unit is
+   turned over from code 0 in turn, so only its own charge changes. The weights then agreed
+   within 0.005 % between units.
+
+A single-ended drive moved the summing-node common mode
+   Driving one reference at a time moved both summing nodes by about 0.09 % of the drive in
+   common mode, which the OTA does not hold at virtual ground, and the weights of the two sides
+   came out 1.7 % apart. The references are now driven in antiphase, and each side's weight
+   adds C_node / C_f times its summing-node change, with C_node from the sampling-phase AC point
+   of the same deck. Both sides then read 0.4999 at tt.
+
+Command decks outside the sign-off simulator settings
+   The first agreement run at ss_hot stopped at the operating point with a fatal model check
+   (``Dsub`` negative in a binned hvt PMOS of a delay cell in dac_logic). The command benches ran
+   ngspice with its defaults, while the sign-off deck runs use the HSPICE compatibility mode and
+   skip the model parameter check. The parameter and stage decks of the command benches now
+   run with the same simulator settings, and their transistor residue errors then equal those
+   of the function bench (0.662 mV at tt, 1.462 mV at ss_hot).
+
+Small-signal gain against the stage's gain error
+   With A0 from the held operating point (82 dB at tt), the model's residue error over the
+   32-step ramp had a slope of -0.088 % against the transistors' -0.113 % at tt, and the
+   agreement was 0.317 mV. The OTA gain falls with the output swing, and at the slow corners
+   the settling after slewing adds to it. The deck now runs transistor conversions at code 0
+   with residues near +-250 and +-500 mV, and the model takes the gain that fits both,
+   A0 / (1 + (v / v_swing)^2), after the small-signal settling is taken out.
+
+Parameter deck drivers faster than the stage
+   The deck first drove the core's phases and reference switches from its own inverters. The
+   stage's phase generator and code mux start the amplify phase later and its test mux loads
+   the residue, so at ss_hot the transistor ramp showed 0.07 % more gain error than the deck's
+   conversions at the same residue, and the agreement was 0.58 mV. The deck now drives the core
+   through the stage's own clkgen and dac_logic, with the code forced in test mode, and loads
+   the residue with the test mux and its pins as in the stage.
+
+Input read after the comparators' kick
+   The first test-mode comparison read each hold's input 4 ns before HOLD rose, which falls
+   after the comparators decide and kick the input pins by about 0.9 mV. The model then took
+   -274.12 mV for the -275.00 mV that was sampled, and the model error was 3.33 mV. The input is
+   now read at 46 ns into the period, at the fall of PH1E as in the function bench, and the same
+   run gave 0.28 mV.

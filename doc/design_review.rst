@@ -7,9 +7,7 @@ they could show. A second reading of the plan later added two cases (S1 and S2).
 transistor cut was then reviewed by reading its netlists, benches, pending list and CI, and by
 one clean-clone CI run (R12 to R18), and the plan's sections on the drawn core, the model and
 the logic were read once more against it (R19 to R23). Each row gives the failing case, its
-severity, the fix (or the reason for none) and the test or run that covers it. Rows whose test
-comes with the stage model or the logic bench say so, and those parts stand in
-``signoff/pending`` until they are built.
+severity, the fix (or the reason for none) and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -38,23 +36,24 @@ comes with the stage model or the logic bench say so, and those parts stand in
      - ``testmode`` bench. One recorded run at tt with ``tests/faults/mux_held_normal.patch``
        applied to a copy (mux select tied to VSS) gave neighbour codes in all seven holds,
        residues of +-0.1 V in place of +-0.4 V, and ``codes = 0``, so testmode_codes missed.
-       testmode_pin still read 0.0002 mV, as the pins follow whatever residue there is; the
-       model comparison, still to come, sees the 0.5 V error.
+       testmode_pin still read 0.0002 mV, as the pins follow whatever residue there is. The
+       model comparison (``testmode_model``) now judges every hold against the model for its
+       forced code, which a 0.5 V error fails.
    * - R3
      - Test mode samples its first code while the bias and CMFB are still starting.
      - blocks testmode_model
      - test_seq waits 32 PH2 periods after reset and runs two normal conversions before each
        hold. The test-mode bench raises EN with TEST already high.
-     - ``testmode`` bench (EN rises at 150 ns); the logic bench's 31-against-32 check is not
-       built yet and is listed in ``signoff/pending``
+     - ``testmode`` bench (EN rises at 150 ns); ``logic`` bench, which checks the 32-period
+       wait and flags a sequencer that waits 31
    * - R4
      - An asynchronous reset can drop HOLD while PH1 is high, so PH2i falls and PH1i rises on
        one edge and the references touch the input switches.
      - cosmetic
      - HOLD changes only on a PH2 rise, reset included, with EN and TEST synchronised. clkgen
        keeps a non-overlap stage after the HOLD gating.
-     - ``logic_cells`` bench (``phase_gap`` row, every corner); the logic bench check is not
-       built yet
+     - ``logic_cells`` bench (``phase_gap`` row, every corner); ``logic`` bench, which fails
+       any change of HOLD or F while PH2 is low
    * - R5
      - A 66 dB gain floor leaves 1.16 mV of static error and the ramp ends need +-254 mV per
        side.
@@ -115,8 +114,8 @@ comes with the stage model or the logic bench say so, and those parts stand in
      - blocks normal conversion after power-up
      - test_seq clears all its state while synchronised TEST is low as well as while
        synchronised EN is low. TEST must be held low for a few PH2 periods after power-up.
-     - RTL; the logic-bench case from random state with EN held high is not built yet and is
-       listed in ``signoff/pending``
+     - ``logic`` bench: eight starts from random register contents with EN held high and TEST
+       low for four PH2 periods, each followed by the whole sequence
    * - R12
      - The half-units put the summing nodes on the MIM bottom plates (metal3, over the
        substrate), so a drawn core adds the bottom-plate parasitic to Cp and couples substrate
@@ -154,8 +153,9 @@ comes with the stage model or the logic bench say so, and those parts stand in
      - margin of the residue range, model agreement
      - The ``mdac_step`` bench prints the stage offset, gain error and each DAC step error of
        every mismatch sample. The offset is a converter offset, so it has no row of its own.
-     - ``mdac_step`` bench, eight samples in ``signoff/mdac_core.toml``; the datasheet's offset
-       sigma comes with the datasheet, which is pending
+     - ``mdac_step`` bench, eight samples in ``signoff/mdac_core.toml``; the model's parameter
+       deck measures the offset of every corner and sample it runs, and the datasheet gives its
+       sigma
    * - R17
      - A configuration named ``signoff/dev_*.toml`` was left out of CI by the Makefile.
      - sign-off gap
@@ -168,7 +168,8 @@ comes with the stage model or the logic bench say so, and those parts stand in
      - the model fault can miss
      - The fault patches the Magic script of the array (one feedback half-unit drawn 3 %
        small).
-     - comes with the stage model; ``fault_feedback_unit`` in ``signoff/pending``
+     - ``tests/faults/feedback_unit_small.patch`` (XCP7 drawn 8.536 by 8.8 um), which must fail
+       ``spec:dnl`` through the extracted core and the model
    * - R19
      - Device probes such as ``@m.xdut.xota.xm0...[id]`` fail on the flat, renumbered
        extracted core, so the runs that use them are void.
@@ -182,7 +183,8 @@ comes with the stage model or the logic bench say so, and those parts stand in
        differencing the sides of a differential input doubles or cancels the residue.
      - blocks the model's rows
      - Noise is a model input, on for the spectrum only. Each side takes +-x/2 and +-Vref/2.
-     - comes with the stage model (``model`` in ``signoff/pending``)
+     - ``model/armstage_model.sv`` and its tests (``tests/model.test``: equal capacitors and
+       infinite gain give exactly 4x - k Vref, noise off without a seed)
    * - R21
      - A 0.5 mV step-error limit fails most seed sets although a 0.65 mV step is 0.17 LSB of
        DNL, and capacitor mismatch can't be read from netlist text.
@@ -197,12 +199,14 @@ comes with the stage model or the logic bench say so, and those parts stand in
      - blocks the faults check
      - The logic bench counts PH2 rises with HOLD high for each code. A second circuit fault,
        a negative-threshold comparator with its ladder taps unswapped, must fail spec:dnl.
-     - comes with the logic bench and the model; ``fault_hold_19`` and
-       ``fault_taps_unswapped`` in ``signoff/pending``
+     - ``logic`` bench with ``tests/faults/hold_19.patch`` (must fail ``spec:logic_failures``);
+       ``tests/faults/taps_unswapped.patch`` (must fail ``spec:dnl`` through the model's
+       thresholds)
    * - R23
      - Rerunning the block benches for every corner and sample of the model's benches costs
        hours of CPU.
      - CI on 2 cores
      - Each model bench runs one short parameter deck. The mdac_step rows are judged in
        ``signoff/mdac_core.toml`` only.
-     - comes with the stage model; ``signoff/mdac_core.toml`` now
+     - ``benches/stage_params.sp`` and ``benches/stage_thresholds.sp``, run once by each model
+       command bench; ``signoff/mdac_core.toml`` for the mdac_step rows; CI bench times

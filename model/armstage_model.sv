@@ -16,13 +16,13 @@ module armstage_model (
 );
 
     localparam int Units = 6;
-    localparam int ParamCount = 27;
+    localparam int ParamCount = 29;
 
     // Parameters
     real cf_p, cf_n, cp_p, cp_n;
     real cu_p[1:Units];
     real cu_n[1:Units];
-    real a0, tau_ns, t_amp_ns, offset_mv, noise_uv;
+    real a0, swing_mv, vref_gain, tau_ns, t_amp_ns, offset_mv, noise_uv;
     real thr_mv[1:Units];
 
     string param_names[ParamCount];
@@ -30,7 +30,7 @@ module armstage_model (
     bit    param_seen[ParamCount];
 
     // Derived constants
-    real total_p, total_n, gain_p, gain_n, settling;
+    real total_p, total_n, beta_p, beta_n, settling;
     real weight_p[64];
     real weight_n[64];
     real thr[1:Units];
@@ -60,6 +60,8 @@ module armstage_model (
         param_names[index++] = "cp_p_ff";
         param_names[index++] = "cp_n_ff";
         param_names[index++] = "a0";
+        param_names[index++] = "swing_mv";
+        param_names[index++] = "vref_gain";
         param_names[index++] = "tau_ns";
         param_names[index++] = "t_amp_ns";
         param_names[index++] = "offset_mv";
@@ -89,6 +91,8 @@ module armstage_model (
             param_values[param_index($sformatf("thr%0d_mv", j))] = (2 * j - 7) * 500.0 / 8.0;
         end
         param_values[param_index("a0")] = 1e30;
+        param_values[param_index("swing_mv")] = 1e30;
+        param_values[param_index("vref_gain")] = 1.0;
         param_values[param_index("t_amp_ns")] = 46.0;
     endtask
 
@@ -135,6 +139,8 @@ module armstage_model (
             thr[j] = thr_mv[j] / 1000.0;
         end
         a0 = param("a0");
+        swing_mv = param("swing_mv");
+        vref_gain = param("vref_gain");
         tau_ns = param("tau_ns");
         t_amp_ns = param("t_amp_ns");
         offset_mv = param("offset_mv");
@@ -143,17 +149,14 @@ module armstage_model (
 
     // Fold the capacitors into per-side constants and a DAC weight per code
     task automatic prepare_sides();
-        real beta;
         total_p = cf_p;
         total_n = cf_n;
         for (int j = 1; j <= Units; j++) begin
             total_p += cu_p[j];
             total_n += cu_n[j];
         end
-        beta = cf_p / (total_p + cp_p);
-        gain_p = 1.0 / (1.0 + 1.0 / (a0 * beta));
-        beta = cf_n / (total_n + cp_n);
-        gain_n = 1.0 / (1.0 + 1.0 / (a0 * beta));
+        beta_p = cf_p / (total_p + cp_p);
+        beta_n = cf_n / (total_n + cp_n);
         settling = tau_ns == 0.0 ? 1.0 : 1.0 - $exp(-t_amp_ns / tau_ns);
 
         for (int code = 0; code < 64; code++) begin
@@ -221,10 +224,28 @@ module armstage_model (
     end
 
     // Amplify, each side charging its own feedback capacitor
+    // OTA gain at a differential residue, falling with the output swing
+    function automatic real ota_gain(real residue);
+        real ratio;
+        ratio = residue * 1000.0 / swing_mv;
+        return a0 / (1.0 + ratio * ratio);
+    endfunction
+
+    // Closed-loop residue, the gain taken at the residue it gives
+    function automatic real residue(real side_p, real side_n);
+        real value;
+        value = side_p - side_n;
+        for (int pass = 0; pass < 3; pass++) begin
+            value = side_p / (1.0 + 1.0 / (ota_gain(value) * beta_p))
+                  - side_n / (1.0 + 1.0 / (ota_gain(value) * beta_n));
+        end
+        return value;
+    endfunction
+
     always @(posedge ph2_int) if (loaded) begin
-        v_p = (total_p * x / 2.0 - weight_p[thermometer] * VREF / 2.0) / cf_p;
-        v_n = (-total_n * x / 2.0 + weight_n[thermometer] * VREF / 2.0) / cf_n;
-        RES = (v_p * gain_p - v_n * gain_n) * settling + offset_mv / 1000.0;
+        v_p = (total_p * x / 2.0 - weight_p[thermometer] * vref_gain * VREF / 2.0) / cf_p;
+        v_n = (-total_n * x / 2.0 + weight_n[thermometer] * vref_gain * VREF / 2.0) / cf_n;
+        RES = residue(v_p, v_n) * settling + offset_mv / 1000.0;
         D = 3'(k + 3);
         CODE = convert(RES, VREF, k);
     end

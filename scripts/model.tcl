@@ -12,7 +12,7 @@ namespace eval model {
             lappend param_names cu_$side${j}_ff
         }
     }
-    lappend param_names cp_p_ff cp_n_ff a0 tau_ns t_amp_ns offset_mv
+    lappend param_names cp_p_ff cp_n_ff a0 swing_mv vref_gain tau_ns t_amp_ns offset_mv
     for {set j 1} {$j <= 6} {incr j} {
         lappend param_names thr${j}_mv
     }
@@ -35,6 +35,8 @@ proc model::ideal_params {} {
     dict set params cp_p_ff 0.0
     dict set params cp_n_ff 0.0
     dict set params a0 1e30
+    dict set params swing_mv 1e30
+    dict set params vref_gain 1.0
     dict set params tau_ns 0.0
     dict set params t_amp_ns 46.0
     dict set params offset_mv 0.0

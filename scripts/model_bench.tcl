@@ -9,27 +9,71 @@ source [file join $here testmode_figures.tcl]
 
 namespace eval bench {}
 
-# Model parameters of this corner and sample, from the parameter decks. The OTA gain is
-# the one that gives the closed-loop gain of the transistor conversions at +-250 mV, so
-# that gain compression over the swing and slewing are in it. The small-signal gain at the
-# held operating point is printed beside it.
+# Model parameters of this corner and sample, from the parameter decks. The OTA gain and
+# its fall with the swing come from transistor conversions at code 0 with residues near
+# +-250 and +-500 mV, so that settling beyond the small-signal time constant is in them too.
+# The offset comes from a conversion at zero, and the reference gain from conversions at
+# codes +-3 with residues near zero. The small-signal gain at the held operating point is
+# printed beside them.
 proc bench::parameters {folder} {
     lassign [params::measure $folder] parameters points
     dict set parameters offset_mv 0.0
     dict set parameters noise_uv 0.0
+    dict set parameters swing_mv 1e30
+    dict set parameters vref_gain 1.0
     set ideal $parameters
     dict set ideal a0 1e30
     dict set ideal tau_ns 0.0
 
-    set conversions {}
+    # conversions of the parameter deck, 1 to 7, with their forced codes
+    set forced {1 0 2 0 3 0 4 0 5 3 6 -3 7 0}
+    set inputs {}
     set measured {}
-    foreach index {1 2 3} {
-        lappend conversions [list [dict get $points x${index}_mv] [dict get $points vref${index}_mv] 0]
+    foreach {index code} $forced {
+        lappend inputs [list [dict get $points x${index}_mv] [dict get $points vref${index}_mv] $code]
         lappend measured [list [dict get $points x${index}_mv] [dict get $points res${index}_mv]]
     }
-    set fit [modelcheck::gain_offset $measured [model::run $folder gain $ideal $conversions]]
+    set model [model::run $folder gain $ideal $inputs]
 
+    # fit the OTA gain over the swing
     set settling [expr {1.0 - exp(-[dict get $parameters t_amp_ns] / [dict get $parameters tau_ns])}]
+    set low [modelcheck::pair_gain [lrange $measured 0 1] [lrange $model 0 1]]
+    set high [modelcheck::pair_gain [lrange $measured 2 3] [lrange $model 2 3]]
+    set fit [modelcheck::ota_fit $low $high $settling [beta $parameters]]
+    dict set parameters a0 [dict get $fit a0]
+    dict set parameters swing_mv [dict get $fit swing_mv]
+
+    # take the offset at zero input
+    set zero [lindex [model::run $folder offset $parameters [lrange $inputs 6 6]] 0]
+    dict set parameters offset_mv [expr {[lindex $measured 6 1] - [lindex $zero 2]}]
+
+    # match the reference gain at codes +-3
+    set differences {}
+    foreach trial {1.0 1.001} {
+        dict set parameters vref_gain $trial
+        set pair [model::run $folder reference $parameters [lrange $inputs 4 5]]
+        lappend differences [expr {[lindex $pair 0 2] - [lindex $pair 1 2]}]
+    }
+    set target [expr {[lindex $measured 4 1] - [lindex $measured 5 1]}]
+    dict set parameters vref_gain [modelcheck::vref_gain $target {1.0 1.001} $differences]
+
+    model::write_params [file join $folder stage.params] $parameters
+    puts [format "model parameters, from the parameter decks of this run (%s):" [file join $folder stage.params]]
+    puts [format "  feedback %.2f and %.2f fF, half-units %.2f to %.2f fF, Cp %.1f and %.1f fF" \
+        [dict get $parameters cf_p_ff] [dict get $parameters cf_n_ff] \
+        [tcl::mathfunc::min {*}[unit_values $parameters]] [tcl::mathfunc::max {*}[unit_values $parameters]] \
+        [dict get $parameters cp_p_ff] [dict get $parameters cp_n_ff]]
+    puts [format "  OTA gain %.0f at the operating point, %.0f fitted, halving at %.4g mV of residue; tau %.2f ns" \
+        [dict get $points a0_op] [dict get $parameters a0] [dict get $parameters swing_mv] \
+        [dict get $parameters tau_ns]]
+    puts [format "  stage offset %.3f mV; reference gain %.6f; thresholds %s mV" \
+        [dict get $parameters offset_mv] [dict get $parameters vref_gain] \
+        [join [lmap unit $params::units {format %.1f [dict get $parameters thr${unit}_mv]}] " "]]
+    return $parameters
+}
+
+# Mean feedback factor of the two sides
+proc bench::beta {parameters} {
     set betas {}
     foreach side {p n} {
         set total [dict get $parameters cf_${side}_ff]
@@ -38,21 +82,7 @@ proc bench::parameters {folder} {
         }
         lappend betas [expr {[dict get $parameters cf_${side}_ff] / ($total + [dict get $parameters cp_${side}_ff])}]
     }
-    set beta [expr {([lindex $betas 0] + [lindex $betas 1]) / 2.0}]
-    dict set parameters a0 [modelcheck::effective_a0 [dict get $fit gain] $settling $beta]
-    dict set parameters offset_mv [dict get $fit offset_mv]
-
-    model::write_params [file join $folder stage.params] $parameters
-    puts [format "model parameters, from the parameter decks of this run (%s):" [file join $folder stage.params]]
-    puts [format "  feedback %.2f and %.2f fF, half-units %.2f to %.2f fF, Cp %.1f and %.1f fF" \
-        [dict get $parameters cf_p_ff] [dict get $parameters cf_n_ff] \
-        [tcl::mathfunc::min {*}[unit_values $parameters]] [tcl::mathfunc::max {*}[unit_values $parameters]] \
-        [dict get $parameters cp_p_ff] [dict get $parameters cp_n_ff]]
-    puts [format "  OTA gain %.0f at the operating point, %.0f effective over +-250 mV; tau %.2f ns" \
-        [dict get $points a0_op] [dict get $parameters a0] [dict get $parameters tau_ns]]
-    puts [format "  stage offset %.3f mV; thresholds %s mV" [dict get $parameters offset_mv] \
-        [join [lmap unit $params::units {format %.1f [dict get $parameters thr${unit}_mv]}] " "]]
-    return $parameters
+    return [expr {([lindex $betas 0] + [lindex $betas 1]) / 2.0}]
 }
 
 proc bench::unit_values {parameters} {
@@ -90,8 +120,8 @@ proc bench::linearity {folder} {
     set channel [open [file join $folder linearity.txt] w]
     puts $channel "# code dnl_lsb inl_lsb, from the model with this run's parameters"
     set code [dict get $figures first_code]
-    foreach dnl [dict get $figures dnl] inl [dict get $figures inl] {
-        puts $channel "$code $dnl $inl"
+    foreach dnl [dict get $figures dnl] inl [lrange [dict get $figures inl] 0 end-1] {
+        puts $channel [format "%d %.5f %.5f" $code $dnl $inl]
         incr code
     }
     close $channel
@@ -129,6 +159,18 @@ proc bench::spectrum {folder} {
     }
     dict set parameters noise_uv [dict get $noise in_noise_uv]
     set figures [spectrum::model_figures $folder $parameters]
+
+    # write each bin at 10 MS/s against the signal, which lies at the sine's level below full scale
+    set channel [open [file join $folder spectrum.txt] w]
+    puts $channel "# frequency_hz dbfs"
+    set signal [lindex [dict get $figures powers] [dict get $figures signal_bin]-1]
+    set bin 1
+    foreach power [dict get $figures powers] {
+        set level [expr {$power > 0 ? 10.0 * log10($power / $signal) + $spectrum::level_dbfs : -200.0}]
+        puts $channel [format "%.1f %.3f" [expr {$bin * 10e6 / $spectrum::points}] $level]
+        incr bin
+    }
+    close $channel
     puts [format "model spectrum with %.1f uV rms input noise (estimate from the noise deck at this corner)" \
         [dict get $parameters noise_uv]]
     puts [format "sndr_db = %.4g" [dict get $figures sndr_db]]

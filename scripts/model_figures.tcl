@@ -3,41 +3,69 @@ source [file join [file dirname [file normalize [info script]]] stage_figures.tc
 
 namespace eval modelcheck {}
 
-# Gain and offset of the transistor conversions against the model's residues for the same
-# inputs at infinite gain. Points and records are {x_mv res_mv} and {x_mv k res_mv ...}, the
-# first two for the gain, the third for the offset.
-proc modelcheck::gain_offset {points model_records} {
-    if {[llength $points] != 3 || [llength $model_records] != 3} {
-        error "gain and offset take three conversions, not [llength $points] and [llength $model_records]"
+# Residue r and closed-loop gain of a pair of transistor conversions at +-r, against the
+# model's residues for the same inputs at infinite gain and no settling error, r being the
+# mean magnitude of the model's pair. Records are {x_mv k res_mv ...}, points {x_mv res_mv}.
+proc modelcheck::pair_gain {points model_records} {
+    if {[llength $points] != 2 || [llength $model_records] != 2} {
+        error "a gain takes a pair of conversions, not [llength $points] and [llength $model_records]"
     }
     foreach point $points record $model_records {
         lassign $point x res
         lassign $record model_x k model_res
-        if {$k != 0} {
-            error "the model took code $k at $x mV, not the forced 0"
-        }
         if {abs($model_x - $x) > 1e-3} {
             error "model input $model_x mV against $x mV"
         }
         lappend transistor $res
         lappend model $model_res
     }
-    lassign $transistor high low zero
-    lassign $model model_high model_low model_zero
+    lassign $transistor high low
+    lassign $model model_high model_low
     if {abs($model_high - $model_low) < 100.0} {
         error "gain points only [expr {$model_high - $model_low}] mV apart"
     }
     set gain [expr {($high - $low) / ($model_high - $model_low)}]
-    return [dict create gain $gain offset_mv [expr {$zero - $gain * $model_zero}]]
+    if {$gain < 0.5 || $gain > 1.5} {
+        error "pair gain $gain is no stage's: residues swapped or missing"
+    }
+    return [list [expr {(abs($model_high) + abs($model_low)) / 2.0}] $gain]
 }
 
-# OTA gain that gives a closed-loop gain, after settling, of the measured one
-proc modelcheck::effective_a0 {gain settling beta} {
-    set closed [expr {$gain / $settling}]
-    if {$closed >= 1.0} {
-        error "closed-loop gain $closed is not below one, so no finite OTA gain gives it"
+# OTA gain A0 and the residue v_swing at which it halves, A = A0 / (1 + (v / v_swing)^2),
+# from two closed-loop gains {residue_mv gain} after settling is taken out. A gain that
+# does not fall with the swing gives a v_swing of 1e30.
+proc modelcheck::ota_fit {low high settling beta} {
+    lassign $low low_mv low_gain
+    lassign $high high_mv high_gain
+    if {$high_mv <= $low_mv} {
+        error "the second pair must lie at the larger residue"
     }
-    return [expr {1.0 / ($beta * (1.0 / $closed - 1.0))}]
+    foreach gain [list $low_gain $high_gain] {
+        if {$gain / $settling >= 1.0} {
+            error "closed-loop gain [expr {$gain / $settling}] is not below one, so no finite OTA gain gives it"
+        }
+    }
+    set low_inverse [expr {$beta * ($settling / $low_gain - 1.0)}]
+    set high_inverse [expr {$beta * ($settling / $high_gain - 1.0)}]
+    set slope [expr {max(0.0, ($high_inverse - $low_inverse) / ($high_mv ** 2 - $low_mv ** 2))}]
+    set inverse_a0 [expr {$low_inverse - $slope * $low_mv ** 2}]
+    if {$inverse_a0 <= 0.0} {
+        error "the gain falls too fast with the swing for a positive A0"
+    }
+    set swing [expr {$slope > 0.0 ? sqrt($inverse_a0 / $slope) : 1e30}]
+    return [dict create a0 [expr {1.0 / $inverse_a0}] swing_mv $swing]
+}
+
+# Reference gain that makes the model's difference of two conversions that of the
+# transistors, from the model's differences at two trial gains. The model is linear in it.
+proc modelcheck::vref_gain {target trial_gains model_differences} {
+    lassign $trial_gains first second
+    lassign $model_differences at_first at_second
+    set change [expr {$at_second - $at_first}]
+    if {abs($change) < 1e-9} {
+        error "the reference gain does not move the model's residues"
+    }
+    return [expr {$first + ($second - $first) * ($target - $at_first) / $change}]
 }
 
 # Model inputs for the judged conversions of a transistor run: sampled input, reference

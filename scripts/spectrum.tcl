@@ -103,7 +103,8 @@ proc spectrum::sndr {codes} {
     if {$rest <= 0.0} {
         error "the record holds no noise or distortion, so its SNDR is unbounded"
     }
-    return [dict create sndr_db [expr {10.0 * log10($signal / $rest)}] signal_bin $signal_bin]
+    return [dict create sndr_db [expr {10.0 * log10($signal / $rest)}] signal_bin $signal_bin \
+        powers $powers]
 }
 
 # Coherent sine conversions at a level below the full scale of two references

@@ -189,9 +189,8 @@ proc params::from_figures {core thresholds} {
     return $parameters
 }
 
-# Run both parameter decks in a folder and return the model's parameters with the
-# operating-point gain, and the three transient conversions at code 0 (about +250 mV,
-# -250 mV and zero residue) that set the effective gain and the offset
+# Run both parameter decks in a folder and return the model's parameters and the seven
+# judged transient conversions with the operating-point gain
 proc params::measure {folder} {
     variable root
     file mkdir $folder
@@ -202,7 +201,11 @@ proc params::measure {folder} {
     set core [read_figures [simulate $core_deck $folder]]
     set thresholds [read_figures [simulate $threshold_deck $folder]]
     set parameters [from_figures $core $thresholds]
-    set points [require $core {x1_mv res1_mv vref1_mv x2_mv res2_mv vref2_mv x3_mv res3_mv vref3_mv}]
+    set names {}
+    foreach index {1 2 3 4 5 6 7} {
+        lappend names x${index}_mv res${index}_mv vref${index}_mv
+    }
+    set points [require $core $names]
     dict set points a0_op [dict get $core a0]
     return [list $parameters $points]
 }

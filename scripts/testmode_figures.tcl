@@ -115,13 +115,16 @@ proc testmode::figures {rows {window 100e-9}} {
     return [dict create pin_err_mv $worst codes $codes holds $details]
 }
 
-# Model inputs of every complete hold: the input sampled at the fall of PH1E, 4 ns before
-# HOLD rises with PH2, the reference at the end of the hold, and the code that the hold shows
-proc testmode::model_inputs {rows {window 100e-9}} {
+# Model inputs of every complete hold: the input sampled at the fall of PH1E, 46 ns into the
+# 100 ns period in which HOLD rises with PH2, the reference at the end of the hold, and the
+# code that the hold shows. The input is read at the bench's clock edge, because the
+# comparators kick the input pins about a nanosecond later.
+proc testmode::model_inputs {rows {window 100e-9} {period 100e-9} {sample 46e-9}} {
     set inputs {}
     foreach hold [hold_windows $rows] {
         lassign $hold rise fall
-        set sampled [row_at $rows [expr {$rise - 4e-9}]]
+        set start [expr {floor($rise / $period + 1e-6) * $period}]
+        set sampled [row_at $rows [expr {$start + $sample}]]
         set judged [row_at $rows [expr {$fall - $window / 2}]]
         lassign $judged - - - - supply d2 d1 d0 - vref_mv
         set k [expr {[stage::output_code $d2 $d1 $d0 $supply] - 3}]

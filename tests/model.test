@@ -160,7 +160,7 @@ test params-unknown {an unknown key stops the run at its line} -body {
 
 test params-incomplete {a file without its last keys stops the run} -body {
     bad_params incomplete.params
-} -returnCodes error -match glob -result {vvp failed*incomplete.params:25: end of file without thr5_mv*}
+} -returnCodes error -match glob -result {vvp failed*incomplete.params:27: end of file without thr5_mv*}
 
 test params-extra-field {a line with a third field stops the run} -body {
     bad_params extra_field.params
@@ -181,7 +181,7 @@ test params-round-trip {a written parameter file reads back as the same dict} -b
         }
     }
     list [dict size $back] $differing
-} -result {27 0}
+} -result {29 0}
 
 test params-read-garbled {reading a garbled parameter file fails at its line} -body {
     model::read_params [file join $cases garbled.params]
@@ -266,5 +266,39 @@ test outputs-no-count {an output file without its conversion count fails} -body 
 test outputs-missing {a missing output file fails} -body {
     model::read_outputs [file join $cases absent.outputs]
 } -returnCodes error -match glob -result {no model output file*}
+
+# Closed-loop residue of equal capacitors, a0 falling with the swing, by fixed point
+proc compressed_residue {ideal_mv a0 swing_mv beta} {
+    set residue $ideal_mv
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set gain [expr {$a0 / (1.0 + ($residue / $swing_mv) ** 2)}]
+        set residue [expr {$ideal_mv / (1.0 + 1.0 / ($gain * $beta))}]
+    }
+    return $residue
+}
+
+test swing-compression {the OTA gain falls with the residue as A0 / (1 + (v / v_swing)^2)} -body {
+    set params [ideal {a0 1000 swing_mv 500}]
+    set records [run $params {{125.0 500.0 0} {-125.0 500.0 0} {31.25 500.0 0}}]
+    set expected [list [compressed_residue 500.0 1000 500.0 0.25] \
+        [compressed_residue -500.0 1000 500.0 0.25] [compressed_residue 125.0 1000 500.0 0.25]]
+    lmap record $records value $expected {expr {abs([lindex $record 2] - $value) < 1e-3}}
+} -result {1 1 1}
+
+test swing-off {a very large swing leaves the plain closed-loop gain} -body {
+    set records [run [ideal {a0 1000}] {{125.0 500.0 0}}]
+    format %.4f [lindex $records 0 2]
+} -result 498.0080
+
+test swing-stronger {a smaller swing gives more error at full residue} -body {
+    set wide [lindex [run [ideal {a0 1000 swing_mv 2000}] {{125.0 500.0 0}}] 0 2]
+    set narrow [lindex [run [ideal {a0 1000 swing_mv 250}] {{125.0 500.0 0}}] 0 2]
+    expr {$narrow < $wide - 1.0}
+} -result 1
+
+test vref-gain {the reference gain scales the DAC term alone} -body {
+    set records [run [ideal {vref_gain 1.001}] {{0.0 500.0 1} {0.0 500.0 -3} {100.0 500.0 0}}]
+    lmap record $records {format %.4f [lindex $record 2]}
+} -result {-500.5000 1501.5000 400.0000}
 
 cleanupTests

@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] .. scripts plot_
 
 set cases [file join [file dirname [file normalize [info script]]] cases plots]
 set scripts [file join [file dirname [file normalize [info script]]] .. scripts]
-testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 
 # Run a generator, returning its exit status and its error output
 proc generate {script args} {
@@ -70,7 +69,7 @@ test linearity-mismatch {DNL and INL files of different codes fail} -body {
     generate plot_linearity.tcl -source test $cases/dnl.txt $cases/garbled.txt [makeFile {} mismatch.png]
 } -result {1 *} -match glob
 
-test plots-written {each generator writes a small PNG} -constraints gnuplot -body {
+test plots-written {each generator writes a small PNG} -body {
     set sizes {}
     foreach {script input} {
         plot_residue.tcl conversions.txt

@@ -117,8 +117,20 @@ test read-garbled {a field that is no number fails} -body {
 } -returnCodes error -match glob -result {*not a number: x}
 
 test model-inputs {each hold's input before its rise, reference and code} -body {
-    testmode::model_inputs [waveform $two_holds {}]
+    testmode::model_inputs [waveform {{0.4505e-6 1.0e-6 0 400.0} {1.4505e-6 2.0e-6 1 400.0}} {}]
 } -result {{100.0 500.0 -3} {100.0 500.0 -2}}
+
+test model-inputs-kick {the input is read at 46 ns of the hold's period, before the kick} -body {
+    set rows {}
+    foreach row [waveform {{0.4505e-6 1.0e-6 0 400.0}} {}] {
+        set time [lindex $row 0]
+        if {$time >= 0.447e-6 && $time < 0.4505e-6} {
+            lset row 8 [expr {[lindex $row 8] + 0.9}]
+        }
+        lappend rows $row
+    }
+    testmode::model_inputs $rows
+} -result {{100.0 500.0 -3}}
 
 test model-error-worst {the larger model error wins in either order} -body {
     set rows [waveform $two_holds {}]

@@ -10,7 +10,7 @@ T {M1, M2: core mirror: 1 uA per unit, L=4 for ro} -1960 460 0 0 0.22 0.22 {}
 T {M4: K=4 against M3} -1960 488 0 0 0.22 0.22 {}
 T {R1: sets gm of M3 near 1/R1} -1960 516 0 0 0.22 0.22 {}
 T {M5: start-up: pulls PB low while NA is low} -1960 544 0 0 0.22 0.22 {}
-T {M6: weak pull-up, under 1 uA once running} -1960 572 0 0 0.22 0.22 {}
+T {M6: weak pull-up, 1.4 uA once running} -1960 572 0 0 0.22 0.22 {}
 T {M7: releases start-up once NA rises} -1960 600 0 0 0.22 0.22 {}
 T {M11: power-down: mirrors off} -1960 628 0 0 0.22 0.22 {}
 T {M18: trim base: 4 units, 80 %} -1960 656 0 0 0.22 0.22 {}
