@@ -53,7 +53,7 @@ schematic-png: netlists
 
 # datasheet plots from the runs of `signoff run signoff/armstage.toml` left in build/signoff
 RUN := build/signoff/armstage/spec
-RUN_NAME ?= run A of the datasheet
+RUN_NAME ?= run D of the datasheet
 LINEARITY_SAMPLE ?= tt_sample_1
 plots: schematic-png
 	tclsh scripts/plot_residue.tcl -source "extracted MDAC core, function bench at tt, $(RUN_NAME)" \

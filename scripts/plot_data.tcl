@@ -4,36 +4,16 @@ source [file join [file dirname [file normalize [info script]]] stage_figures.tc
 
 namespace eval plot {}
 
-# Read numeric rows of a given width, skipping blank and comment lines
+# Read numeric rows of a given width through the stage's record reader, skipping blank and
+# comment lines; each row comes back as a list
 proc plot::read_columns {path width} {
-    if {![file readable $path]} {
-        error "no data file $path"
+    set fields {}
+    for {set column 1} {$column <= $width} {incr column} {
+        lappend fields column$column
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set rows {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $width} {
-            error "$path:$line_number: expected $width columns, found [llength $values]"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path:$line_number: not a number: $value"
-            }
-        }
-        lappend rows $values
-    }
-    if {[llength $rows] == 0} {
-        error "$path holds no data"
+    foreach record [stage::read_records $path $fields] {
+        lappend rows [dict values $record]
     }
     return $rows
 }

@@ -73,6 +73,33 @@ proc testmode::row_at {rows time} {
     return $best
 }
 
+# Largest difference between a column of the rows and a reference over the last window of a
+# hold; the reference is another column's index ("column 3") or a fixed value ("value 12.5")
+proc testmode::window_error {rows fall window column reference} {
+    lassign $reference kind what
+    set hold_error 0.0
+    set samples 0
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time >= $fall - $window && $time < $fall} {
+            if {$kind eq "column"} {
+                set against [lindex $row $what]
+            } else {
+                set against $what
+            }
+            set difference [expr {abs([lindex $row $column] - $against)}]
+            if {$difference > $hold_error} {
+                set hold_error $difference
+            }
+            incr samples
+        }
+    }
+    if {$samples == 0} {
+        error "no samples in the last [expr {$window * 1e9}] ns of the hold ending at $fall s"
+    }
+    return $hold_error
+}
+
 # Pin error and forced codes over every complete hold
 proc testmode::figures {rows {window 100e-9}} {
     variable expected_codes
@@ -86,21 +113,7 @@ proc testmode::figures {rows {window 100e-9}} {
     set details {}
     foreach hold $windows position [lrange [concat $expected_codes [lrepeat [llength $windows] {}]] 0 [llength $windows]-1] {
         lassign $hold rise fall
-        set hold_error 0.0
-        set samples 0
-        foreach row $rows {
-            lassign $row time - res pin
-            if {$time >= $fall - $window && $time < $fall} {
-                set difference [expr {abs($pin - $res)}]
-                if {$difference > $hold_error} {
-                    set hold_error $difference
-                }
-                incr samples
-            }
-        }
-        if {$samples == 0} {
-            error "no samples in the last [expr {$window * 1e9}] ns of the hold ending at $fall s"
-        }
+        set hold_error [window_error $rows $fall $window 3 {column 2}]
         if {$hold_error > $worst} {
             set worst $hold_error
         }
@@ -148,21 +161,7 @@ proc testmode::model_error {rows model_records {window 100e-9}} {
     foreach hold $windows model $model_records {
         lassign $hold rise fall
         lassign $model x_mv k model_res
-        set hold_error 0.0
-        set samples 0
-        foreach row $rows {
-            lassign $row time - res
-            if {$time >= $fall - $window && $time < $fall} {
-                set difference [expr {abs($res - $model_res)}]
-                if {$difference > $hold_error} {
-                    set hold_error $difference
-                }
-                incr samples
-            }
-        }
-        if {$samples == 0} {
-            error "no samples in the last [expr {$window * 1e9}] ns of the hold ending at $fall s"
-        }
+        set hold_error [window_error $rows $fall $window 2 [list value $model_res]]
         if {$hold_error > $worst} {
             set worst $hold_error
         }

@@ -21,15 +21,15 @@ test read-columns-known {a known file gives its rows} -body {
 
 test read-columns-garbled {a word in a number column fails} -body {
     plot::read_columns $cases/garbled.txt 2
-} -returnCodes error -match glob -result {*garbled.txt:3: not a number: minus}
+} -returnCodes error -match glob -result {*garbled.txt:3: column2 is not a number: minus}
 
 test read-columns-truncated {a short row fails} -body {
     plot::read_columns $cases/truncated.txt 3
-} -returnCodes error -match glob -result {*truncated.txt:3: expected 3 columns, found 2}
+} -returnCodes error -match glob -result {*truncated.txt:3: expected 3 fields, found 2}
 
 test read-columns-missing {a missing file fails} -body {
     plot::read_columns $cases/none.txt 2
-} -returnCodes error -match glob -result {no data file *none.txt}
+} -returnCodes error -match glob -result {no record file *none.txt}
 
 test first-column {the header names the first column} -body {
     list [plot::first_column $cases/spectrum_hz.txt] [plot::first_column $cases/spectrum.txt]

@@ -152,4 +152,13 @@ test model-inputs-no-hold {a waveform with no hold gives no model input} -body {
     testmode::model_inputs [waveform {} {}]
 } -returnCodes error -match glob -result {HOLD never completes*}
 
+test window-error-known {the window error of a column against another and against a value} -body {
+    set rows {{0.0 0 1.0 1.5} {1.0 0 2.0 1.0} {2.0 0 3.0 3.0}}
+    list [testmode::window_error $rows 2.0 2.5 3 {column 2}] [testmode::window_error $rows 2.0 2.5 2 {value 4.5}]
+} -result {1.0 3.5}
+
+test window-error-empty {a window with no rows fails} -body {
+    testmode::window_error {{0.0 0 1.0 1.0}} 2.0 1e-9 3 {column 2}
+} -returnCodes error -match glob -result {no samples in the last *}
+
 cleanupTests
