@@ -158,7 +158,7 @@ the 1.8 times of a 1.5 us cut, because its time steps are set by the clock and c
 The UP and DN overlap of the logic-cells bench, which has no row, reads about 14 mV in place of
 3 mV with any step above 0.1 ns. Device bypass brought the function bench to 506 s but spread its
 residue error to 0.82 mV, so it is not used. In the first whole run with the extracted core
-(run A of the README) the stage configuration took 23 minutes on 8 cores, with the test-mode bench
+(a ``signoff run signoff/armstage.toml`` of 2026-12-22, called run A in an earlier README) the stage configuration took 23 minutes on 8 cores, with the test-mode bench
 at 1162 s and each function corner near 800 s, and every bench run of both configurations added
 up to 150 minutes. A clean-clone CI run of 2026-12-22 with both configurations side by side took
 25 minutes on 8 cores and printed 197.8 minutes of summed bench time, 138 minutes of CPU. The sum
@@ -171,7 +171,7 @@ Drawn core
 These notes come from the drawn MDAC core. Their figures come from runs of 2026-12-22 on the
 extracted core (capacitance only), with every other block on its schematic: ``signoff sim
 signoff/mdac_core.toml mdac_step`` for the core alone, ``signoff sim signoff/armstage.toml BENCH``
-or run A of the README for the others, at the corner named, and ``signoff extract`` for the wiring
+or that first whole run for the others, at the corner named, and ``signoff extract`` for the wiring
 capacitances.
 
 Port labels from inside a namespace
@@ -212,7 +212,7 @@ Summing-node parasitic above the plan
    The extracted core has a Cp of about 325 fF a side in the noise bench at tt (167 fF on the
    schematic, 150 fF in the plan's budget), mostly the array shield and the SP-SN coupling of the
    stripes, which the differential drive counts twice. Beta falls to about 0.19. The noise and
-   residue rows still pass with it; the figures are in the README.
+   residue rows still pass with it; the figures of run D are in the README and the datasheet.
 
 Supply current read at one time point
    The noise bench at ff_hot gave no figure in the first whole run on the extracted core,
@@ -276,3 +276,31 @@ Input read after the comparators' kick
    -274.12 mV for the -275.00 mV that was sampled, and the model error was 3.33 mV. The input is
    now read at 46 ns into the period, at the fall of PH1E as in the function bench, and the same
    run gave 0.28 mV.
+
+Sign-off of the whole step
+--------------------------
+
+These notes come from run D of the datasheet (the clean-clone CI run of commit 08d97a4 on
+2026-12-22) and the runs named in them.
+
+Start-up fault lost with the redrawn bias schematic
+   Run D met all 34 rows of the stage's ``spec`` check but ended ``SIGNOFF FAIL``: the patch of
+   the start-up fault (``tests/faults/startup_device_cut.patch``) no longer applied, because the
+   bias schematic had been redrawn with wires in place of net labels, and a fault whose patch
+   fails is an error of the faults check. The patch now shortens the wire from PB to the
+   start-up device's drain and labels the drain PB_CUT. On a copy with it applied, xschem's
+   netlist differs from the clean one only in that drain (``net4``, the PB node, becomes
+   PB_CUT), and ``signoff sim signoff/armstage.toml startup --corner tt`` gave no start-up time
+   (the bias started only 3.8 us after enable, against the 2 us limit).
+
+CI time with the model benches
+   Run D took 94 minutes on this machine. The function bench took about 1650 s a corner,
+   against about 800 s in the first whole run with the extracted core (see CI time above), and a
+   20-million-step Tcl loop took 30 s alone and 28 to 38 s with eight copies side by side, so
+   the cores were slow that day rather than oversubscribed. The two faults that must fail the DNL row ran the linearity bench
+   on all 8 samples one after another (1724 s for the faults check). A profile of one linearity
+   sample's parameter deck at tt gave 168 s in all, 109 s of it in the transient of eight
+   conversions at the tight tolerances; the same deck at ngspice's default tolerances took 53 s
+   for the transient and moved the seven transistor residues by at most 0.075 mV. The decks are
+   left as they are, because that change would move the agreement row, which was not rerun with
+   it.

@@ -169,7 +169,7 @@ severity, the fix (or the reason for none) and the test or run that covers it.
      - The fault patches the Magic script of the array (one feedback half-unit drawn 3 %
        small).
      - ``tests/faults/feedback_unit_small.patch`` (XCP7 drawn 8.536 by 8.8 um), which must fail
-       ``spec:dnl`` through the extracted core and the model
+       ``spec:dnl`` through the extracted core and the model; caught in run D of the datasheet
    * - R19
      - Device probes such as ``@m.xdut.xota.xm0...[id]`` fail on the flat, renumbered
        extracted core, so the runs that use them are void.
@@ -201,7 +201,7 @@ severity, the fix (or the reason for none) and the test or run that covers it.
        a negative-threshold comparator with its ladder taps unswapped, must fail spec:dnl.
      - ``logic`` bench with ``tests/faults/hold_19.patch`` (must fail ``spec:logic_failures``);
        ``tests/faults/taps_unswapped.patch`` (must fail ``spec:dnl`` through the model's
-       thresholds)
+       thresholds); both caught in run D of the datasheet
    * - R23
      - Rerunning the block benches for every corner and sample of the model's benches costs
        hours of CPU.
@@ -209,4 +209,5 @@ severity, the fix (or the reason for none) and the test or run that covers it.
      - Each model bench runs one short parameter deck. The mdac_step rows are judged in
        ``signoff/mdac_core.toml`` only.
      - ``benches/stage_params.sp`` and ``benches/stage_thresholds.sp``, run once by each model
-       command bench; ``signoff/mdac_core.toml`` for the mdac_step rows; CI bench times
+       command bench; ``signoff/mdac_core.toml`` for the mdac_step rows; CI bench times, with
+       run D's in ``doc/design_notes.rst`` (Sign-off of the whole step)

@@ -1,0 +1,367 @@
+armstage datasheet
+==================
+
+armstage is the first stage of a 10-bit, 10 MS/s pipelined ADC for the column readout of an
+image sensor, on SKY130 at 1.7 to 1.9 V and 0 to 85 C. It samples a 1 Vpp differential input on
+a flip-around MDAC, resolves 2.5 bits with six StrongARM comparators and passes on a residue
+amplified by four to the next stage. The amplifier is a gain-boosted telescopic cascode OTA with
+a switched-capacitor CMFB. The top plates of the sampling array are reset to VCMI, which a
+replica of the OTA input device and its tail makes, so the summing node follows the input pair's
+Vgs over process and temperature and the telescopic OTA keeps its headroom at 1.7 V and 0 C.
+
+Operation
+---------
+
+In sampling (PH1) all eight half-units of each side connect to the input, and their top plates
+to VCMI. PH1E opens the top plates 1 ns before PH1 opens the input switches, so the charge is
+fixed by bottom-plate sampling, and the six comparators decide on the fall of PH1E. In amplify
+(PH2) two half-units of each side flip around to the OTA output, and each of the other six
+connects to VREFP or VREFN as its own comparator says. The residue at the end of amplify is
+
+    RESP - RESN = 4 (VINP - VINN) - k (VREFP - VREFN)
+
+where k, from -3 to +3, is the number of comparators above their thresholds less three. The
+thresholds lie at +-1/8, +-3/8 and +-5/8 of the reference, so a comparator error of up to
+Vref / 8 keeps the residue within +-Vref, which the next stage accepts. D[2:0] gives k + 3.
+
+In test mode (TEST high) the test_seq logic waits 32 PH2 periods, then for each code from -3 to
++3 runs two normal conversions and holds the amplify phase for 20 PH2 periods (2 us) with the
+DAC forced to that code. The residue reaches TESTP and TESTN through a transmission-gate mux
+loaded by 10 pF per side. Hold TEST low for a few PH2 periods after power-up, because test_seq
+clears its state while the synchronised TEST or EN is low.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V core supply
+   * - VINP, VINN
+     - in
+     - input, common mode 0.9 V, +-0.25 V per side
+   * - VREFP, VREFN
+     - in
+     - 1.15 V and 0.65 V from the board, excluded from the stage's power
+   * - RESP, RESN
+     - out
+     - residue, common mode 0.9 V, 0.5 pF per side from the next stage
+   * - TESTP, TESTN
+     - out
+     - residue in test mode, 10 pF per side
+   * - PH1, PH1E, PH2
+     - in
+     - two-phase clocks with the early phase PH1E
+   * - D2, D1, D0
+     - out
+     - k + 3 in binary, valid from 4 ns after PH1E falls to its next fall
+   * - EN
+     - in
+     - 1 runs the stage, 0 powers the bias down and clears test_seq
+   * - TEST
+     - in
+     - 1 selects test mode
+   * - TRIM1, TRIM0
+     - in
+     - OTA bias 80, 100, 120 or 140 % for codes 0 to 3, default 01
+
+Clocks and operating conditions
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal or condition
+     - Value
+   * - PH1 high
+     - 0 to 47 ns of each 100 ns period
+   * - PH1E high
+     - 0 to 46 ns
+   * - PH2 high
+     - 50 to 97 ns, the residue is valid at 96 ns
+   * - clock edges
+     - 0.2 ns from 50 ohm in the benches
+   * - supply, temperature
+     - 1.7 to 1.9 V, 0 to 85 C
+   * - reference
+     - VREFP - VREFN = 0.5 V about 0.9 V, through 20 ohm in the benches
+   * - input
+     - 1 Vpp differential full scale, through 100 ohm in the benches
+
+Results
+-------
+
+Every figure below comes from run D: the clean-clone CI run of commit 08d97a4 on 2026-12-22
+(``.ci/run``, which calls ``make test``), with ``signoff run signoff/armstage.toml`` and
+``signoff run signoff/mdac_core.toml`` side by side on 8 cores. The MDAC core is the extracted
+layout (capacitance only) in every stage, noise and stability bench and in the parameter decks
+of the model; every other block is its schematic. The model rows (agreement, DNL, INL, SNDR and
+the model side of test mode) come from the stage model with parameters that its own decks
+measured in the same run. In run D the stage configuration met all 34 rows of its ``spec``
+check, but ended ``SIGNOFF FAIL`` because the patch of its start-up fault no longer applied to
+the redrawn bias schematic; the patch was redrawn after the run (see ``doc/design_notes.rst``).
+The drawn core's configuration ended ``SIGNOFF PASS``.
+
+Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and
+85 C, with resistors and capacitors at their high corner for ss and low for ff.
+
+.. list-table:: Rows at the corners, run D
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - From
+   * - residue error against 4 x - k Vref, 128-step full-scale ramp (mV)
+     - 1.5 at tt, 2.0
+     - 0.662
+     - 1.117
+     - 1.459
+     - 0.497
+     - whole stage, extracted core
+   * - wrong sub-ADC decisions more than 20 mV from a threshold
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole stage, extracted core
+   * - judged span (mV) and conversions
+     - 1000, 128
+     - 1004, 128
+     - 1004, 128
+     - 1004, 128
+     - 1004, 128
+     - whole stage, extracted core
+   * - input-referred noise at 85 C, estimate (uV)
+     - 150
+     - 123.9
+     - 115.9
+     - 115.9
+     - 133.5
+     - ``.noise`` in amplify plus sampled kT/C, extracted core
+   * - differential loop phase margin, next-stage and test-mode load (deg)
+     - 60
+     - 88.6, 95.5
+     - 88.5, 103.7
+     - 88.7, 100.0
+     - 88.1, 94.0
+     - extracted core
+   * - common-mode loop phase margin, next-stage and test-mode load (deg)
+     - 60
+     - 98.5, 92.7
+     - 98.4, 94.2
+     - 97.6, 93.5
+     - 98.7, 92.5
+     - extracted core
+   * - bias start-up from enable or supply (us)
+     - 2.0
+     - 0.645
+     - 0.745
+     - 0.645
+     - 0.745
+     - schematic
+   * - core supply power, references excluded (uW)
+     - 500 at tt
+     - 341.9
+     -
+     -
+     -
+     - whole stage, extracted core
+   * - test pin against internal residue, seven forced codes (mV)
+     - 0.5 at tt
+     - 0.0006
+     -
+     -
+     -
+     - whole stage with test_seq as kit cells, extracted core
+   * - forced codes held and judged
+     - 7 at tt
+     - 7
+     -
+     -
+     -
+     - same run
+   * - internal residue against the model, seven forced codes (mV)
+     - 0.5 at tt
+     - 0.269
+     -
+     -
+     -
+     - same run against the model
+   * - model against transistors, 32-step ramp (mV)
+     - 0.5
+     - 0.080
+     - 0.054
+     - 0.056
+     - 0.045
+     - model against the whole stage, extracted core
+   * - model SNDR near 1 MHz with thermal noise (dB)
+     - 59 at tt (stretch)
+     - 60.68
+     -
+     -
+     -
+     - model, 111.8 uV rms input noise from the noise deck at tt
+   * - OTA secant gain over +-0.28 V a side (dB)
+     - 72 at ss_cold (stretch), 68 (plan)
+     - 81.1
+     - 79.4
+     - 75.5
+     - 80.9
+     - schematic
+   * - OTA input gm (mS)
+     - 0.85 (plan)
+     - 1.11
+     - 0.99
+     - 0.98
+     - 1.28
+     - schematic
+   * - VCMI (mV)
+     - 800 (plan)
+     - 737
+     - 747
+     - 752
+     - 738
+     - schematic
+   * - largest comparator threshold error, ladder and kickback (mV)
+     - 10 (plan)
+     - 1.24
+     - 4.24
+     - 3.28
+     - 2.04
+     - schematic
+   * - MDAC core alone, residue error (mV)
+     - 1.5 (plan)
+     - 0.543
+     - 0.859
+     - 1.167
+     - 0.449
+     - extracted core
+
+.. list-table:: Rows with fixed-seed mismatch at tt, run D
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - From
+   * - converter DNL, 8 samples, no trim (LSB)
+     - 0.5
+     - 0.125 to 0.297
+     - model with each sample's parameters
+   * - converter INL, 8 samples, no trim (LSB)
+     - 1.0
+     - 0.135 to 0.222
+     - model with each sample's parameters
+   * - half-unit capacitance, sigma over mean, 32 samples
+     - 0.2 %
+     - 0.059 %
+     - kit capacitor model
+   * - comparator threshold error with offset, worst of 8 samples (mV)
+     - 40
+     - 16.6
+     - schematic
+   * - DAC step error at the residue, worst of 8 samples (mV)
+     - 1.5 (plan)
+     - 1.08
+     - extracted core alone
+   * - stage offset at the residue, 8 samples (mV)
+     - none, a converter offset
+     - -13.0 to +7.7, standard deviation 7.0
+     - extracted core alone
+
+The logic rows are met as well: the self-checking test-mode bench around the model gives 0
+failures, the reset test 0 unknown outputs, and test_seq through the kit's OpenROAD flow on
+sky130hd gives 0 routing and antenna violations, 78.09 ns of setup slack and 0.141 ns of hold
+slack at the slow and fast corners with a 5 % derate (all run D).
+
+Not met or not shown
+--------------------
+
+- At the crossing of fast process, 1.9 V and 85 C with passives high (``doc/crossings.rst``), the
+  stability bench gives no test-mode margin, because the output common mode of the
+  switched-capacitor CMFB drifts during the 2 us hold (held 832.3 mV against 854.3 mV at its
+  end, 2.6 % against the bench's 2 % check). It stands in ``signoff/pending``. The next-stage
+  load there gives 88.6 and 97.2 deg.
+- Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
+  simulated as schematics, with no wiring capacitance.
+- Noise is an estimate: ngspice has no periodic noise analysis, so the figure adds ``.noise`` in
+  the amplify phase to the sampled kT/C.
+
+Stage model
+-----------
+
+``model/armstage_model.sv`` is a real-number SystemVerilog model of the stage with an ideal
+8-bit backend, run by Icarus. For each conversion it samples x = VINP - VINN on the fall of
+PH1E, lets comparator j decide x > t_j, and gives each side the residue (C_tot x / 2 - sum of
+C_i s_i Vref / 2) / C_f with its own capacitances, s_i being +-1 as unit i's comparator (or the
+forced code) says. The sides are differenced and multiplied by the closed-loop gain
+1 / (1 + 1 / (A beta)), with the OTA gain A = A0 / (1 + (v / v_swing)^2) falling with the
+residue v, by the settling factor 1 - exp(-t / tau), and the stage offset is added. The backend
+takes B = floor((residue + Vref) 256 / (2 Vref)) clipped to 0 to 255, and the output is
+128 (k + 3) + B clipped to 0 to 1023. Input-referred noise, as a seeded Gaussian, is on for the
+spectrum only, because the transistor runs that the model is compared with are noiseless.
+
+Every parameter comes from two short decks that each model bench runs at its own corner and
+sample (``benches/stage_params.sp`` on the extracted core, ``benches/stage_thresholds.sp`` on
+the schematic sub-ADC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - How it is measured
+   * - C_f, C_i and Cp of each side
+     - sampling capacitance and summing-node capacitance from one AC point in sampling, and each
+       DAC half-unit's weight against the feedback pair from one AC point in amplify, the unit
+       turned over from code 0 and the references driven in antiphase
+   * - A0, v_swing
+     - transistor conversions at code 0 with residues near +-250 and +-500 mV, driven through
+       the stage's own phase generator and code mux
+   * - tau
+     - crossover of the differential loop gain at the held operating point
+   * - stage offset
+     - a transistor conversion at zero input and code 0
+   * - reference gain
+     - transistor conversions at codes +-3 with residues near zero
+   * - t_j
+     - each comparator's threshold by bisection over +-0.7 V in twelve runs of eight
+       conversions
+
+Plots
+-----
+
+.. figure:: img/residue.png
+
+   Residue against sampled input on the extracted core at tt, from the function bench of
+   run D. Made by ``make plots`` (``scripts/plot_residue.tcl``).
+
+.. figure:: img/linearity.png
+
+   DNL and INL of the converter from the model, with the parameters of mismatch sample 1 of the
+   linearity bench of run D. Made by ``make plots`` (``scripts/plot_linearity.tcl``).
+
+.. figure:: img/spectrum.png
+
+   Output spectrum of the model with thermal noise, 4096 conversions of a sine near 1 MHz at
+   -0.5 dBFS, tt, from the spectrum bench of run D. Made by ``make plots``
+   (``scripts/plot_spectrum.tcl``).
+
+.. figure:: mdac_core_layout.png
+
+   The drawn MDAC core, made from the built GDS by ``make layout-png``.
+
+.. figure:: img/ota.png
+
+   The telescopic OTA, with its operating point at tt from a run of ``benches/ota.sp`` on the
+   schematic. The CMFB, bias and comparator are in ``img/cmfb.png``, ``img/bias.png`` and
+   ``img/comparator.png``. Made by ``make schematic-png`` (``scripts/schematic_png.tcl``).

@@ -25,64 +25,81 @@ in turn and brings the residue out to a test pin.
 
 The MDAC core (OTA, CMFB, capacitor array and switches) is drawn in Magic and signed off in
 `signoff/mdac_core.toml`: zero DRC errors in KLayout's and Magic's decks, an LVS match against
-`netlist/mdac_core.spice` with its leaves, and the core's own rows below on its extracted netlist
+`netlist/mdac_core.spice` with its leaves, and the core's own rows on its extracted netlist
 (capacitance only). Every other block is still a schematic. The stage rows come from the whole
 stage on transistors, with the extracted core inside it and the logic that acts during the run.
-Noise is an estimate from `.noise` in the amplify phase plus the sampled kT/C, because ngspice has
-no periodic noise analysis. Each column is a corner of `signoff/armstage.limits.toml`: tt is 1.8 V
-and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and 85 C, with resistors and
-capacitors at their high corner for ss and low for ff.
+The model rows come from the real-number stage model in `model/`, whose parameters each model
+bench measures with its own short decks on the extracted core and the sub-ADC at the same corner
+and sample. Noise is an estimate from `.noise` in the amplify phase plus the sampled kT/C,
+because ngspice has no periodic noise analysis. Each column is a corner of
+`signoff/armstage.limits.toml`: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and
+85 C, ff_hot 1.9 V and 85 C, with resistors and capacitors at their high corner for ss and low for
+ff. The datasheet, `doc/datasheet.rst`, gives the same figures with its plots.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | run |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
-| residue error, full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.662 | 1.117 | 1.459 | 0.497 | A |
-| wrong sub-ADC decisions | 0 | 0 | 0 | 0 | 0 | A |
-| judged span (mV), conversions | 1000, 128 | 1004, 128 | 1004, 128 | 1004, 128 | 1004, 128 | A |
-| input-referred noise at 85 C, estimate (uV) | 150 | 123.9 | 115.9 | 115.9 | 133.5 | A, B |
-| summing-node Cp in the noise estimate (fF) | | 325 | 321 | 321 | 328 | A, B |
-| differential loop phase margin, normal and test-mode load (deg) | 60 | 88.6, 95.5 | 88.5, 103.7 | 88.7, 100.0 | 88.1, 94.0 | A |
-| common-mode loop phase margin, normal and test-mode load (deg) | 60 | 98.5, 92.7 | 98.4, 94.2 | 97.6, 93.5 | 98.7, 92.5 | A |
-| bias start-up (us) | 2.0 | 0.645 | 0.745 | 0.645 | 0.745 | A |
-| core supply power (uW) | 500 at tt | 341.9 | | | | A |
-| test pin against residue, seven codes (mV) | 0.5 at tt | 0.0006 | | | | A |
-| forced codes held and judged | 7 at tt | 7 | | | | A |
-| OTA secant gain over +-0.28 V a side (dB) | 72 at ss_cold (stretch), 68 (plan) | 81.1 | 79.4 | 75.5 | 80.9 | A |
-| OTA input gm (mS) | 0.85 (plan) | 1.11 | 0.99 | 0.98 | 1.28 | A |
-| VCMI (mV) | 800 (plan) | 737 | 747 | 752 | 738 | A |
-| largest comparator threshold error (mV) | 10 (plan) | 1.24 | 4.24 | 3.28 | 2.04 | A |
-| MDAC core alone, residue error (mV) | 1.5 (plan) | 0.543 | 0.859 | 1.167 | 0.449 | C |
+| residue error, 128-step full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.662 | 1.117 | 1.459 | 0.497 | stage |
+| wrong sub-ADC decisions | 0 | 0 | 0 | 0 | 0 | stage |
+| judged span (mV), conversions | 1000, 128 | 1004, 128 | 1004, 128 | 1004, 128 | 1004, 128 | stage |
+| input-referred noise at 85 C, estimate (uV) | 150 | 123.9 | 115.9 | 115.9 | 133.5 | core |
+| summing-node Cp in the noise estimate (fF) | | 325 | 321 | 321 | 328 | core |
+| differential loop phase margin, normal and test-mode load (deg) | 60 | 88.6, 95.5 | 88.5, 103.7 | 88.7, 100.0 | 88.1, 94.0 | core |
+| common-mode loop phase margin, normal and test-mode load (deg) | 60 | 98.5, 92.7 | 98.4, 94.2 | 97.6, 93.5 | 98.7, 92.5 | core |
+| bias start-up (us) | 2.0 | 0.645 | 0.745 | 0.645 | 0.745 | schematic |
+| core supply power (uW) | 500 at tt | 341.9 | | | | stage |
+| test pin against residue, seven codes (mV) | 0.5 at tt | 0.0006 | | | | stage |
+| forced codes held and judged | 7 at tt | 7 | | | | stage |
+| residue against the model, seven forced codes (mV) | 0.5 at tt | 0.269 | | | | stage and model |
+| model against transistors, 32-step ramp (mV) | 0.5 | 0.080 | 0.054 | 0.056 | 0.045 | stage and model |
+| model SNDR near 1 MHz with thermal noise (dB) | 59 at tt (stretch) | 60.68 | | | | model |
+| OTA secant gain over +-0.28 V a side (dB) | 72 at ss_cold (stretch), 68 (plan) | 81.1 | 79.4 | 75.5 | 80.9 | schematic |
+| OTA input gm (mS) | 0.85 (plan) | 1.11 | 0.99 | 0.98 | 1.28 | schematic |
+| VCMI (mV) | 800 (plan) | 737 | 747 | 752 | 738 | schematic |
+| largest comparator threshold error (mV) | 10 (plan) | 1.24 | 4.24 | 3.28 | 2.04 | schematic |
+| MDAC core alone, residue error (mV) | 1.5 (plan) | 0.543 | 0.859 | 1.167 | 0.449 | core |
+
+"stage" is the whole stage on transistors with the extracted core, "core" the extracted core in
+its own bench with the other blocks as schematics, "model" the stage model with parameters from
+the same run's decks.
 
 Rows with fixed-seed mismatch, at tt:
 
-| figure | limit | result | run |
+| figure | limit | result | from |
 |---|---|---|---|
-| half-unit capacitance, sigma over mean, 32 samples | 0.2 % | 0.059 % | A |
-| comparator threshold error with offset, worst of 8 samples (mV) | 40 | 16.9 | A |
-| DAC step error at the residue, worst of 8 samples, extracted core (mV) | 1.5 | 1.18 | C |
-| stage offset at the residue, 8 samples, extracted core (mV) | none, a converter offset | -13.1 to +7.8, standard deviation 7.0 | C |
+| converter DNL, 8 samples, no trim (LSB) | 0.5 | 0.125 to 0.297 | model |
+| converter INL, 8 samples, no trim (LSB) | 1.0 | 0.135 to 0.222 | model |
+| half-unit capacitance, sigma over mean, 32 samples | 0.2 % | 0.059 % | kit capacitor model |
+| comparator threshold error with offset, worst of 8 samples (mV) | 40 | 16.6 | schematic |
+| DAC step error at the residue, worst of 8 samples (mV) | 1.5 | 1.08 | core alone |
+| stage offset at the residue, 8 samples (mV) | none, a converter offset | -13.0 to +7.7, standard deviation 7.0 | core alone |
 
-The model rows (agreement, DNL, INL, the model side of test mode, SNDR) and the logic bench and
-flow are not built yet. They are listed in `signoff/pending`, so `signoff run
-signoff/armstage.toml` ends `SIGNOFF OPEN`, not `SIGNOFF PASS`. `signoff run
-signoff/mdac_core.toml` ends `SIGNOFF PASS`, with its planted layout fault (the via of one
-half-unit's top plate left out) caught by LVS.
+The logic rows: the self-checking test-mode bench around the model gives 0 failures, the reset
+test 0 unknown outputs, and test_seq through the kit's OpenROAD flow on sky130hd gives 0 routing
+and antenna violations, 78.09 ns of setup slack and 0.141 ns of hold slack at the slow and fast
+corners with a 5 % derate.
 
-Runs, all on 2026-12-22, with the MDAC core extracted and every other block on its schematic:
-- A: `signoff run signoff/armstage.toml`, the whole configuration. Its noise run at ff_hot gave no
-  figure then, because of a supply-current check since mended (see `doc/design_notes.rst`).
-- B: `signoff sim signoff/armstage.toml noise --corner ff_hot`, after that mend.
-- C: `signoff run signoff/mdac_core.toml`, the whole configuration.
+All figures come from run D: the clean-clone CI run (`.ci/run`) of commit 08d97a4 on
+2026-12-22, both configurations side by side on 8 cores. In run D the stage configuration met all
+34 rows of its `spec` check and caught three of its four planted faults, but ended
+`SIGNOFF FAIL`, because the patch of its start-up fault no longer applied to the redrawn bias
+schematic; the patch has been redrawn since. `signoff run signoff/mdac_core.toml` ended
+`SIGNOFF PASS`, with its planted layout fault (the via of one half-unit's top plate left out)
+caught by LVS.
 
-The crossings of the ranges (slow and cold, fast and hot at low supply, passives against
-transistors) are recorded in `doc/crossings.rst`. A picture of the drawn core, made from the built
-GDS by `make layout-png`, is in `doc/mdac_core_layout.png`.
+One item is open, in `signoff/pending`: at the crossing of fast process, 1.9 V and 85 C with
+passives high, the stability bench gives no test-mode margin, because the output common mode
+drifts by 2.6 % during the 2 us hold (its check is 2 %). So `signoff run signoff/armstage.toml`
+ends `SIGNOFF OPEN` at best, not `SIGNOFF PASS`. The crossings of the ranges are recorded in
+`doc/crossings.rst`, and a picture of the drawn core, made from the built GDS by
+`make layout-png`, is in `doc/mdac_core_layout.png`.
 
 ## Use
 
-You need the machine's tools on PATH: xschem, ngspice, Yosys, Magic, netgen, KLayout, tclsh with
-tcllib, make, and `signoff`, the sign-off command that this project is judged by. The PDK is
-sky130A under `PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it needs
-(make, tcl, tcllib) and checks that the other tools are there.
+You need the machine's tools on PATH: xschem, ngspice, Yosys, Magic, netgen, KLayout, Icarus
+Verilog (iverilog, vvp), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with
+tcllib, gnuplot, make, and `signoff`, the sign-off command that this project is judged by. The
+PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it
+needs (make, tcl, tcllib, gnuplot-nox) and checks that the other tools are there.
 
 Build the netlists, the logic and the layout of the MDAC core (build/layout/mdac_core.gds), and
 run the stage at the typical corner on transistors:
@@ -99,9 +116,17 @@ failure is on the list in `signoff/pending`, which CI prints. The configurations
 side on shares of the machine's cores, each output line tagged with the configuration's name, and
 each bench's run time and their sum are printed at the end, with the wall time of the whole run.
 
-Two targets run outside CI: `make crossings` runs each block's shortest bench at the crossings of
-the ranges (`sweeps/crossings.toml`), and `make layout-png` draws `doc/mdac_core_layout.png`
-from the built layout.
+Targets that run outside CI:
+
+| target | what it does |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`sweeps/crossings.toml`) |
+| `make model-sweep` | the model's DNL and INL over 200 mismatch samples (`SWEEP_SAMPLES`), with their yield; recorded in `doc/model_sweep.rst` |
+| `make logic-bench` | the test_seq benches in Icarus around the model, in `build/logic_bench` |
+| `make flow` | test_seq through the kit's OpenROAD flow, in `build/flow` |
+| `make plots` | the datasheet's residue, linearity and spectrum plots from a sign-off run's folders (`RUN`, `RUN_NAME`) |
+| `make schematic-png` | pictures of the OTA, CMFB, bias and comparator schematics |
+| `make layout-png` | `doc/mdac_core_layout.png` from the built layout |
 
 ## Top ports
 
@@ -137,9 +162,12 @@ number of comparators above their thresholds less three.
 | `netlist/` | hand-written SPICE above the leaves: mdac_core, subadc, armstage_core, armstage |
 | `layout/` | Magic scripts of the MDAC core: the array with its switches, the OTA with its CMFB, the joined core |
 | `rtl/` | test_seq in SystemVerilog |
+| `model/` | the real-number stage model with its ideal 8-bit backend, and its runner, for Icarus |
+| `logic/` | the self-checking test_seq bench around the model and its reset test |
+| `flow/` | the OpenROAD-flow-scripts configuration and constraints of test_seq |
 | `benches/` | ngspice testbenches |
-| `scripts/` | Tcl measurements, the gate-to-SPICE converter, the Yosys script, the layout picture |
+| `scripts/` | Tcl measurements, the model's runs and benches, the gate-to-SPICE converter, the Yosys script, the flow script, the plots |
 | `tests/` | tcltest files, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the stage, and the drawn core), the locked limits and the pending list |
 | `sweeps/` | the configuration of the crossings, run outside CI |
-| `doc/` | design review, design notes, the crossings and the layout picture |
+| `doc/` | the datasheet, design review, design notes, the crossings, the model sweep, the plots and the layout picture |
