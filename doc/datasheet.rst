@@ -105,7 +105,10 @@ the model side of test mode) come from the stage model with parameters that its 
 measured in the same run. In run D the stage configuration met all 34 rows of its ``spec``
 check, but ended ``SIGNOFF FAIL`` because the patch of its start-up fault no longer applied to
 the redrawn bias schematic; the patch was redrawn after the run (see ``doc/design_notes.rst``).
-The drawn core's configuration ended ``SIGNOFF PASS``.
+The drawn core's configuration ended ``SIGNOFF PASS``. Run E, the clean-clone CI run of commit
+f88617b on 2026-12-22 with that patch redrawn, wrote the same ``values.csv`` as run D for both
+configurations, line for line, and ended ``SIGNOFF PASS`` for both, with every planted fault
+caught.
 
 Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and
 85 C, with resistors and capacitors at their high corner for ss and low for ff.

@@ -303,4 +303,6 @@ CI time with the model benches
    conversions at the tight tolerances; the same deck at ngspice's default tolerances took 53 s
    for the transient and moved the seven transistor residues by at most 0.075 mV. The decks are
    left as they are, because that change would move the agreement row, which was not rerun with
-   it.
+   it. Run E, the next clean-clone CI run on the same machine, took 80 minutes with 197.7
+   minutes of summed bench time, 2502 s for the stage's ``spec`` check and 2274 s for its
+   faults check.

@@ -82,16 +82,22 @@ All figures come from run D: the clean-clone CI run (`.ci/run`) of commit 08d97a
 2026-12-22, both configurations side by side on 8 cores. In run D the stage configuration met all
 34 rows of its `spec` check and caught three of its four planted faults, but ended
 `SIGNOFF FAIL`, because the patch of its start-up fault no longer applied to the redrawn bias
-schematic; the patch has been redrawn since. `signoff run signoff/mdac_core.toml` ended
+schematic. Run E, the clean-clone CI run of commit f88617b on 2026-12-22 with that patch
+redrawn, wrote the same `values.csv` as run D for both configurations, line for line. In run E
+`signoff run signoff/armstage.toml` ended `SIGNOFF PASS`, with all four of its planted faults
+caught (the start-up device cut off, a feedback half-unit drawn 3 % small, a comparator's ladder
+taps unswapped, test_seq holding 19 periods), and `signoff run signoff/mdac_core.toml` ended
 `SIGNOFF PASS`, with its planted layout fault (the via of one half-unit's top plate left out)
-caught by LVS.
+caught by LVS. Run E took 80 minutes, with 197.7 minutes of summed bench time and 243 of 243 Tcl
+tests passed.
 
 One item is open, in `signoff/pending`: at the crossing of fast process, 1.9 V and 85 C with
 passives high, the stability bench gives no test-mode margin, because the output common mode
-drifts by 2.6 % during the 2 us hold (its check is 2 %). So `signoff run signoff/armstage.toml`
-ends `SIGNOFF OPEN` at best, not `SIGNOFF PASS`. The crossings of the ranges are recorded in
-`doc/crossings.rst`, and a picture of the drawn core, made from the built GDS by
-`make layout-png`, is in `doc/mdac_core_layout.png`.
+drifts by 2.6 % during the 2 us hold (its check is 2 %). The crossings are run by
+`make crossings`, not by `signoff run signoff/armstage.toml`, so that run's `SIGNOFF PASS` does
+not cover this item. The crossings of the ranges are recorded in `doc/crossings.rst`, and a
+picture of the drawn core, made from the built GDS by `make layout-png`, is in
+`doc/mdac_core_layout.png`.
 
 ## Use
 
