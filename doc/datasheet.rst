@@ -297,6 +297,10 @@ Not met or not shown
   load there gives 88.6 and 97.2 deg.
 - Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
   simulated as schematics, with no wiring capacitance.
+- The model's 200-sample mismatch sweep (``make model-sweep``) has not been run whole: of the
+  127 samples that finished in the run of 2026-12-22, 126 met both the DNL and INL limits
+  (worst 0.360 and 0.318 LSB, from the model) and one gave no figure, because its parameter
+  deck's held operating point did not match its transient (``doc/model_sweep.rst``).
 - Noise is an estimate: ngspice has no periodic noise analysis, so the figure adds ``.noise`` in
   the amplify phase to the sampled kT/C.
 

@@ -1,0 +1,61 @@
+Mismatch sweep of the stage model
+=================================
+
+``make model-sweep`` runs the linearity bench, ``signoff sim signoff/armstage.toml linearity
+--corner tt --samples 200``, and ``scripts/sweep_yield.tcl`` counts the samples within the DNL
+and INL limits. Each sample runs the model's two parameter decks (the extracted MDAC core with
+the stage's phase generator, code mux and test mux, and the schematic sub-ADC) with that
+sample's fixed-seed mismatch, then the model over a ramp of 64 points per code. Every figure
+below comes from the model with those parameters. The sweep is not part of CI.
+
+Run of 2026-12-22 (commit f88617b), not completed
+-------------------------------------------------
+
+The run was started with ``nice -n 19`` beside run E and run F of the README (the clean-clone CI
+run and the release run), and stopped by hand after 143 of its 200 samples had started, for lack
+of time in the session. ``signoff sim`` writes its ``values.csv`` only at the end, so the
+figures were collected from each sample's ``command.log`` (its ``dnl_lsb`` and ``inl_lsb``
+lines) into a file of the same form and counted by ``scripts/sweep_yield.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Samples with a figure
+     - Within the limit
+     - Worst
+     - Mean
+     - Sigma
+   * - DNL (LSB)
+     - 0.5
+     - 126
+     - 126
+     - 0.360
+     - 0.201
+     - 0.059
+   * - INL (LSB)
+     - 1.0
+     - 126
+     - 126
+     - 0.318
+     - 0.190
+     - 0.057
+
+Samples without a figure, 17 of the 143 started:
+
+- 1 to 8: stopped by the bench's 30-minute time-out. They started while the CI run held every
+  core, and at the lowest priority they got almost no processor time. These are not design
+  failures, but they were not rerun. The linearity bench of runs D and E ran samples 1 to 8
+  with DNL 0.125 to 0.297 LSB and INL 0.135 to 0.222 LSB; whether the sweep draws the same
+  mismatch for those sample numbers was not checked.
+- 54: the parameter deck refused to give parameters, because the held operating point came out
+  with an output common mode of 1356.9 mV against 945.6 mV at the end of the transient (its
+  check is 2 %). The held operating point found another solution at this sample. This is a
+  failure of the parameter measurement, not read further yet; the sample counts as a miss of
+  the sweep.
+- 134 to 143: running when the sweep was stopped.
+
+So of the 127 samples that finished, 126 met both limits and one gave no figure. The 200
+samples that the target runs have not all been run; the sweep is to be run again whole, with
+the machine to itself.

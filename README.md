@@ -89,7 +89,8 @@ caught (the start-up device cut off, a feedback half-unit drawn 3 % small, a com
 taps unswapped, test_seq holding 19 periods), and `signoff run signoff/mdac_core.toml` ended
 `SIGNOFF PASS`, with its planted layout fault (the via of one half-unit's top plate left out)
 caught by LVS. Run E took 80 minutes, with 197.7 minutes of summed bench time and 243 of 243 Tcl
-tests passed.
+tests passed. Run F, `signoff run signoff/armstage.toml --release` in the same clone after run E,
+met all 34 rows with the same `values.csv`, caught all four faults and ended `SIGNOFF PASS`.
 
 One item is open, in `signoff/pending`: at the crossing of fast process, 1.9 V and 85 C with
 passives high, the stability bench gives no test-mode margin, because the output common mode
@@ -127,7 +128,7 @@ Targets that run outside CI:
 | target | what it does |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`sweeps/crossings.toml`) |
-| `make model-sweep` | the model's DNL and INL over 200 mismatch samples (`SWEEP_SAMPLES`), with their yield; recorded in `doc/model_sweep.rst` |
+| `make model-sweep` | the model's DNL and INL over 200 mismatch samples (`SWEEP_SAMPLES`), with their yield; the last, incomplete run is recorded in `doc/model_sweep.rst` |
 | `make logic-bench` | the test_seq benches in Icarus around the model, in `build/logic_bench` |
 | `make flow` | test_seq through the kit's OpenROAD flow, in `build/flow` |
 | `make plots` | the datasheet's residue, linearity and spectrum plots from a sign-off run's folders (`RUN`, `RUN_NAME`) |
