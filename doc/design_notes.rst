@@ -300,9 +300,17 @@ CI time with the model benches
    the cores were slow that day rather than oversubscribed. The two faults that must fail the DNL row ran the linearity bench
    on all 8 samples one after another (1724 s for the faults check). A profile of one linearity
    sample's parameter deck at tt gave 168 s in all, 109 s of it in the transient of eight
-   conversions at the tight tolerances; the same deck at ngspice's default tolerances took 53 s
+   conversions at the tight tolerances (ngspice run by hand on run D's deck of linearity
+   sample 1, extracted core); the same deck at ngspice's default tolerances took 53 s
    for the transient and moved the seven transistor residues by at most 0.075 mV. The decks are
    left as they are, because that change would move the agreement row, which was not rerun with
    it. Run E, the next clean-clone CI run on the same machine, took 80 minutes with 197.7
    minutes of summed bench time, 2502 s for the stage's ``spec`` check and 2274 s for its
    faults check.
+
+Held operating point at another solution in one mismatch sample
+   In the model's mismatch sweep of 2026-12-22 (``doc/model_sweep.rst``, extracted core in the
+   parameter deck), sample 54 gave no parameters: the held operating point came out at
+   1356.9 mV of output common mode against 945.6 mV at the end of the transient, and the deck's
+   2 % check refused it. The cause is not read further yet, so there is no fix; the sample
+   stands as a miss of the sweep, and the sweep is listed in ``signoff/pending``.
