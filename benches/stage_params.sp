@@ -77,7 +77,9 @@ lhcm hcm cmfb 1meg
 
 * Start the residue at VCM, so the CMFB capacitors begin with their settled charge.
 .ic v(resp)=0.9 v(resn)=0.9
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* KLU from the first operating point on: with the sparse solver, that point failed to
+* converge in one mismatch sample of the model's sweep.
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 * Damp the trapezoidal rule as the stage benches do, because undamped the input pins ring
 * by tenths of a millivolt from one time point to the next.
@@ -87,9 +89,15 @@ lhcm hcm cmfb 1meg
 set num_threads=1
 save vcmi vbp sp sn cmfb resp resn outp outn refp refn vddcore#branch vprobep#branch vproben#branch lhsp#branch lhsn#branch vinp#branch vinn#branch
 
-* start the holds at VCMI and VBP from a first operating point
+* Start the holds at VCMI and VBP from a first operating point. A point that fails leaves
+* no vector behind, so the marker set before it stays and the deck stops.
+let vbp_op = -1
 op
 let vbp_op = v(vbp)
+if vbp_op < 0
+  echo "the first operating point did not converge, no parameters"
+  quit 1
+end
 let vcmi_op = v(vcmi)
 set vcmi_dc = $&vcmi_op
 alterparam hold_cmfb = $&vbp_op
