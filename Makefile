@@ -106,16 +106,20 @@ signoff: all
 	done; \
 	exit $$status
 
-# wall time of each bench run, from its deck to its last log line, and their sum
+# wall time of each bench run, its planted-fault reruns too, from its deck or command line to
+# its last log line, and their sum
+BENCH_RUNS = $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/*/*/ \
+	build/signoff/$(basename $(notdir $(config)))/faults/*/run/spec/*/*/)
 bench-times:
 	@echo "bench run times:"
 	@total=0; \
-	for run in $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/*/*/); do \
-		test -f $$run/run.log || continue; \
-		start=$$(stat -c %Y $$run/run.sp); \
-		end=$$(stat -c %Y $$run/run.log); \
-		printf "%6d s  %s\n" $$((end - start)) "$${run#build/signoff/}"; \
-		total=$$((total + end - start)); \
+	for run in $(BENCH_RUNS); do \
+		if test -f $$run/run.log; then start=$$run/run.sp; end=$$run/run.log; \
+		elif test -f $$run/command.log; then start=$$run/command.log.cmd; end=$$run/command.log; \
+		else continue; fi; \
+		seconds=$$(( $$(stat -c %Y $$end) - $$(stat -c %Y $$start) )); \
+		printf "%6d s  %s\n" $$seconds "$${run#build/signoff/}"; \
+		total=$$((total + seconds)); \
 	done; \
 	printf "%6d.%d min  summed over every bench run\n" $$((total / 60)) $$((total % 60 / 6))
 
