@@ -129,10 +129,11 @@ set channel [open $work/op.sp w]
 puts $channel [join $deck \n]
 close $channel
 
-# run it where its own .spiceinit is read
+# Run it where its own .spiceinit is read, the error output in its own file, because in one
+# file ngspice's notes can land inside a printed figure.
 puts "leaf_op: ngspice $work/op.sp"
-if {[catch {exec sh -c "cd $work && ngspice -b op.sp > op.log 2>&1"}]} {
-    puts stderr "leaf_op: ngspice failed, see $work/op.log"
+if {[catch {exec sh -c "cd $work && ngspice -b op.sp > op.log 2> op.err"}]} {
+    puts stderr "leaf_op: ngspice failed, see $work/op.log and $work/op.err"
     exit 1
 }
 

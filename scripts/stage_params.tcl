@@ -69,10 +69,13 @@ proc params::assemble {deck target {extra {}}} {
 # Run one deck in a folder with the simulator settings of the sign-off deck runs: one
 # thread, the HSPICE and PSPICE compatibility mode in which the kit's models are read, and
 # no model parameter check, which stops some binned models of the kit's cells at the slow
-# corner. Any ngspice error voids the run.
+# corner. The standard output goes to NAME.log and the error output to NAME.err, because in
+# one file ngspice's notes land inside printed figures wherever the output's buffer breaks.
+# Any ngspice error in either voids the run. Returns the standard output.
 proc params::simulate {deck folder} {
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
+    set err [file join $folder $name.err]
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $channel
@@ -80,20 +83,24 @@ proc params::simulate {deck folder} {
 
     puts "simulating $name"
     set start [clock seconds]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} message]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2> '$err'"} message]
     if {$status} {
-        error "ngspice failed on $deck: $message (see $log)"
+        error "ngspice failed on $deck: $message (see $log and $err)"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR)\y|\merror:} $line]} {
-            error "ngspice reported an error in $deck, see $log: [string trim $line]"
+    set texts {}
+    foreach path [list $log $err] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(Error|ERROR)\y|\merror:} $line]} {
+                error "ngspice reported an error in $deck, see $path: [string trim $line]"
+            }
         }
+        lappend texts $text
     }
     puts "simulated $name in [expr {[clock seconds] - $start}] s"
-    return $text
+    return [lindex $texts 0]
 }
 
 # Figures printed as name = number

@@ -166,5 +166,17 @@ test simulate-known {a deck's figures come back} -body {
     dict get [params::read_figures [params::simulate $deck $scratch]] half
 } -result 1
 
+test simulate-notes-apart {notes on the error output stay out of the figures} -body {
+    set deck [file join $scratch noted.sp]
+    set channel [open $deck w]
+    puts $channel "* noted divider\nv1 a 0 dc 2 pwl(0 1 1n 1)\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet part = v(b)\necho \"part = \$&part\"\n.endc\n.end"
+    close $channel
+    set figures [params::read_figures [params::simulate $deck $scratch]]
+    set channel [open [file join $scratch noted.err] r]
+    set notes [read $channel]
+    close $channel
+    list [dict get $figures part] [string match "*v1: dc value used*" $notes]
+} -result {1.5 1}
+
 removeDirectory stage_params_run
 cleanupTests
