@@ -304,13 +304,60 @@ CI time with the model benches
    sample 1, extracted core); the same deck at ngspice's default tolerances took 53 s
    for the transient and moved the seven transistor residues by at most 0.075 mV. The decks are
    left as they are, because that change would move the agreement row, which was not rerun with
-   it. Run E, the next clean-clone CI run on the same machine, took 80 minutes with 197.7
-   minutes of summed bench time, 2502 s for the stage's ``spec`` check and 2274 s for its
-   faults check.
+   it. Run E, the next clean-clone CI run on the same machine, took 80 minutes, 2502 s for the
+   stage's ``spec`` check and 2274 s for its faults check.
 
-Held operating point at another solution in one mismatch sample
+Summed bench time undercounted
+   Runs D and E printed 197.7 minutes of summed bench time, but ``make bench-times`` counted only
+   the ngspice deck benches of the ``spec`` checks: it skipped the command benches (the model's
+   agreement, linearity, testmode and spectrum benches, the logic bench and the flow) and every
+   rerun of the faults checks. It now counts a command bench from its command line to its log's
+   last line, and the fault reruns under ``faults/*/run/spec``. Counted that way on run D's
+   build, the bench runs add up to 575.3 minutes: 469.4 in the two ``spec`` checks and 105.9 in
+   the fault reruns. The largest are the test-mode bench (2585 s), the agreement bench
+   (743 to 1137 s a corner), the function bench (1608 to 1724 s a corner), each linearity
+   sample (367 to 446 s) and each ``mdac_step`` run of the drawn core (386 to 465 s). The figures of
+   the README and the earlier notes that quote 197.7 or 197.8 minutes are the undercount. The
+   CI budget of 30 minutes and 200 minutes is not met, and ``ci_time`` in ``signoff/pending``
+   says so.
+
+Profiles towards the CI budget
+   Run by hand on 2026-12-22 on this machine, extracted core, tt, two or three runs side by side.
+   A 1.6 us cut of the function deck took 114 to 145 s: 2699 accepted and 583 rejected time
+   points, 14313 Newton iterations, 79 % of the analysis in device evaluation (``rusage all``).
+   The test-mode deck cut to the same 1.6 us took 214 s, 1.5 times the function cut, because it
+   adds test_seq as 68 kit cells. The parameter deck of linearity sample 1 took 199 s, 123 s of
+   it in its transient, 11 s in reading the deck and its first operating point, and the rest in
+   the held operating point and ten AC runs, each with its own operating point, of 3 to 8 s each.
+   Loosening only the transient's vntol and abstol to ngspice's defaults (reltol kept at 1e-4)
+   moved the seven residues by at most 0.001 mV, but one half-unit's weight by 1.1e-4 of itself
+   and its summing-node term by 1.4 %, and the run was not clearly faster, so it is not used.
+   None of these is a cut that keeps the figures; the budget stays open.
+
+Notes inside printed figures
+   Run G, the clean-clone CI run of commit ad80507 on 2026-12-22 (the KLU change below), was
+   stopped after its stage ``spec`` check had failed: every model command bench but one
+   (linearity sample 6) stopped with "ratio_p6 is not a number", its value cut short by
+   "Note: vf6: dc value used for op instead of transient time=0 value." Cause: the parameter
+   decks wrote their standard and error output into one log, and ngspice buffers the first
+   but not the second, so a note lands wherever the buffer breaks; KLU's extra line moved the
+   break into the printed figure. It had not failed before only by where the break fell. Fix:
+   the standard output goes to the deck's ``.log`` and the error output to its ``.err``, both
+   scanned for errors, and the figures are read from the first alone (``scripts/stage_params.tcl``,
+   with a test in ``tests/stage_params.test``; ``scripts/leaf_op.tcl`` the same way). The number
+   reader refused the garbled value, so no figure was taken from it.
+
+First operating point lost in one mismatch sample
    In the model's mismatch sweep of 2026-12-22 (``doc/model_sweep.rst``, extracted core in the
    parameter deck), sample 54 gave no parameters: the held operating point came out at
    1356.9 mV of output common mode against 945.6 mV at the end of the transient, and the deck's
-   2 % check refused it. The cause is not read further yet, so there is no fix; the sample
-   stands as a miss of the sweep, and the sweep is listed in ``signoff/pending``.
+   2 % check refused it. Cause, read from that sample's log: the deck's first operating point,
+   solved with the sparse solver at the tight tolerances, failed to converge (gmin and source
+   stepping failed), the deck went on without its holds, so the CMFB node entered the transient
+   at the default 0.6 V in place of VBP, and the common mode had not settled by the end of the
+   transient. Fix: the deck solves from its first operating point on with KLU, and stops with
+   "the first operating point did not converge" when that point fails, which ngspice showed on
+   sample 54's deck with the sparse solver (exit 1). With KLU, sample 54's deck ran through:
+   held output CM 915.2 mV against 905.2 mV in the transient, stage offset -14.5 mV. Linearity
+   sample 1's deck printed the same transistor residues, weights, capacitances, gain and tau
+   with KLU as with the sparse solver (ngspice run by hand, extracted core, tt).

@@ -147,7 +147,10 @@ severity, the fix (or the reason for none) and the test or run that covers it.
      - CI time
      - KLU and a maximum step on the transient stage benches, only measured vectors saved, and
        each bench's run time printed with their sum.
-     - CI log (``make bench-times``); before and after in ``doc/design_notes.rst``
+     - CI log (``make bench-times``, which counts the model benches and the fault reruns too);
+       before and after in ``doc/design_notes.rst``. Not met: counted whole, run D's bench runs
+       add up to 575 minutes and CI takes 65 to 80 minutes, so ``ci_time`` stands in
+       ``signoff/pending``
    * - R16
      - The OTA offset reaches the residue multiplied by about 4.4 and is measured nowhere.
      - margin of the residue range, model agreement
@@ -210,4 +213,5 @@ severity, the fix (or the reason for none) and the test or run that covers it.
        ``signoff/mdac_core.toml`` only.
      - ``benches/stage_params.sp`` and ``benches/stage_thresholds.sp``, run once by each model
        command bench; ``signoff/mdac_core.toml`` for the mdac_step rows; CI bench times, with
-       run D's in ``doc/design_notes.rst`` (Sign-off of the whole step)
+       run D's in ``doc/design_notes.rst`` (Sign-off of the whole step). The cost is still over
+       the budget (R15)

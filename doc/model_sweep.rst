@@ -51,9 +51,11 @@ Samples without a figure, 17 of the 143 started:
   mismatch for those sample numbers was not checked.
 - 54: the parameter deck refused to give parameters, because the held operating point came out
   with an output common mode of 1356.9 mV against 945.6 mV at the end of the transient (its
-  check is 2 %). The held operating point found another solution at this sample. This is a
-  failure of the parameter measurement, not read further yet; the sample counts as a miss of
-  the sweep.
+  check is 2 %). Read from the sample's log afterwards: the deck's first operating point had
+  failed to converge on the sparse solver, and the deck went on without its holds. The deck now
+  solves on KLU from its first operating point and stops when that point fails
+  (``doc/design_notes.rst``, First operating point lost in one mismatch sample); the sample
+  counts as a miss of this run.
 - 134 to 143: running when the sweep was stopped.
 
 So of the 127 samples that finished, 126 met both limits and one gave no figure. The 200
