@@ -108,7 +108,9 @@ the redrawn bias schematic; the patch was redrawn after the run (see ``doc/desig
 The drawn core's configuration ended ``SIGNOFF PASS``. Run E, the clean-clone CI run of commit
 f88617b on 2026-12-22 with that patch redrawn, wrote the same ``values.csv`` as run D for both
 configurations, line for line, and ended ``SIGNOFF PASS`` for both, with every planted fault
-caught.
+caught. So did run H, the clean-clone CI run of commit e859356 on 2026-12-22, after the
+parameter decks were moved to KLU from their first operating point and their error output was
+kept apart from their printed figures.
 
 Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and
 85 C, with resistors and capacitors at their high corner for ss and low for ff.

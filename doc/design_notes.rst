@@ -319,7 +319,11 @@ Summed bench time undercounted
    sample (367 to 446 s) and each ``mdac_step`` run of the drawn core (386 to 465 s). The figures of
    the README and the earlier notes that quote 197.7 or 197.8 minutes are the undercount. The
    CI budget of 30 minutes and 200 minutes is not met, and ``ci_time`` in ``signoff/pending``
-   says so.
+   says so. Run H, the clean-clone CI run of commit e859356 with the counting mended, took
+   69 minutes 31 s and printed 401.7 minutes: 293.7 in the ``spec`` checks and 108.1 in the
+   fault reruns, the test-mode bench 1581 s, the function bench 1111 to 1191 s a corner, the
+   agreement bench 555 to 686 s a corner and each fault's linearity rerun up to 487 s. The
+   model's mismatch sweep ran at the lowest priority beside run H's faults check.
 
 Profiles towards the CI budget
    Run by hand on 2026-12-22 on this machine, extracted core, tt, two or three runs side by side.
@@ -333,6 +337,15 @@ Profiles towards the CI budget
    moved the seven residues by at most 0.001 mV, but one half-unit's weight by 1.1e-4 of itself
    and its summing-node term by 1.4 %, and the run was not clearly faster, so it is not used.
    None of these is a cut that keeps the figures; the budget stays open.
+
+   Run H's 401.7 minutes by bench: fault reruns 108.1 (16 linearity samples, about 400 s each
+   against 204 s in the ``spec`` check, with the model's sweep running niced beside them),
+   function 76.7 (4 corners), ``mdac_step`` 57.0 (12 runs), agreement 41.0 (4), linearity 27.2
+   (8), test mode 26.4 (1), thresholds 23.9 (12), stability 17.1 (4), the rest 24.3. Cuts to
+   measure next, each against the figures it feeds: the ``mdac_step`` transient's 0.2 ns
+   maximum step, the thresholds bench by bisection as in the model's threshold deck (29 s in
+   place of about 120 s), and fewer AC runs in the parameter deck, which every model bench and
+   fault rerun repeats.
 
 Notes inside printed figures
    Run G, the clean-clone CI run of commit ad80507 on 2026-12-22 (the KLU change below), was
@@ -361,3 +374,17 @@ First operating point lost in one mismatch sample
    held output CM 915.2 mV against 905.2 mV in the transient, stage offset -14.5 mV. Linearity
    sample 1's deck printed the same transistor residues, weights, capacitances, gain and tau
    with KLU as with the sparse solver (ngspice run by hand, extracted core, tt).
+
+First operating point still lost at the tight tolerances
+   In the model's mismatch sweep of commit e859356 (``doc/model_sweep.rst``), sample 66's
+   parameter deck stopped with "the first operating point did not converge": on KLU at the
+   deck's tight tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-15) gmin and source stepping
+   failed, with a singular matrix reported at RESP and at DNB2 of the code mux. Run by hand on
+   sample 66's deck, the same first operating point at the transient's tolerances (reltol 1e-4,
+   vntol 1e-7, abstol 1e-13) converged, with VBP at 0.6145 V and VCMI at 0.7318 V; and
+   linearity sample 1's whole deck with its first operating point at those tolerances printed
+   the same residues, weights, capacitances, gain and tau as before. That change is the next
+   fix. It is not made yet, because it has to go through a whole CI run before it lands, and
+   the sweep ran on the deck that run H had checked. The sample stands as a miss of the sweep,
+   and ``model_sweep_op`` in ``signoff/pending`` says so.
+
