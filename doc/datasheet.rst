@@ -299,10 +299,11 @@ Not met or not shown
   load there gives 88.6 and 97.2 deg.
 - Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
   simulated as schematics, with no wiring capacitance.
-- The model's 200-sample mismatch sweep (``make model-sweep``) has not been run whole: of the
-  127 samples that finished in the run of 2026-12-22, 126 met both the DNL and INL limits
-  (worst 0.360 and 0.318 LSB, from the model) and one gave no figure, because its parameter
-  deck's held operating point did not match its transient (``doc/model_sweep.rst``).
+- The model's 200-sample mismatch sweep (``make model-sweep``, commit e859356 on 2026-12-22,
+  not part of CI) gave DNL and INL within their limits in 198 of 200 samples (worst 0.391 and
+  0.339 LSB, mean 0.202 and 0.190 LSB, from the model); samples 66 and 155 gave no figure,
+  because the parameter deck's first operating point did not converge at its tight tolerances
+  (``doc/model_sweep.rst``).
 - Noise is an estimate: ngspice has no periodic noise analysis, so the figure adds ``.noise`` in
   the amplify phase to the sampled kT/C.
 

@@ -376,7 +376,8 @@ First operating point lost in one mismatch sample
    with KLU as with the sparse solver (ngspice run by hand, extracted core, tt).
 
 First operating point still lost at the tight tolerances
-   In the model's mismatch sweep of commit e859356 (``doc/model_sweep.rst``), sample 66's
+   In the model's mismatch sweep of commit e859356 (``doc/model_sweep.rst``), samples 66 and
+   155 gave no figure. Each sample's
    parameter deck stopped with "the first operating point did not converge": on KLU at the
    deck's tight tolerances (reltol 1e-6, vntol 1e-9, abstol 1e-15) gmin and source stepping
    failed, with a singular matrix reported at RESP and at DNB2 of the code mux. Run by hand on

@@ -8,6 +8,55 @@ the stage's phase generator, code mux and test mux, and the schematic sub-ADC) w
 sample's fixed-seed mismatch, then the model over a ramp of 64 points per code. Every figure
 below comes from the model with those parameters. The sweep is not part of CI.
 
+Run of 2026-12-22 (commit e859356)
+----------------------------------
+
+``make model-sweep`` with ``SWEEP_SAMPLES=200`` and ``CORES=8``, started with ``nice -n 19``
+while run H of the README (the clean-clone CI run of the same commit) was in its faults check,
+then on the machine alone. All 200 samples ran, in 1 hour 59 minutes. Because two samples gave
+no figure, ``signoff sim`` wrote no values to its ``values.csv`` (the rows read "not measured")
+and the target stopped with an error, as it should. The figures were collected from each
+sample's ``command.log`` (its ``dnl_lsb`` and ``inl_lsb`` lines) into a file of the same form
+and counted by ``scripts/sweep_yield.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Samples with a figure
+     - Within the limit
+     - Worst
+     - Mean
+     - Sigma
+   * - DNL (LSB)
+     - 0.5
+     - 198 of 200
+     - 198
+     - 0.391 (sample 162)
+     - 0.202
+     - 0.059
+   * - INL (LSB)
+     - 1.0
+     - 198 of 200
+     - 198
+     - 0.339 (sample 190)
+     - 0.190
+     - 0.058
+
+Counted over all 200 samples, with a sample without a figure as a miss, the yield is 198 of 200
+(99 %) for each row.
+
+Samples without a figure, 2 of 200: 66 and 155. Each parameter deck stopped with "the first
+operating point did not converge": on KLU at the deck's tight tolerances, gmin and source
+stepping failed. Run by hand at the transient's tolerances, sample 66's first operating point
+converged (``doc/design_notes.rst``, First operating point still lost at the tight
+tolerances); that fix is not made yet, so these are failures of the parameter measurement,
+not figures of the design, and they stand as misses of this run.
+
+Samples 1 to 8 draw the same mismatch as the linearity bench of CI: they gave the same DNL and
+INL as runs D and H, figure for figure, so they are not independent of CI.
+
 Run of 2026-12-22 (commit f88617b), not completed
 -------------------------------------------------
 
@@ -60,4 +109,4 @@ Samples without a figure, 17 of the 143 started:
 
 So of the 127 samples that finished, 126 met both limits and one gave no figure. The 200
 samples that the target runs have not all been run; the sweep is to be run again whole, with
-the machine to itself.
+the machine to itself. It was, in the run of commit e859356 above.

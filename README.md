@@ -88,15 +88,35 @@ redrawn, wrote the same `values.csv` as run D for both configurations, line for 
 caught (the start-up device cut off, a feedback half-unit drawn 3 % small, a comparator's ladder
 taps unswapped, test_seq holding 19 periods), and `signoff run signoff/mdac_core.toml` ended
 `SIGNOFF PASS`, with its planted layout fault (the via of one half-unit's top plate left out)
-caught by LVS. Run E took 80 minutes, with 197.7 minutes of summed bench time and 243 of 243 Tcl
-tests passed. Run F, `signoff run signoff/armstage.toml --release` in the same clone after run E,
-met all 34 rows with the same `values.csv`, caught all four faults and ended `SIGNOFF PASS`.
+caught by LVS. Run E took 80 minutes with 243 of 243 Tcl tests passed; the 197.7 minutes of
+summed bench time that it printed left out the model benches and the fault reruns (see
+`doc/design_notes.rst`). Run F, `signoff run signoff/armstage.toml --release` in the same clone
+after run E, met all 34 rows with the same `values.csv`, caught all four faults and ended
+`SIGNOFF PASS`. Run H, the clean-clone CI run of commit e859356 on 2026-12-22 with an empty
+HOME (the parameter decks on KLU from their first operating point, their error output kept
+apart from their figures), wrote the same `values.csv` as run D for both configurations, ended
+`SIGNOFF PASS` for both with every planted fault caught, passed 244 of 244 Tcl tests and exited
+0 in 69 minutes 31 s, with 401.7 minutes of bench time counted whole (293.7 in the `spec`
+checks, 108.1 in the fault reruns). The model's mismatch sweep ran at the lowest priority
+beside run H's faults check, which may have stretched that check.
 
-One item is open, in `signoff/pending`: at the crossing of fast process, 1.9 V and 85 C with
-passives high, the stability bench gives no test-mode margin, because the output common mode
-drifts by 2.6 % during the 2 us hold (its check is 2 %). The crossings are run by
-`make crossings`, not by `signoff run signoff/armstage.toml`, so that run's `SIGNOFF PASS` does
-not cover this item. The crossings of the ranges are recorded in `doc/crossings.rst`, and a
+Open items, in `signoff/pending` (project keys, which the sign-off verdict does not cover):
+
+- At the crossing of fast process, 1.9 V and 85 C with passives high, the stability bench gives
+  no test-mode margin, because the output common mode drifts by 2.6 % during the 2 us hold (its
+  check is 2 %). The crossings are run by `make crossings`, not by
+  `signoff run signoff/armstage.toml`.
+- CI is over its budget of 30 minutes on 8 cores and 200 minutes of summed bench time: 69 to 80
+  minutes on this machine and 401.7 to 575.3 minutes of bench time counted whole (runs H and
+  D). The test-mode bench (1581 to 2585 s) and each corner of the function bench (about
+  1100 to 1700 s) are the longest runs.
+- The model's 200-sample mismatch sweep (`make model-sweep`, commit e859356, model with the
+  extracted core in its parameter deck) gave DNL and INL within their limits in 198 of 200
+  samples (worst 0.391 and 0.339 LSB). Samples 66 and 155 gave no figure, because the parameter
+  deck's first operating point did not converge at its tight tolerances; the fix, found by hand,
+  is not made yet (`doc/model_sweep.rst`).
+
+The crossings of the ranges are recorded in `doc/crossings.rst`, and a
 picture of the drawn core, made from the built GDS by `make layout-png`, is in
 `doc/mdac_core_layout.png`.
 
@@ -128,7 +148,7 @@ Targets that run outside CI:
 | target | what it does |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`sweeps/crossings.toml`) |
-| `make model-sweep` | the model's DNL and INL over 200 mismatch samples (`SWEEP_SAMPLES`), with their yield; the last, incomplete run is recorded in `doc/model_sweep.rst` |
+| `make model-sweep` | the model's DNL and INL over 200 mismatch samples (`SWEEP_SAMPLES`), with their yield; its runs are recorded in `doc/model_sweep.rst` |
 | `make logic-bench` | the test_seq benches in Icarus around the model, in `build/logic_bench` |
 | `make flow` | test_seq through the kit's OpenROAD flow, in `build/flow` |
 | `make plots` | the datasheet's residue, linearity and spectrum plots from a sign-off run's folders (`RUN`, `RUN_NAME`) |
