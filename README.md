@@ -107,8 +107,8 @@ Open items, in `signoff/pending` (project keys, which the sign-off verdict does 
   check is 2 %). The crossings are run by `make crossings`, not by
   `signoff run signoff/armstage.toml`.
 - CI is over its budget of 30 minutes on 8 cores and 200 minutes of summed bench time: 69 to 80
-  minutes on this machine and 401.7 to 575.3 minutes of bench time counted whole (runs H and
-  D). The test-mode bench (1581 to 2585 s) and each corner of the function bench (about
+  minutes on this machine (runs H and E) and 401.7 to 575.3 minutes of bench time counted
+  whole (runs H and D). The test-mode bench (1581 to 2585 s) and each corner of the function bench (about
   1100 to 1700 s) are the longest runs.
 - The model's 200-sample mismatch sweep (`make model-sweep`, commit e859356, model with the
   extracted core in its parameter deck) gave DNL and INL within their limits in 198 of 200
