@@ -16,13 +16,13 @@ module armstage_model (
 );
 
     localparam int Units = 6;
-    localparam int ParamCount = 29;
+    localparam int ParamCount = 28;
 
     // Parameters
     real cf_p, cf_n, cp_p, cp_n;
     real cu_p[1:Units];
     real cu_n[1:Units];
-    real a0, swing_mv, vref_gain, tau_ns, t_amp_ns, offset_mv, noise_uv;
+    real a0, swing_mv, tau_ns, t_amp_ns, offset_mv, noise_uv;
     real thr_mv[1:Units];
 
     string param_names[ParamCount];
@@ -61,7 +61,6 @@ module armstage_model (
         param_names[index++] = "cp_n_ff";
         param_names[index++] = "a0";
         param_names[index++] = "swing_mv";
-        param_names[index++] = "vref_gain";
         param_names[index++] = "tau_ns";
         param_names[index++] = "t_amp_ns";
         param_names[index++] = "offset_mv";
@@ -92,7 +91,6 @@ module armstage_model (
         end
         param_values[param_index("a0")] = 1e30;
         param_values[param_index("swing_mv")] = 1e30;
-        param_values[param_index("vref_gain")] = 1.0;
         param_values[param_index("t_amp_ns")] = 46.0;
     endtask
 
@@ -140,7 +138,6 @@ module armstage_model (
         end
         a0 = param("a0");
         swing_mv = param("swing_mv");
-        vref_gain = param("vref_gain");
         tau_ns = param("tau_ns");
         t_amp_ns = param("t_amp_ns");
         offset_mv = param("offset_mv");
@@ -242,11 +239,25 @@ module armstage_model (
         return value;
     endfunction
 
+    // The residue at the judging time still carries its settling error. A held amplify phase
+    // runs on past the next PH2 rise, by which time the residue has settled.
+    real settled;
+    bit  amplifying = 1'b0;
+
     always @(posedge ph2_int) if (loaded) begin
-        v_p = (total_p * x / 2.0 - weight_p[thermometer] * vref_gain * VREF / 2.0) / cf_p;
-        v_n = (-total_n * x / 2.0 + weight_n[thermometer] * vref_gain * VREF / 2.0) / cf_n;
+        v_p = (total_p * x / 2.0 - weight_p[thermometer] * VREF / 2.0) / cf_p;
+        v_n = (-total_n * x / 2.0 + weight_n[thermometer] * VREF / 2.0) / cf_n;
+        settled = residue(v_p, v_n) + offset_mv / 1000.0;
         RES = residue(v_p, v_n) * settling + offset_mv / 1000.0;
         D = 3'(k + 3);
+        CODE = convert(RES, VREF, k);
+        amplifying = 1'b1;
+    end
+
+    always @(negedge ph2_int) amplifying = 1'b0;
+
+    always @(posedge PH2) if (loaded && HOLD && amplifying) begin
+        RES = settled;
         CODE = convert(RES, VREF, k);
     end
 

@@ -9,6 +9,7 @@ module model_run;
     localparam real AmplifyStartNs = 50.0;
     localparam real AmplifyEndNs = 97.0;
     localparam int  NotForced = 99;
+    localparam int  HoldPeriods = 20;
 
     logic       ph1e, ph2, hold, test;
     logic [6:1] forced;
@@ -19,6 +20,7 @@ module model_run;
     real x_mv[$];
     real vref_mv[$];
     int  forced_k[$];
+    bit  held[$];
 
     armstage_model stage (
         .PH1E(ph1e), .PH2(ph2), .HOLD(hold), .TEST(test), .F(forced),
@@ -28,7 +30,7 @@ module model_run;
     // Read one conversion a line
     task automatic read_inputs(string path);
         int    file, line_number, count, k;
-        string line, x_text, vref_text, forced_text, extra;
+        string line, x_text, vref_text, forced_text, held_text, extra;
         real   x_value, vref_value;
 
         file = $fopen(path, "r");
@@ -36,9 +38,10 @@ module model_run;
         line_number = 0;
         while ($fgets(line, file) > 0) begin
             line_number++;
-            count = $sscanf(line, "%s %s %s %s", x_text, vref_text, forced_text, extra);
+            count = $sscanf(line, "%s %s %s %s %s", x_text, vref_text, forced_text, held_text, extra);
             if (count <= 0 || x_text.substr(0, 0) == "#") continue;
-            if (count != 3) $fatal(1, "%s:%0d: expected x_mv, vref_mv and a forced code", path, line_number);
+            if (count != 4)
+                $fatal(1, "%s:%0d: expected x_mv, vref_mv, a forced code and a hold flag", path, line_number);
             if ($sscanf(x_text, "%f%s", x_value, extra) != 1)
                 $fatal(1, "%s:%0d: x_mv is not a number: %s", path, line_number, x_text);
             if ($sscanf(vref_text, "%f%s", vref_value, extra) != 1 || vref_value <= 0.0)
@@ -49,9 +52,14 @@ module model_run;
                 $fatal(1, "%s:%0d: forced code is neither -3 to 3 nor none: %s", path, line_number,
                        forced_text);
             end
+            if (held_text != "0" && held_text != "1")
+                $fatal(1, "%s:%0d: hold flag is neither 0 nor 1: %s", path, line_number, held_text);
+            if (held_text == "1" && k == NotForced)
+                $fatal(1, "%s:%0d: a hold needs a forced code", path, line_number);
             x_mv.push_back(x_value);
             vref_mv.push_back(vref_value);
             forced_k.push_back(k);
+            held.push_back(held_text == "1");
         end
         $fclose(file);
         if (x_mv.size() == 0) $fatal(1, "%s: no conversions", path);
@@ -69,6 +77,7 @@ module model_run;
             x_mv.push_back(start_mv + n * step_mv);
             vref_mv.push_back(ramp_vref_mv);
             forced_k.push_back(NotForced);
+            held.push_back(1'b0);
         end
     endtask
 
@@ -97,7 +106,8 @@ module model_run;
         $fdisplay(file, "# x_mv k res_mv code");
         $fdisplay(file, "# conversions %0d", x_mv.size());
 
-        // Run each conversion in one 100 ns period
+        // Run each conversion in one 100 ns period, or a held one in test mode's hold of
+        // 20 periods, raised just after the PH2 rise as the sequencer raises it
         for (int n = 0; n < x_mv.size(); n++) begin
             vin = x_mv[n] / 1000.0;
             vref = vref_mv[n] / 1000.0;
@@ -106,8 +116,19 @@ module model_run;
             ph1e = 1'b1;
             #(SampleEndNs) ph1e = 1'b0;
             #(AmplifyStartNs - SampleEndNs) ph2 = 1'b1;
-            #(AmplifyEndNs - AmplifyStartNs);
+            if (held[n]) begin
+                #1 hold = 1'b1;
+                for (int period = 1; period < HoldPeriods; period++) begin
+                    #(AmplifyEndNs - AmplifyStartNs - 1) ph2 = 1'b0;
+                    #(PeriodNs - AmplifyEndNs + AmplifyStartNs) ph2 = 1'b1;
+                    #1;
+                end
+                #(AmplifyEndNs - AmplifyStartNs - 1);
+            end else begin
+                #(AmplifyEndNs - AmplifyStartNs);
+            end
             $fdisplay(file, "%.9f %0d %.9f %0d", x_mv[n], int'(d) - 3, res * 1000.0, code);
+            hold = 1'b0;
             ph2 = 1'b0;
             #(PeriodNs - AmplifyEndNs);
         end

@@ -12,7 +12,7 @@ namespace eval model {
             lappend param_names cu_$side${j}_ff
         }
     }
-    lappend param_names cp_p_ff cp_n_ff a0 swing_mv vref_gain tau_ns t_amp_ns offset_mv
+    lappend param_names cp_p_ff cp_n_ff a0 swing_mv tau_ns t_amp_ns offset_mv
     for {set j 1} {$j <= 6} {incr j} {
         lappend param_names thr${j}_mv
     }
@@ -36,7 +36,6 @@ proc model::ideal_params {} {
     dict set params cp_n_ff 0.0
     dict set params a0 1e30
     dict set params swing_mv 1e30
-    dict set params vref_gain 1.0
     dict set params tau_ns 0.0
     dict set params t_amp_ns 46.0
     dict set params offset_mv 0.0
@@ -141,18 +140,23 @@ proc model::read_params {path} {
     return $params
 }
 
-# Write conversions, each a list of x_mv, vref_mv and a forced code or none
+# Write conversions, each a list of x_mv, vref_mv, a forced code or none, and optionally
+# 1 for a test-mode hold of that code
 proc model::write_inputs {path conversions} {
     set channel [open $path w]
-    puts $channel "# x_mv vref_mv forced"
+    puts $channel "# x_mv vref_mv forced held"
     foreach conversion $conversions {
-        lassign $conversion x_mv vref_mv forced
-        if {[llength $conversion] != 3 || ![is_number $x_mv] || ![is_number $vref_mv]
-                || !($forced eq "none" || $forced in {-3 -2 -1 0 1 2 3})} {
-            close $channel
-            error "conversion is not x_mv vref_mv forced: $conversion"
+        lassign $conversion x_mv vref_mv forced held
+        if {$held eq ""} {
+            set held 0
         }
-        puts $channel "$x_mv $vref_mv $forced"
+        if {[llength $conversion] ni {3 4} || ![is_number $x_mv] || ![is_number $vref_mv]
+                || !($forced eq "none" || $forced in {-3 -2 -1 0 1 2 3})
+                || $held ni {0 1} || ($held && $forced eq "none")} {
+            close $channel
+            error "conversion is not x_mv vref_mv forced ?held?: $conversion"
+        }
+        puts $channel "$x_mv $vref_mv $forced $held"
     }
     close $channel
     return $path

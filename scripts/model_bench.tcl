@@ -9,53 +9,17 @@ source [file join $here testmode_figures.tcl]
 
 namespace eval bench {}
 
-# Model parameters of this corner and sample, from the parameter decks. The OTA gain and
-# its fall with the swing come from transistor conversions at code 0 with residues near
-# +-250 and +-500 mV, so that settling beyond the small-signal time constant is in them too.
-# The offset comes from a conversion at zero, and the reference gain from conversions at
-# codes +-3 with residues near zero. The small-signal gain at the held operating point is
-# printed beside them.
+# Model parameters of this corner and sample, every one from the parameter decks: the
+# capacitances from AC points, the OTA gain and its fall with the swing at the held
+# operating point, the settling from a step of the core, the thresholds by bisection, and
+# the offset from the residue at the held operating point less the model's own residue
+# there, which holds the DAC's code-0 error.
 proc bench::parameters {folder} {
-    lassign [params::measure $folder] parameters points
+    lassign [params::measure $folder] parameters res_held_mv
     dict set parameters offset_mv 0.0
     dict set parameters noise_uv 0.0
-    dict set parameters swing_mv 1e30
-    dict set parameters vref_gain 1.0
-    set ideal $parameters
-    dict set ideal a0 1e30
-    dict set ideal tau_ns 0.0
-
-    # conversions of the parameter deck, 1 to 7, with their forced codes
-    set forced {1 0 2 0 3 0 4 0 5 3 6 -3 7 0}
-    set inputs {}
-    set measured {}
-    foreach {index code} $forced {
-        lappend inputs [list [dict get $points x${index}_mv] [dict get $points vref${index}_mv] $code]
-        lappend measured [list [dict get $points x${index}_mv] [dict get $points res${index}_mv]]
-    }
-    set model [model::run $folder gain $ideal $inputs]
-
-    # fit the OTA gain over the swing
-    set settling [expr {1.0 - exp(-[dict get $parameters t_amp_ns] / [dict get $parameters tau_ns])}]
-    set low [modelcheck::pair_gain [lrange $measured 0 1] [lrange $model 0 1]]
-    set high [modelcheck::pair_gain [lrange $measured 2 3] [lrange $model 2 3]]
-    set fit [modelcheck::ota_fit $low $high $settling [beta $parameters]]
-    dict set parameters a0 [dict get $fit a0]
-    dict set parameters swing_mv [dict get $fit swing_mv]
-
-    # take the offset at zero input
-    set zero [lindex [model::run $folder offset $parameters [lrange $inputs 6 6]] 0]
-    dict set parameters offset_mv [expr {[lindex $measured 6 1] - [lindex $zero 2]}]
-
-    # match the reference gain at codes +-3
-    set differences {}
-    foreach trial {1.0 1.001} {
-        dict set parameters vref_gain $trial
-        set pair [model::run $folder reference $parameters [lrange $inputs 4 5]]
-        lappend differences [expr {[lindex $pair 0 2] - [lindex $pair 1 2]}]
-    }
-    set target [expr {[lindex $measured 4 1] - [lindex $measured 5 1]}]
-    dict set parameters vref_gain [modelcheck::vref_gain $target {1.0 1.001} $differences]
+    set zero [lindex [model::run $folder offset $parameters {{0.0 500.0 0 1}}] 0]
+    dict set parameters offset_mv [expr {$res_held_mv - [lindex $zero 2]}]
 
     model::write_params [file join $folder stage.params] $parameters
     puts [format "model parameters, from the parameter decks of this run (%s):" [file join $folder stage.params]]
@@ -63,11 +27,12 @@ proc bench::parameters {folder} {
         [dict get $parameters cf_p_ff] [dict get $parameters cf_n_ff] \
         [tcl::mathfunc::min {*}[unit_values $parameters]] [tcl::mathfunc::max {*}[unit_values $parameters]] \
         [dict get $parameters cp_p_ff] [dict get $parameters cp_n_ff]]
-    puts [format "  OTA gain %.0f at the operating point, %.0f fitted, halving at %.4g mV of residue; tau %.2f ns" \
-        [dict get $points a0_op] [dict get $parameters a0] [dict get $parameters swing_mv] \
-        [dict get $parameters tau_ns]]
-    puts [format "  stage offset %.3f mV; reference gain %.6f; thresholds %s mV" \
-        [dict get $parameters offset_mv] [dict get $parameters vref_gain] \
+    puts [format "  OTA gain %.0f at the held operating point, halving at %.4g mV of residue; beta %.4f" \
+        [dict get $parameters a0] [dict get $parameters swing_mv] [beta $parameters]]
+    puts [format "  settling: tau %.3f ns from the step's tail, %.2f ns to the judging time" \
+        [dict get $parameters tau_ns] [dict get $parameters t_amp_ns]]
+    puts [format "  stage offset %.3f mV; thresholds %s mV" \
+        [dict get $parameters offset_mv] \
         [join [lmap unit $params::units {format %.1f [dict get $parameters thr${unit}_mv]}] " "]]
     return $parameters
 }

@@ -3,8 +3,10 @@
 namespace eval params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable units {1 2 3 4 5 6}
-    # settling time of the residue, PH2i high to the judging time at 96 ns
-    variable amplify_ns 45.5
+    # the step's error is read at the judging time and this long before it
+    variable tail_ns 10.0
+    # residue levels of the secant gains, in mV
+    variable swing_levels {p250 250 n250 -250 p500 500 n500 -500}
 }
 
 # Subcircuit names that a netlist file defines
@@ -167,25 +169,74 @@ proc params::capacitances {figures} {
     return $result
 }
 
+# Settling of a step of the residue, as linear settling from the judging time less
+# t_amp_ns with time constant tau_ns: tau from the fall of the error over the tail before
+# the judging time, t_amp from the error left at it. The errors are read against the
+# settled step and must undershoot it.
+proc params::settling {final_mv tail_err_mv judged_err_mv} {
+    variable tail_ns
+    if {abs($final_mv) < 100.0} {
+        error "a step of $final_mv mV is too small to time the settling"
+    }
+    set tail [expr {-$tail_err_mv / $final_mv}]
+    set judged [expr {-$judged_err_mv / $final_mv}]
+    if {$judged <= 0.0 || $tail <= 0.0} {
+        error "the step overshoots its settled value ($tail_err_mv and $judged_err_mv mV on $final_mv mV)"
+    }
+    if {$judged >= $tail || $tail >= 1.0} {
+        error "the step's error does not fall over the tail ($tail_err_mv to $judged_err_mv mV on $final_mv mV)"
+    }
+    set tau [expr {$tail_ns / log($tail / $judged)}]
+    return [dict create tau_ns $tau t_amp_ns [expr {-$tau * log($judged)}]]
+}
+
+# Residue swing at which the OTA gain halves, A = A0 / (1 + (v / v_swing)^2), by least
+# squares over secant gains {residue_mv gain}. A gain that does not fall gives 1e30.
+proc params::swing {a0 secants} {
+    if {[llength $secants] < 2} {
+        error "the swing takes at least two secant gains, not [llength $secants]"
+    }
+    set moment 0.0
+    set fourth 0.0
+    foreach secant $secants {
+        lassign $secant residue_mv gain
+        if {$gain <= 1.0 || $gain > 2.0 * $a0} {
+            error "secant gain $gain at $residue_mv mV is no OTA's of gain $a0"
+        }
+        set moment [expr {$moment + $residue_mv ** 2 * ($a0 / $gain - 1.0)}]
+        set fourth [expr {$fourth + $residue_mv ** 4}]
+    }
+    if {$moment <= 0.0} {
+        return 1e30
+    }
+    return [expr {sqrt($fourth / $moment)}]
+}
+
 # Model parameters, less the offset, from the figures of both parameter decks
 proc params::from_figures {core thresholds} {
     variable units
-    variable amplify_ns
-    set names {a0 tau_ns c_side_p_ff c_side_n_ff c_node_p_ff c_node_n_ff}
+    variable swing_levels
+    set names {a0 step_final_mv step_err_86_mv step_err_96_mv c_side_p_ff c_side_n_ff
+        c_node_p_ff c_node_n_ff}
     foreach unit $units {
         lappend names ratio_p$unit ratio_n$unit summing_p$unit summing_n$unit
     }
+    foreach {level -} $swing_levels {
+        lappend names swing_res_${level}_mv swing_gain_$level
+    }
     set core [require $core $names]
     set parameters [capacitances $core]
-    if {[dict get $core a0] <= 1} {
-        error "OTA gain [dict get $core a0] is not an amplifier's"
+    set a0 [dict get $core a0]
+    if {$a0 <= 1} {
+        error "OTA gain $a0 is not an amplifier's"
     }
-    if {[dict get $core tau_ns] <= 0} {
-        error "time constant [dict get $core tau_ns] ns is not positive"
-    }
-    dict set parameters a0 [dict get $core a0]
-    dict set parameters tau_ns [dict get $core tau_ns]
-    dict set parameters t_amp_ns $amplify_ns
+    dict set parameters a0 $a0
+    set secants [lmap {level -} $swing_levels {
+        list [dict get $core swing_res_${level}_mv] [dict get $core swing_gain_$level]
+    }]
+    dict set parameters swing_mv [swing $a0 $secants]
+    set parameters [dict merge $parameters [settling [dict get $core step_final_mv] \
+        [dict get $core step_err_86_mv] [dict get $core step_err_96_mv]]]
     foreach unit $units {
         set threshold [dict get [require $thresholds thr$unit] thr$unit]
         if {abs($threshold) >= 699} {
@@ -196,8 +247,8 @@ proc params::from_figures {core thresholds} {
     return $parameters
 }
 
-# Run both parameter decks in a folder and return the model's parameters and the seven
-# judged transient conversions with the operating-point gain
+# Run both parameter decks in a folder and return the model's parameters, less the offset,
+# and the residue at the held operating point, where the input is zero at code 0
 proc params::measure {folder} {
     variable root
     file mkdir $folder
@@ -208,11 +259,5 @@ proc params::measure {folder} {
     set core [read_figures [simulate $core_deck $folder]]
     set thresholds [read_figures [simulate $threshold_deck $folder]]
     set parameters [from_figures $core $thresholds]
-    set names {}
-    foreach index {1 2 3 4 5 6 7} {
-        lappend names x${index}_mv res${index}_mv vref${index}_mv
-    }
-    set points [require $core $names]
-    dict set points a0_op [dict get $core a0]
-    return [list $parameters $points]
+    return [list $parameters [dict get [require $core res_held_mv] res_held_mv]]
 }

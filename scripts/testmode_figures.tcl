@@ -141,7 +141,7 @@ proc testmode::model_inputs {rows {window 100e-9} {period 100e-9} {sample 46e-9}
         set judged [row_at $rows [expr {$fall - $window / 2}]]
         lassign $judged - - - - supply d2 d1 d0 - vref_mv
         set k [expr {[stage::output_code $d2 $d1 $d0 $supply] - 3}]
-        lappend inputs [list [lindex $sampled 8] $vref_mv $k]
+        lappend inputs [list [lindex $sampled 8] $vref_mv $k 1]
     }
     if {[llength $inputs] == 0} {
         error "HOLD never completes a hold"

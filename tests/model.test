@@ -100,6 +100,12 @@ test settling-offset {settling scales the residue before the offset is added} -b
     format %.4f [lindex $records 0 2]
 } -result [format %.4f [expr {400.0 * (1.0 - exp(-4.6)) + 2.5}]]
 
+test settling-held {a held conversion has settled, a normal one keeps its settling error} -body {
+    set params [ideal {tau_ns 10.0 t_amp_ns 46.0 offset_mv 2.5}]
+    set records [run $params {{100 500 0 1} {100 500 0} {-100 500 -1 1}}]
+    lmap record $records {format %.4f [lindex $record 2]}
+} -result [list 402.5000 [format %.4f [expr {400.0 * (1.0 - exp(-4.6)) + 2.5}]] 102.5000]
+
 test thresholds-decide {an input just above each threshold adds one to the code} -body {
     set thresholds {-300.0 -190.0 -70.0 55.0 180.0 320.0}
     set params [model::ideal_params]
@@ -160,7 +166,7 @@ test params-unknown {an unknown key stops the run at its line} -body {
 
 test params-incomplete {a file without its last keys stops the run} -body {
     bad_params incomplete.params
-} -returnCodes error -match glob -result {vvp failed*incomplete.params:27: end of file without thr5_mv*}
+} -returnCodes error -match glob -result {vvp failed*incomplete.params:26: end of file without thr5_mv*}
 
 test params-extra-field {a line with a third field stops the run} -body {
     bad_params extra_field.params
@@ -181,7 +187,7 @@ test params-round-trip {a written parameter file reads back as the same dict} -b
         }
     }
     list [dict size $back] $differing
-} -result {29 0}
+} -result {28 0}
 
 test params-read-garbled {reading a garbled parameter file fails at its line} -body {
     model::read_params [file join $cases garbled.params]
@@ -207,6 +213,23 @@ test params-dict-unknown {a parameter dict with an unknown key is refused} -body
 test inputs-bad-code {a forced code outside -3 to 3 is refused} -body {
     model::write_inputs [file join $folder refused.inputs] {{0 500 4}}
 } -returnCodes error -match glob -result {conversion is not x_mv vref_mv forced*}
+
+test inputs-held-free {a hold without a forced code is refused} -body {
+    model::write_inputs [file join $folder refused.inputs] {{0 500 none 1}}
+} -returnCodes error -match glob -result {conversion is not x_mv vref_mv forced*}
+
+test inputs-held-flag {a hold flag other than 0 or 1 is refused} -body {
+    model::write_inputs [file join $folder refused.inputs] {{0 500 0 2}}
+} -returnCodes error -match glob -result {conversion is not x_mv vref_mv forced*}
+
+test runner-held-flag {the runner refuses an input line without its hold flag} -body {
+    set path [file join $folder short_line.inputs]
+    set channel [open $path w]
+    puts $channel "# x_mv vref_mv forced held\n0 500 0"
+    close $channel
+    model::simulate $folder [model::write_params [file join $folder plain.params] [model::ideal_params]] \
+        +inputs=$path [file join $folder short_line.outputs]
+} -returnCodes error -match glob -result {*expected x_mv, vref_mv, a forced code and a hold flag*}
 
 # Repeat zero input at code 0, so that the residue is four times the input noise
 proc zero_inputs {count} {
@@ -295,10 +318,5 @@ test swing-stronger {a smaller swing gives more error at full residue} -body {
     set narrow [lindex [run [ideal {a0 1000 swing_mv 250}] {{125.0 500.0 0}}] 0 2]
     expr {$narrow < $wide - 1.0}
 } -result 1
-
-test vref-gain {the reference gain scales the DAC term alone} -body {
-    set records [run [ideal {vref_gain 1.001}] {{0.0 500.0 1} {0.0 500.0 -3} {100.0 500.0 0}}]
-    lmap record $records {format %.4f [lindex $record 2]}
-} -result {-500.5000 1501.5000 400.0000}
 
 cleanupTests

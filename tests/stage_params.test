@@ -16,7 +16,12 @@ proc slurp {path} {
 # Figures of a core whose six units weigh exactly half of the feedback pair. The summing
 # node moves by `move` per volt of reference, which the printed ratio leaves out.
 proc core_figures {{move 0.0} {side_ff 1400.0} {node_ff 1700.0}} {
-    set figures [dict create a0 10000 tau_ns 5.0]
+    set figures [dict create a0 10000]
+    set figures [dict merge $figures [step_figures 500.0 5.0 44.0]]
+    foreach {level residue} {p250 250.0 n250 -250.0 p500 500.0 n500 -500.0} {
+        dict set figures swing_res_${level}_mv $residue
+        dict set figures swing_gain_$level [expr {10000.0 / (1.0 + ($residue / 2000.0) ** 2)}]
+    }
     foreach side {p n} {
         dict set figures c_side_${side}_ff $side_ff
         dict set figures c_node_${side}_ff $node_ff
@@ -27,6 +32,14 @@ proc core_figures {{move 0.0} {side_ff 1400.0} {node_ff 1700.0}} {
         }
     }
     return $figures
+}
+
+# Step figures of linear settling: the settled step and its error 10 ns before and at the
+# judging time, t_amp after settling began
+proc step_figures {final_mv tau_ns t_amp_ns} {
+    dict create step_final_mv $final_mv \
+        step_err_86_mv [expr {-$final_mv * exp(-($t_amp_ns - 10.0) / $tau_ns)}] \
+        step_err_96_mv [expr {-$final_mv * exp(-$t_amp_ns / $tau_ns)}]
 }
 
 proc threshold_figures {{shift 0.0}} {
@@ -77,11 +90,69 @@ test capacitances-negative {a negative weight fails} -body {
     params::capacitances $figures
 } -returnCodes error -match glob -result {unit 5 of side P*}
 
-test from-figures-known {the model's parameters come out with the settling time} -body {
+test from-figures-known {the model's parameters come out of the step, the swing and the thresholds} -body {
     set parameters [params::from_figures [core_figures] [threshold_figures 1.5]]
-    list [dict get $parameters a0] [dict get $parameters tau_ns] \
-        [dict get $parameters t_amp_ns] [dict get $parameters thr1_mv] [dict get $parameters thr6_mv]
-} -result {10000 5.0 45.5 -311.0 314.0}
+    list [dict get $parameters a0] [format %.4f [dict get $parameters tau_ns]] \
+        [format %.4f [dict get $parameters t_amp_ns]] [format %.2f [dict get $parameters swing_mv]] \
+        [dict get $parameters thr1_mv] [dict get $parameters thr6_mv]
+} -result {10000 5.0000 44.0000 2000.00 -311.0 314.0}
+
+test settling-known {a step of linear settling gives back its time constant and time} -body {
+    lmap value [dict values [params::settling {*}[dict values [step_figures 400.0 6.5 43.0]]]] {
+        format %.4f $value
+    }
+} -result {6.5000 43.0000}
+
+test settling-negative {a negative step settles the same way} -body {
+    lmap value [dict values [params::settling {*}[dict values [step_figures -400.0 6.5 43.0]]]] {
+        format %.4f $value
+    }
+} -result {6.5000 43.0000}
+
+test settling-faster {half the time constant at the same time leaves less error} -body {
+    set slow [params::settling {*}[dict values [step_figures 400.0 6.0 44.0]]]
+    set fast [params::settling {*}[dict values [step_figures 400.0 3.0 44.0]]]
+    list [format %.3f [dict get $slow tau_ns]] [format %.3f [dict get $fast tau_ns]]
+} -result {6.000 3.000}
+
+test settling-swapped {errors read in the wrong order fail} -body {
+    lassign [dict values [step_figures 400.0 6.5 43.0]] final tail judged
+    params::settling $final $judged $tail
+} -returnCodes error -match glob -result {the step's error does not fall*}
+
+test settling-overshoot {a step that overshoots fails} -body {
+    params::settling 400.0 0.5 0.1
+} -returnCodes error -match glob -result {the step overshoots*}
+
+test settling-small {a step too small to time fails} -body {
+    params::settling 20.0 -0.5 -0.1
+} -returnCodes error -match glob -result {a step of 20.0 mV is too small*}
+
+test swing-known {secant gains of a known fall give back its swing} -body {
+    set secants [lmap residue {250.0 -250.0 500.0 -500.0} {
+        list $residue [expr {8000.0 / (1.0 + ($residue / 1500.0) ** 2)}]
+    }]
+    format %.3f [params::swing 8000.0 $secants]
+} -result 1500.000
+
+test swing-order {the swing does not depend on the order of the gains} -body {
+    set secants [lmap residue {-500.0 500.0 -250.0 250.0} {
+        list $residue [expr {8000.0 / (1.0 + ($residue / 1500.0) ** 2)}]
+    }]
+    format %.3f [params::swing 8000.0 $secants]
+} -result 1500.000
+
+test swing-flat {gains that do not fall give no swing} -body {
+    params::swing 8000.0 {{250.0 8000.0} {500.0 8100.0}}
+} -returnCodes ok -result 1e30
+
+test swing-garbled {a secant gain that is no OTA's fails} -body {
+    params::swing 8000.0 {{250.0 8000.0} {500.0 -3.0}}
+} -returnCodes error -match glob -result {secant gain -3.0 at 500.0 mV*}
+
+test from-figures-step-missing {a missing step figure fails} -body {
+    params::from_figures [dict remove [core_figures] step_err_96_mv] [threshold_figures]
+} -returnCodes error -result {the parameter run printed no step_err_96_mv}
 
 test from-figures-bracket {a threshold at the end of its bracket fails} -body {
     set thresholds [threshold_figures]

@@ -118,7 +118,7 @@ test read-garbled {a field that is no number fails} -body {
 
 test model-inputs {each hold's input before its rise, reference and code} -body {
     testmode::model_inputs [waveform {{0.4505e-6 1.0e-6 0 400.0} {1.4505e-6 2.0e-6 1 400.0}} {}]
-} -result {{100.0 500.0 -3} {100.0 500.0 -2}}
+} -result {{100.0 500.0 -3 1} {100.0 500.0 -2 1}}
 
 test model-inputs-kick {the input is read at 46 ns of the hold's period, before the kick} -body {
     set rows {}
@@ -130,7 +130,7 @@ test model-inputs-kick {the input is read at 46 ns of the hold's period, before 
         lappend rows $row
     }
     testmode::model_inputs $rows
-} -result {{100.0 500.0 -3}}
+} -result {{100.0 500.0 -3 1}}
 
 test model-error-worst {the larger model error wins in either order} -body {
     set rows [waveform $two_holds {}]
