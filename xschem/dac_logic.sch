@@ -57,9 +57,19 @@ C {lab_pin.sym} -60 -420 0 0 {name=l46 lab=P2}
 C {lab_pin.sym} -60 -380 0 0 {name=l47 lab=p2_late}
 C {lab_pin.sym} 60 -400 0 0 {name=l48 lab=p2_gate_n}
 T {twelve NAND inputs} 140 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 200 -400 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 200 -450 0 0 {name=MP3 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -350 0 0 {name=MN3 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 180 -450 180 -350 {lab=p2_gate_n}
+N 160 -400 180 -400 {lab=p2_gate_n}
+N 220 -420 220 -380 {lab=p2_gate}
+N 220 -400 240 -400 {lab=p2_gate}
 C {lab_pin.sym} 160 -400 0 0 {name=l49 lab=p2_gate_n}
-C {lab_pin.sym} 240 -400 0 0 {name=l50 lab=p2_gate}
+C {lab_pin.sym} 240 -400 0 1 {name=l50 lab=p2_gate}
+N 220 -490 220 -480 {lab=VDD}
+N 220 -320 220 -310 {lab=VSS}
+C {lab_pin.sym} 220 -490 0 0 {name=lp3 lab=VDD}
+C {lab_pin.sym} 220 -310 0 0 {name=ln3 lab=VSS}
+T {inv_4 drive} 250 -392 0 0 0.15 0.15 {}
 T {code mux} -60 -110 0 0 0.2 0.2 {}
 C {sky130_stdcells/mux2_1.sym} 0 0 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 -20 0 0 {name=l51 lab=C1}
@@ -75,24 +85,64 @@ C {lab_pin.sym} 340 -40 0 0 {name=l57 lab=p2_gate}
 C {lab_pin.sym} 340 0 0 0 {name=l58 lab=t1}
 C {lab_pin.sym} 340 40 0 0 {name=l59 lab=DNB1}
 C {lab_pin.sym} 460 0 0 0 {name=l60 lab=up1_n}
-C {sky130_stdcells/inv_4.sym} 600 0 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 -50 0 0 {name=MP7 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 50 0 0 {name=MN7 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 -50 580 50 {lab=up1_n}
+N 560 0 580 0 {lab=up1_n}
+N 620 -20 620 20 {lab=UP1}
+N 620 0 640 0 {lab=UP1}
 C {lab_pin.sym} 560 0 0 0 {name=l61 lab=up1_n}
-C {lab_pin.sym} 640 0 0 0 {name=l62 lab=UP1}
-C {sky130_stdcells/inv_4.sym} 800 0 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 0 0 1 {name=l62 lab=UP1}
+N 620 -90 620 -80 {lab=VDD}
+N 620 80 620 90 {lab=VSS}
+C {lab_pin.sym} 620 -90 0 0 {name=lp7 lab=VDD}
+C {lab_pin.sym} 620 90 0 0 {name=ln7 lab=VSS}
+T {inv_4 drive} 650 8 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 -50 0 0 {name=MP8 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 50 0 0 {name=MN8 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 -50 780 50 {lab=UP1}
+N 760 0 780 0 {lab=UP1}
+N 820 -20 820 20 {lab=UPB1}
+N 820 0 840 0 {lab=UPB1}
 C {lab_pin.sym} 760 0 0 0 {name=l63 lab=UP1}
-C {lab_pin.sym} 840 0 0 0 {name=l64 lab=UPB1}
+C {lab_pin.sym} 840 0 0 1 {name=l64 lab=UPB1}
+N 820 -90 820 -80 {lab=VDD}
+N 820 80 820 90 {lab=VSS}
+C {lab_pin.sym} 820 -90 0 0 {name=lp8 lab=VDD}
+C {lab_pin.sym} 820 90 0 0 {name=ln8 lab=VSS}
+T {inv_4 drive} 850 8 0 0 0.15 0.15 {}
 T {DN waits for UPB high} 340 190 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 400 300 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 260 0 0 {name=l65 lab=p2_gate}
 C {lab_pin.sym} 340 300 0 0 {name=l66 lab=t1_n}
 C {lab_pin.sym} 340 340 0 0 {name=l67 lab=UPB1}
 C {lab_pin.sym} 460 300 0 0 {name=l68 lab=dn1_n}
-C {sky130_stdcells/inv_4.sym} 600 300 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 250 0 0 {name=MP10 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 350 0 0 {name=MN10 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 250 580 350 {lab=dn1_n}
+N 560 300 580 300 {lab=dn1_n}
+N 620 280 620 320 {lab=DN1}
+N 620 300 640 300 {lab=DN1}
 C {lab_pin.sym} 560 300 0 0 {name=l69 lab=dn1_n}
-C {lab_pin.sym} 640 300 0 0 {name=l70 lab=DN1}
-C {sky130_stdcells/inv_4.sym} 800 300 0 0 {name=x11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 300 0 1 {name=l70 lab=DN1}
+N 620 210 620 220 {lab=VDD}
+N 620 380 620 390 {lab=VSS}
+C {lab_pin.sym} 620 210 0 0 {name=lp10 lab=VDD}
+C {lab_pin.sym} 620 390 0 0 {name=ln10 lab=VSS}
+T {inv_4 drive} 650 308 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 250 0 0 {name=MP11 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 350 0 0 {name=MN11 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 250 780 350 {lab=DN1}
+N 760 300 780 300 {lab=DN1}
+N 820 280 820 320 {lab=DNB1}
+N 820 300 840 300 {lab=DNB1}
 C {lab_pin.sym} 760 300 0 0 {name=l71 lab=DN1}
-C {lab_pin.sym} 840 300 0 0 {name=l72 lab=DNB1}
+C {lab_pin.sym} 840 300 0 1 {name=l72 lab=DNB1}
+N 820 210 820 220 {lab=VDD}
+N 820 380 820 390 {lab=VSS}
+C {lab_pin.sym} 820 210 0 0 {name=lp11 lab=VDD}
+C {lab_pin.sym} 820 390 0 0 {name=ln11 lab=VSS}
+T {inv_4 drive} 850 308 0 0 0.15 0.15 {}
 C {sky130_stdcells/mux2_1.sym} 0 600 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 580 0 0 {name=l73 lab=C2}
 C {lab_pin.sym} -40 620 0 0 {name=l74 lab=F2}
@@ -106,23 +156,63 @@ C {lab_pin.sym} 340 560 0 0 {name=l79 lab=p2_gate}
 C {lab_pin.sym} 340 600 0 0 {name=l80 lab=t2}
 C {lab_pin.sym} 340 640 0 0 {name=l81 lab=DNB2}
 C {lab_pin.sym} 460 600 0 0 {name=l82 lab=up2_n}
-C {sky130_stdcells/inv_4.sym} 600 600 0 0 {name=x15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 550 0 0 {name=MP15 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 650 0 0 {name=MN15 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 550 580 650 {lab=up2_n}
+N 560 600 580 600 {lab=up2_n}
+N 620 580 620 620 {lab=UP2}
+N 620 600 640 600 {lab=UP2}
 C {lab_pin.sym} 560 600 0 0 {name=l83 lab=up2_n}
-C {lab_pin.sym} 640 600 0 0 {name=l84 lab=UP2}
-C {sky130_stdcells/inv_4.sym} 800 600 0 0 {name=x16 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 600 0 1 {name=l84 lab=UP2}
+N 620 510 620 520 {lab=VDD}
+N 620 680 620 690 {lab=VSS}
+C {lab_pin.sym} 620 510 0 0 {name=lp15 lab=VDD}
+C {lab_pin.sym} 620 690 0 0 {name=ln15 lab=VSS}
+T {inv_4 drive} 650 608 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 550 0 0 {name=MP16 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 650 0 0 {name=MN16 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 550 780 650 {lab=UP2}
+N 760 600 780 600 {lab=UP2}
+N 820 580 820 620 {lab=UPB2}
+N 820 600 840 600 {lab=UPB2}
 C {lab_pin.sym} 760 600 0 0 {name=l85 lab=UP2}
-C {lab_pin.sym} 840 600 0 0 {name=l86 lab=UPB2}
+C {lab_pin.sym} 840 600 0 1 {name=l86 lab=UPB2}
+N 820 510 820 520 {lab=VDD}
+N 820 680 820 690 {lab=VSS}
+C {lab_pin.sym} 820 510 0 0 {name=lp16 lab=VDD}
+C {lab_pin.sym} 820 690 0 0 {name=ln16 lab=VSS}
+T {inv_4 drive} 850 608 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand3_1.sym} 400 900 0 0 {name=x17 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 860 0 0 {name=l87 lab=p2_gate}
 C {lab_pin.sym} 340 900 0 0 {name=l88 lab=t2_n}
 C {lab_pin.sym} 340 940 0 0 {name=l89 lab=UPB2}
 C {lab_pin.sym} 460 900 0 0 {name=l90 lab=dn2_n}
-C {sky130_stdcells/inv_4.sym} 600 900 0 0 {name=x18 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 850 0 0 {name=MP18 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 950 0 0 {name=MN18 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 850 580 950 {lab=dn2_n}
+N 560 900 580 900 {lab=dn2_n}
+N 620 880 620 920 {lab=DN2}
+N 620 900 640 900 {lab=DN2}
 C {lab_pin.sym} 560 900 0 0 {name=l91 lab=dn2_n}
-C {lab_pin.sym} 640 900 0 0 {name=l92 lab=DN2}
-C {sky130_stdcells/inv_4.sym} 800 900 0 0 {name=x19 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 900 0 1 {name=l92 lab=DN2}
+N 620 810 620 820 {lab=VDD}
+N 620 980 620 990 {lab=VSS}
+C {lab_pin.sym} 620 810 0 0 {name=lp18 lab=VDD}
+C {lab_pin.sym} 620 990 0 0 {name=ln18 lab=VSS}
+T {inv_4 drive} 650 908 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 850 0 0 {name=MP19 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 950 0 0 {name=MN19 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 850 780 950 {lab=DN2}
+N 760 900 780 900 {lab=DN2}
+N 820 880 820 920 {lab=DNB2}
+N 820 900 840 900 {lab=DNB2}
 C {lab_pin.sym} 760 900 0 0 {name=l93 lab=DN2}
-C {lab_pin.sym} 840 900 0 0 {name=l94 lab=DNB2}
+C {lab_pin.sym} 840 900 0 1 {name=l94 lab=DNB2}
+N 820 810 820 820 {lab=VDD}
+N 820 980 820 990 {lab=VSS}
+C {lab_pin.sym} 820 810 0 0 {name=lp19 lab=VDD}
+C {lab_pin.sym} 820 990 0 0 {name=ln19 lab=VSS}
+T {inv_4 drive} 850 908 0 0 0.15 0.15 {}
 C {sky130_stdcells/mux2_1.sym} 0 1200 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1180 0 0 {name=l95 lab=C3}
 C {lab_pin.sym} -40 1220 0 0 {name=l96 lab=F3}
@@ -136,23 +226,63 @@ C {lab_pin.sym} 340 1160 0 0 {name=l101 lab=p2_gate}
 C {lab_pin.sym} 340 1200 0 0 {name=l102 lab=t3}
 C {lab_pin.sym} 340 1240 0 0 {name=l103 lab=DNB3}
 C {lab_pin.sym} 460 1200 0 0 {name=l104 lab=up3_n}
-C {sky130_stdcells/inv_4.sym} 600 1200 0 0 {name=x23 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1150 0 0 {name=MP23 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1250 0 0 {name=MN23 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 1150 580 1250 {lab=up3_n}
+N 560 1200 580 1200 {lab=up3_n}
+N 620 1180 620 1220 {lab=UP3}
+N 620 1200 640 1200 {lab=UP3}
 C {lab_pin.sym} 560 1200 0 0 {name=l105 lab=up3_n}
-C {lab_pin.sym} 640 1200 0 0 {name=l106 lab=UP3}
-C {sky130_stdcells/inv_4.sym} 800 1200 0 0 {name=x24 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 1200 0 1 {name=l106 lab=UP3}
+N 620 1110 620 1120 {lab=VDD}
+N 620 1280 620 1290 {lab=VSS}
+C {lab_pin.sym} 620 1110 0 0 {name=lp23 lab=VDD}
+C {lab_pin.sym} 620 1290 0 0 {name=ln23 lab=VSS}
+T {inv_4 drive} 650 1208 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1150 0 0 {name=MP24 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1250 0 0 {name=MN24 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 1150 780 1250 {lab=UP3}
+N 760 1200 780 1200 {lab=UP3}
+N 820 1180 820 1220 {lab=UPB3}
+N 820 1200 840 1200 {lab=UPB3}
 C {lab_pin.sym} 760 1200 0 0 {name=l107 lab=UP3}
-C {lab_pin.sym} 840 1200 0 0 {name=l108 lab=UPB3}
+C {lab_pin.sym} 840 1200 0 1 {name=l108 lab=UPB3}
+N 820 1110 820 1120 {lab=VDD}
+N 820 1280 820 1290 {lab=VSS}
+C {lab_pin.sym} 820 1110 0 0 {name=lp24 lab=VDD}
+C {lab_pin.sym} 820 1290 0 0 {name=ln24 lab=VSS}
+T {inv_4 drive} 850 1208 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand3_1.sym} 400 1500 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 1460 0 0 {name=l109 lab=p2_gate}
 C {lab_pin.sym} 340 1500 0 0 {name=l110 lab=t3_n}
 C {lab_pin.sym} 340 1540 0 0 {name=l111 lab=UPB3}
 C {lab_pin.sym} 460 1500 0 0 {name=l112 lab=dn3_n}
-C {sky130_stdcells/inv_4.sym} 600 1500 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1450 0 0 {name=MP26 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1550 0 0 {name=MN26 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 1450 580 1550 {lab=dn3_n}
+N 560 1500 580 1500 {lab=dn3_n}
+N 620 1480 620 1520 {lab=DN3}
+N 620 1500 640 1500 {lab=DN3}
 C {lab_pin.sym} 560 1500 0 0 {name=l113 lab=dn3_n}
-C {lab_pin.sym} 640 1500 0 0 {name=l114 lab=DN3}
-C {sky130_stdcells/inv_4.sym} 800 1500 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 1500 0 1 {name=l114 lab=DN3}
+N 620 1410 620 1420 {lab=VDD}
+N 620 1580 620 1590 {lab=VSS}
+C {lab_pin.sym} 620 1410 0 0 {name=lp26 lab=VDD}
+C {lab_pin.sym} 620 1590 0 0 {name=ln26 lab=VSS}
+T {inv_4 drive} 650 1508 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1450 0 0 {name=MP27 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1550 0 0 {name=MN27 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 1450 780 1550 {lab=DN3}
+N 760 1500 780 1500 {lab=DN3}
+N 820 1480 820 1520 {lab=DNB3}
+N 820 1500 840 1500 {lab=DNB3}
 C {lab_pin.sym} 760 1500 0 0 {name=l115 lab=DN3}
-C {lab_pin.sym} 840 1500 0 0 {name=l116 lab=DNB3}
+C {lab_pin.sym} 840 1500 0 1 {name=l116 lab=DNB3}
+N 820 1410 820 1420 {lab=VDD}
+N 820 1580 820 1590 {lab=VSS}
+C {lab_pin.sym} 820 1410 0 0 {name=lp27 lab=VDD}
+C {lab_pin.sym} 820 1590 0 0 {name=ln27 lab=VSS}
+T {inv_4 drive} 850 1508 0 0 0.15 0.15 {}
 C {sky130_stdcells/mux2_1.sym} 0 1800 0 0 {name=x28 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1780 0 0 {name=l117 lab=C4}
 C {lab_pin.sym} -40 1820 0 0 {name=l118 lab=F4}
@@ -166,23 +296,63 @@ C {lab_pin.sym} 340 1760 0 0 {name=l123 lab=p2_gate}
 C {lab_pin.sym} 340 1800 0 0 {name=l124 lab=t4}
 C {lab_pin.sym} 340 1840 0 0 {name=l125 lab=DNB4}
 C {lab_pin.sym} 460 1800 0 0 {name=l126 lab=up4_n}
-C {sky130_stdcells/inv_4.sym} 600 1800 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1750 0 0 {name=MP31 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1850 0 0 {name=MN31 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 1750 580 1850 {lab=up4_n}
+N 560 1800 580 1800 {lab=up4_n}
+N 620 1780 620 1820 {lab=UP4}
+N 620 1800 640 1800 {lab=UP4}
 C {lab_pin.sym} 560 1800 0 0 {name=l127 lab=up4_n}
-C {lab_pin.sym} 640 1800 0 0 {name=l128 lab=UP4}
-C {sky130_stdcells/inv_4.sym} 800 1800 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 1800 0 1 {name=l128 lab=UP4}
+N 620 1710 620 1720 {lab=VDD}
+N 620 1880 620 1890 {lab=VSS}
+C {lab_pin.sym} 620 1710 0 0 {name=lp31 lab=VDD}
+C {lab_pin.sym} 620 1890 0 0 {name=ln31 lab=VSS}
+T {inv_4 drive} 650 1808 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1750 0 0 {name=MP32 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1850 0 0 {name=MN32 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 1750 780 1850 {lab=UP4}
+N 760 1800 780 1800 {lab=UP4}
+N 820 1780 820 1820 {lab=UPB4}
+N 820 1800 840 1800 {lab=UPB4}
 C {lab_pin.sym} 760 1800 0 0 {name=l129 lab=UP4}
-C {lab_pin.sym} 840 1800 0 0 {name=l130 lab=UPB4}
+C {lab_pin.sym} 840 1800 0 1 {name=l130 lab=UPB4}
+N 820 1710 820 1720 {lab=VDD}
+N 820 1880 820 1890 {lab=VSS}
+C {lab_pin.sym} 820 1710 0 0 {name=lp32 lab=VDD}
+C {lab_pin.sym} 820 1890 0 0 {name=ln32 lab=VSS}
+T {inv_4 drive} 850 1808 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand3_1.sym} 400 2100 0 0 {name=x33 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 2060 0 0 {name=l131 lab=p2_gate}
 C {lab_pin.sym} 340 2100 0 0 {name=l132 lab=t4_n}
 C {lab_pin.sym} 340 2140 0 0 {name=l133 lab=UPB4}
 C {lab_pin.sym} 460 2100 0 0 {name=l134 lab=dn4_n}
-C {sky130_stdcells/inv_4.sym} 600 2100 0 0 {name=x34 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2050 0 0 {name=MP34 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2150 0 0 {name=MN34 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 2050 580 2150 {lab=dn4_n}
+N 560 2100 580 2100 {lab=dn4_n}
+N 620 2080 620 2120 {lab=DN4}
+N 620 2100 640 2100 {lab=DN4}
 C {lab_pin.sym} 560 2100 0 0 {name=l135 lab=dn4_n}
-C {lab_pin.sym} 640 2100 0 0 {name=l136 lab=DN4}
-C {sky130_stdcells/inv_4.sym} 800 2100 0 0 {name=x35 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 2100 0 1 {name=l136 lab=DN4}
+N 620 2010 620 2020 {lab=VDD}
+N 620 2180 620 2190 {lab=VSS}
+C {lab_pin.sym} 620 2010 0 0 {name=lp34 lab=VDD}
+C {lab_pin.sym} 620 2190 0 0 {name=ln34 lab=VSS}
+T {inv_4 drive} 650 2108 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2050 0 0 {name=MP35 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 2150 0 0 {name=MN35 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 2050 780 2150 {lab=DN4}
+N 760 2100 780 2100 {lab=DN4}
+N 820 2080 820 2120 {lab=DNB4}
+N 820 2100 840 2100 {lab=DNB4}
 C {lab_pin.sym} 760 2100 0 0 {name=l137 lab=DN4}
-C {lab_pin.sym} 840 2100 0 0 {name=l138 lab=DNB4}
+C {lab_pin.sym} 840 2100 0 1 {name=l138 lab=DNB4}
+N 820 2010 820 2020 {lab=VDD}
+N 820 2180 820 2190 {lab=VSS}
+C {lab_pin.sym} 820 2010 0 0 {name=lp35 lab=VDD}
+C {lab_pin.sym} 820 2190 0 0 {name=ln35 lab=VSS}
+T {inv_4 drive} 850 2108 0 0 0.15 0.15 {}
 C {sky130_stdcells/mux2_1.sym} 0 2400 0 0 {name=x36 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 2380 0 0 {name=l139 lab=C5}
 C {lab_pin.sym} -40 2420 0 0 {name=l140 lab=F5}
@@ -196,23 +366,63 @@ C {lab_pin.sym} 340 2360 0 0 {name=l145 lab=p2_gate}
 C {lab_pin.sym} 340 2400 0 0 {name=l146 lab=t5}
 C {lab_pin.sym} 340 2440 0 0 {name=l147 lab=DNB5}
 C {lab_pin.sym} 460 2400 0 0 {name=l148 lab=up5_n}
-C {sky130_stdcells/inv_4.sym} 600 2400 0 0 {name=x39 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2350 0 0 {name=MP39 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2450 0 0 {name=MN39 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 2350 580 2450 {lab=up5_n}
+N 560 2400 580 2400 {lab=up5_n}
+N 620 2380 620 2420 {lab=UP5}
+N 620 2400 640 2400 {lab=UP5}
 C {lab_pin.sym} 560 2400 0 0 {name=l149 lab=up5_n}
-C {lab_pin.sym} 640 2400 0 0 {name=l150 lab=UP5}
-C {sky130_stdcells/inv_4.sym} 800 2400 0 0 {name=x40 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 2400 0 1 {name=l150 lab=UP5}
+N 620 2310 620 2320 {lab=VDD}
+N 620 2480 620 2490 {lab=VSS}
+C {lab_pin.sym} 620 2310 0 0 {name=lp39 lab=VDD}
+C {lab_pin.sym} 620 2490 0 0 {name=ln39 lab=VSS}
+T {inv_4 drive} 650 2408 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2350 0 0 {name=MP40 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 2450 0 0 {name=MN40 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 2350 780 2450 {lab=UP5}
+N 760 2400 780 2400 {lab=UP5}
+N 820 2380 820 2420 {lab=UPB5}
+N 820 2400 840 2400 {lab=UPB5}
 C {lab_pin.sym} 760 2400 0 0 {name=l151 lab=UP5}
-C {lab_pin.sym} 840 2400 0 0 {name=l152 lab=UPB5}
+C {lab_pin.sym} 840 2400 0 1 {name=l152 lab=UPB5}
+N 820 2310 820 2320 {lab=VDD}
+N 820 2480 820 2490 {lab=VSS}
+C {lab_pin.sym} 820 2310 0 0 {name=lp40 lab=VDD}
+C {lab_pin.sym} 820 2490 0 0 {name=ln40 lab=VSS}
+T {inv_4 drive} 850 2408 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand3_1.sym} 400 2700 0 0 {name=x41 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 2660 0 0 {name=l153 lab=p2_gate}
 C {lab_pin.sym} 340 2700 0 0 {name=l154 lab=t5_n}
 C {lab_pin.sym} 340 2740 0 0 {name=l155 lab=UPB5}
 C {lab_pin.sym} 460 2700 0 0 {name=l156 lab=dn5_n}
-C {sky130_stdcells/inv_4.sym} 600 2700 0 0 {name=x42 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2650 0 0 {name=MP42 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2750 0 0 {name=MN42 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 2650 580 2750 {lab=dn5_n}
+N 560 2700 580 2700 {lab=dn5_n}
+N 620 2680 620 2720 {lab=DN5}
+N 620 2700 640 2700 {lab=DN5}
 C {lab_pin.sym} 560 2700 0 0 {name=l157 lab=dn5_n}
-C {lab_pin.sym} 640 2700 0 0 {name=l158 lab=DN5}
-C {sky130_stdcells/inv_4.sym} 800 2700 0 0 {name=x43 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 2700 0 1 {name=l158 lab=DN5}
+N 620 2610 620 2620 {lab=VDD}
+N 620 2780 620 2790 {lab=VSS}
+C {lab_pin.sym} 620 2610 0 0 {name=lp42 lab=VDD}
+C {lab_pin.sym} 620 2790 0 0 {name=ln42 lab=VSS}
+T {inv_4 drive} 650 2708 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2650 0 0 {name=MP43 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 2750 0 0 {name=MN43 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 2650 780 2750 {lab=DN5}
+N 760 2700 780 2700 {lab=DN5}
+N 820 2680 820 2720 {lab=DNB5}
+N 820 2700 840 2700 {lab=DNB5}
 C {lab_pin.sym} 760 2700 0 0 {name=l159 lab=DN5}
-C {lab_pin.sym} 840 2700 0 0 {name=l160 lab=DNB5}
+C {lab_pin.sym} 840 2700 0 1 {name=l160 lab=DNB5}
+N 820 2610 820 2620 {lab=VDD}
+N 820 2780 820 2790 {lab=VSS}
+C {lab_pin.sym} 820 2610 0 0 {name=lp43 lab=VDD}
+C {lab_pin.sym} 820 2790 0 0 {name=ln43 lab=VSS}
+T {inv_4 drive} 850 2708 0 0 0.15 0.15 {}
 C {sky130_stdcells/mux2_1.sym} 0 3000 0 0 {name=x44 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 2980 0 0 {name=l161 lab=C6}
 C {lab_pin.sym} -40 3020 0 0 {name=l162 lab=F6}
@@ -226,23 +436,63 @@ C {lab_pin.sym} 340 2960 0 0 {name=l167 lab=p2_gate}
 C {lab_pin.sym} 340 3000 0 0 {name=l168 lab=t6}
 C {lab_pin.sym} 340 3040 0 0 {name=l169 lab=DNB6}
 C {lab_pin.sym} 460 3000 0 0 {name=l170 lab=up6_n}
-C {sky130_stdcells/inv_4.sym} 600 3000 0 0 {name=x47 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2950 0 0 {name=MP47 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 3050 0 0 {name=MN47 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 2950 580 3050 {lab=up6_n}
+N 560 3000 580 3000 {lab=up6_n}
+N 620 2980 620 3020 {lab=UP6}
+N 620 3000 640 3000 {lab=UP6}
 C {lab_pin.sym} 560 3000 0 0 {name=l171 lab=up6_n}
-C {lab_pin.sym} 640 3000 0 0 {name=l172 lab=UP6}
-C {sky130_stdcells/inv_4.sym} 800 3000 0 0 {name=x48 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 3000 0 1 {name=l172 lab=UP6}
+N 620 2910 620 2920 {lab=VDD}
+N 620 3080 620 3090 {lab=VSS}
+C {lab_pin.sym} 620 2910 0 0 {name=lp47 lab=VDD}
+C {lab_pin.sym} 620 3090 0 0 {name=ln47 lab=VSS}
+T {inv_4 drive} 650 3008 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2950 0 0 {name=MP48 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 3050 0 0 {name=MN48 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 2950 780 3050 {lab=UP6}
+N 760 3000 780 3000 {lab=UP6}
+N 820 2980 820 3020 {lab=UPB6}
+N 820 3000 840 3000 {lab=UPB6}
 C {lab_pin.sym} 760 3000 0 0 {name=l173 lab=UP6}
-C {lab_pin.sym} 840 3000 0 0 {name=l174 lab=UPB6}
+C {lab_pin.sym} 840 3000 0 1 {name=l174 lab=UPB6}
+N 820 2910 820 2920 {lab=VDD}
+N 820 3080 820 3090 {lab=VSS}
+C {lab_pin.sym} 820 2910 0 0 {name=lp48 lab=VDD}
+C {lab_pin.sym} 820 3090 0 0 {name=ln48 lab=VSS}
+T {inv_4 drive} 850 3008 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand3_1.sym} 400 3300 0 0 {name=x49 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 3260 0 0 {name=l175 lab=p2_gate}
 C {lab_pin.sym} 340 3300 0 0 {name=l176 lab=t6_n}
 C {lab_pin.sym} 340 3340 0 0 {name=l177 lab=UPB6}
 C {lab_pin.sym} 460 3300 0 0 {name=l178 lab=dn6_n}
-C {sky130_stdcells/inv_4.sym} 600 3300 0 0 {name=x50 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 3250 0 0 {name=MP50 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 3350 0 0 {name=MN50 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 580 3250 580 3350 {lab=dn6_n}
+N 560 3300 580 3300 {lab=dn6_n}
+N 620 3280 620 3320 {lab=DN6}
+N 620 3300 640 3300 {lab=DN6}
 C {lab_pin.sym} 560 3300 0 0 {name=l179 lab=dn6_n}
-C {lab_pin.sym} 640 3300 0 0 {name=l180 lab=DN6}
-C {sky130_stdcells/inv_4.sym} 800 3300 0 0 {name=x51 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 3300 0 1 {name=l180 lab=DN6}
+N 620 3210 620 3220 {lab=VDD}
+N 620 3380 620 3390 {lab=VSS}
+C {lab_pin.sym} 620 3210 0 0 {name=lp50 lab=VDD}
+C {lab_pin.sym} 620 3390 0 0 {name=ln50 lab=VSS}
+T {inv_4 drive} 650 3308 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 3250 0 0 {name=MP51 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 3350 0 0 {name=MN51 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+N 780 3250 780 3350 {lab=DN6}
+N 760 3300 780 3300 {lab=DN6}
+N 820 3280 820 3320 {lab=DNB6}
+N 820 3300 840 3300 {lab=DNB6}
 C {lab_pin.sym} 760 3300 0 0 {name=l181 lab=DN6}
-C {lab_pin.sym} 840 3300 0 0 {name=l182 lab=DNB6}
+C {lab_pin.sym} 840 3300 0 1 {name=l182 lab=DNB6}
+N 820 3210 820 3220 {lab=VDD}
+N 820 3380 820 3390 {lab=VSS}
+C {lab_pin.sym} 820 3210 0 0 {name=lp51 lab=VDD}
+C {lab_pin.sym} 820 3390 0 0 {name=ln51 lab=VSS}
+T {inv_4 drive} 850 3308 0 0 0.15 0.15 {}
 T {count the ones of T} -60 3690 0 0 0.2 0.2 {}
 C {sky130_stdcells/fa_1.sym} 0 3800 0 0 {name=x52 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 3760 0 0 {name=l183 lab=t1}
