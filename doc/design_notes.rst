@@ -165,6 +165,50 @@ up to 150 minutes. A clean-clone CI run of 2026-12-22 with both configurations s
 was stretched because each configuration asked for every core, so the Makefile now shares the
 cores out, three quarters to the stage and a quarter to the drawn core.
 
+The kit writes its standard cells finger by finger, so the 42 driver inverters of clkgen and
+dac_logic (11 inv_16, 4 inv_8, 2 inv_6 and 25 inv_4) came to 640 transistors, against 98
+merged transistors in the extracted core. Each of them is now one nfet_01v8 and one
+pfet_01v8_hvt with L = 0.15 um and the fingers and total width of the kit cell it replaces
+(an inv_16 becomes nf = 16 with 10.4 um N and 16 um P), drawn with the kit's device symbols so
+that the junction areas come from the symbols. The logic gates, inv_1 and inv_2 stay kit
+cells. The runs below are ``signoff sim signoff/armstage.toml BENCH --corner CORNER --samples 0
+-j 1`` of 2026-12-23 on this machine, two at a time beside other work, the function bench with
+the extracted core and the other blocks on their schematics, the logic-cells bench on
+schematics. Before is commit 11f3363 and after is commit 65743d2, and the two function runs
+ran side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - ``function`` at tt
+     - 0.662 mV, 0 wrong decisions, 1004 mV, 128 conversions, 794 s
+     - 0.649 mV, 0 wrong decisions, 1004 mV, 128 conversions, 454 s
+   * - ``logic_cells`` at tt
+     - phase gap 2.713 ns, 0 code errors, 99 s
+     - phase gap 2.710 ns, 0 code errors, 39 s
+   * - ``logic_cells`` at ss_cold
+     - phase gap 2.608 ns, 0 code errors, 93 s
+     - phase gap 2.616 ns, 0 code errors, 39 s
+   * - ``logic_cells`` at ss_hot
+     - phase gap 2.638 ns, 0 code errors, 71 s
+     - phase gap 2.638 ns, 0 code errors, 43 s
+   * - ``logic_cells`` at ff_hot
+     - phase gap 2.776 ns, 0 code errors, 70 s
+     - phase gap 2.775 ns, 0 code errors, 44 s
+
+The 128 residues moved by at most 0.08 mV. In the logic-cells bench the 10-90 phase edges are
+about 0.03 ns slower at every corner (0.375 ns in place of 0.344 ns at tt), the other timing
+figures moved by less than 0.04 ns, the phase overlap stayed below 0.17 mV and the test mux
+figures stayed the same. The edges are slower because the new NMOS takes the symbol's source
+and drain resistance, which gave 5.5 % less current than 16 kit fingers at 1.8 V of gate drive
+and 0.9 V of drain voltage (ngspice run by hand at tt in the sign-off's compatibility mode),
+and because the new devices have drain junctions where the kit's cell netlists have none. The
+UP and DN overlap, which depends on the time step (see above), reads 1.5 to 3.9 mV at the four
+corners in place of 3.1 to 67.8 mV.
+
 Drawn core
 ----------
 
