@@ -34,22 +34,14 @@ build/netlist/mdac_core_lvs.spice: netlist/mdac_core.spice $(patsubst %,build/ne
 
 # draw mdac_core in Magic with the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_SOURCES := $(filter-out layout/extract.tcl,$(wildcard layout/*.tcl))
-layout: build/layout/mdac_core.gds build/layout/mdac_core_merged.spice build/netlist/mdac_core_lvs.spice
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+layout: build/layout/mdac_core.gds build/netlist/mdac_core_lvs.spice
 
 build/layout/mdac_core.gds: $(LAYOUT_SOURCES)
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/mdac_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no GDS for mdac_core"; tail -20 $(@D)/magic.log; exit 1; }
-
-# Extract the drawn core and merge its parallel fingers into one device each, which the
-# benches simulate in place of Magic's finger-by-finger netlist
-build/layout/mdac_core_merged.spice: build/layout/mdac_core.gds layout/extract.tcl scripts/merge_devices.tcl
-	@rm -f $(@D)/mdac_core_flat.spice $@
-	cd $(@D) && $(MAGIC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
-	@test -s $(@D)/mdac_core_flat.spice || { echo "Magic extracted nothing from mdac_core"; tail -20 $(@D)/extract.log; exit 1; }
-	tclsh scripts/merge_devices.tcl $(@D)/mdac_core_flat.spice $@ mdac_core
 
 # picture of the drawn core for the documents
 layout-png: build/layout/mdac_core.gds
