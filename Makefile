@@ -106,22 +106,29 @@ signoff: all
 	done; \
 	exit $$status
 
-# wall time of each bench run, its planted-fault reruns too, from its deck or command line to
-# its last log line, and their sum
+# Run time of each bench run, its planted-fault reruns too, and their sum. A run is timed
+# from the creation of its log to the log's last change, because signoff writes a run's
+# deck when the run is queued, before it gets a core.
 BENCH_RUNS = $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/*/*/ \
 	build/signoff/$(basename $(notdir $(config)))/faults/*/run/spec/*/*/)
 bench-times:
 	@echo "bench run times:"
-	@total=0; \
+	@total=0; untimed=0; \
 	for run in $(BENCH_RUNS); do \
-		if test -f $$run/run.log; then start=$$run/run.sp; end=$$run/run.log; \
-		elif test -f $$run/command.log; then start=$$run/command.log.cmd; end=$$run/command.log; \
+		if test -f $$run/run.log; then log=$$run/run.log; \
+		elif test -f $$run/command.log; then log=$$run/command.log; \
 		else continue; fi; \
-		seconds=$$(( $$(stat -c %Y $$end) - $$(stat -c %Y $$start) )); \
+		created=$$(stat -c %W $$log); \
+		if test "$$created" = 0 || test "$$created" = "-"; then \
+			printf "  unknown  %s (the file system keeps no creation time)\n" "$${run#build/signoff/}"; \
+			untimed=$$((untimed + 1)); continue; \
+		fi; \
+		seconds=$$(( $$(stat -c %Y $$log) - created )); \
 		printf "%6d s  %s\n" $$seconds "$${run#build/signoff/}"; \
 		total=$$((total + seconds)); \
 	done; \
-	printf "%6d.%d min  summed over every bench run\n" $$((total / 60)) $$((total % 60 / 6))
+	printf "%6d.%d min  summed over every timed bench run\n" $$((total / 60)) $$((total % 60 / 6)); \
+	if test $$untimed -gt 0; then echo "the sum leaves out $$untimed runs that could not be timed"; fi
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
