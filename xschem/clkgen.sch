@@ -29,8 +29,8 @@ C {lab_pin.sym} 60 200 0 0 {name=l18 lab=p1_n}
 C {sky130_stdcells/inv_2.sym} 200 200 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 200 0 0 {name=l19 lab=p1_n}
 C {lab_pin.sym} 240 200 0 0 {name=l20 lab=p1_a}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 150 0 0 {name=MP4 L=0.15 W=8 nf=8 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 250 0 0 {name=MN4 L=0.15 W=5.2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 150 0 0 {name=MP4 L=0.15 W=8 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 250 0 0 {name=MN4 L=0.15 W=5.2 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 380 150 380 250 {lab=p1_a}
 N 360 200 380 200 {lab=p1_a}
 N 420 180 420 220 {lab=p1_b}
@@ -43,8 +43,8 @@ C {lab_pin.sym} 420 110 0 0 {name=lp4 lab=VDD}
 C {lab_pin.sym} 420 290 0 0 {name=ln4 lab=VSS}
 T {inv_8 drive} 450 208 0 0 0.15 0.15 {}
 T {three in parallel for 1 pF of TG and reset gates} 540 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 150 0 0 {name=MP5 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 250 0 0 {name=MN5 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 150 0 0 {name=MP5 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 250 0 0 {name=MN5 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 150 580 250 {lab=p1_b}
 N 560 200 580 200 {lab=p1_b}
 N 620 180 620 220 {lab=P1}
@@ -56,8 +56,8 @@ N 620 280 620 290 {lab=VSS}
 C {lab_pin.sym} 620 110 0 0 {name=lp5 lab=VDD}
 C {lab_pin.sym} 620 290 0 0 {name=ln5 lab=VSS}
 T {inv_16 drive} 650 208 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 350 0 0 {name=MP6 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 450 0 0 {name=MN6 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 350 0 0 {name=MP6 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 450 0 0 {name=MN6 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 350 580 450 {lab=p1_b}
 N 560 400 580 400 {lab=p1_b}
 N 620 380 620 420 {lab=P1}
@@ -69,8 +69,8 @@ N 620 480 620 490 {lab=VSS}
 C {lab_pin.sym} 620 310 0 0 {name=lp6 lab=VDD}
 C {lab_pin.sym} 620 490 0 0 {name=ln6 lab=VSS}
 T {inv_16 drive} 650 408 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 550 0 0 {name=MP7 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 650 0 0 {name=MN7 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 550 0 0 {name=MP7 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 650 0 0 {name=MN7 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 550 580 650 {lab=p1_b}
 N 560 600 580 600 {lab=p1_b}
 N 620 580 620 620 {lab=P1}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 620 510 0 0 {name=lp7 lab=VDD}
 C {lab_pin.sym} 620 690 0 0 {name=ln7 lab=VSS}
 T {inv_16 drive} 650 608 0 0 0.15 0.15 {}
 T {one stage late, so P2 waits for P1B} 340 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 750 0 0 {name=MP8 L=0.15 W=8 nf=8 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 850 0 0 {name=MN8 L=0.15 W=5.2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 750 0 0 {name=MP8 L=0.15 W=8 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 850 0 0 {name=MN8 L=0.15 W=5.2 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 380 750 380 850 {lab=p1_b}
 N 360 800 380 800 {lab=p1_b}
 N 420 780 420 820 {lab=p1_c}
@@ -96,8 +96,8 @@ N 420 880 420 890 {lab=VSS}
 C {lab_pin.sym} 420 710 0 0 {name=lp8 lab=VDD}
 C {lab_pin.sym} 420 890 0 0 {name=ln8 lab=VSS}
 T {inv_8 drive} 450 808 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 750 0 0 {name=MP9 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 850 0 0 {name=MN9 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 750 0 0 {name=MP9 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 850 0 0 {name=MN9 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 750 580 850 {lab=p1_c}
 N 560 800 580 800 {lab=p1_c}
 N 620 780 620 820 {lab=P1B}
@@ -109,8 +109,8 @@ N 620 880 620 890 {lab=VSS}
 C {lab_pin.sym} 620 710 0 0 {name=lp9 lab=VDD}
 C {lab_pin.sym} 620 890 0 0 {name=ln9 lab=VSS}
 T {inv_16 drive} 650 808 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 950 0 0 {name=MP10 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1050 0 0 {name=MN10 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 950 0 0 {name=MP10 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1050 0 0 {name=MN10 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 950 580 1050 {lab=p1_c}
 N 560 1000 580 1000 {lab=p1_c}
 N 620 980 620 1020 {lab=P1B}
@@ -122,8 +122,8 @@ N 620 1080 620 1090 {lab=VSS}
 C {lab_pin.sym} 620 910 0 0 {name=lp10 lab=VDD}
 C {lab_pin.sym} 620 1090 0 0 {name=ln10 lab=VSS}
 T {inv_16 drive} 650 1008 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1150 0 0 {name=MP11 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1250 0 0 {name=MN11 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1150 0 0 {name=MP11 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1250 0 0 {name=MN11 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 1150 580 1250 {lab=p1_c}
 N 560 1200 580 1200 {lab=p1_c}
 N 620 1180 620 1220 {lab=P1B}
@@ -144,8 +144,8 @@ C {lab_pin.sym} 60 1400 0 0 {name=l40 lab=p1e_n}
 C {sky130_stdcells/inv_2.sym} 200 1400 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 1400 0 0 {name=l41 lab=p1e_n}
 C {lab_pin.sym} 240 1400 0 0 {name=l42 lab=p1e_a}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 1350 0 0 {name=MP14 L=0.15 W=6 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 1450 0 0 {name=MN14 L=0.15 W=3.9 nf=6 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 1350 0 0 {name=MP14 L=0.15 W=6 nf=6 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 1450 0 0 {name=MN14 L=0.15 W=3.9 nf=6 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 380 1350 380 1450 {lab=p1e_a}
 N 360 1400 380 1400 {lab=p1e_a}
 N 420 1380 420 1420 {lab=p1e_b}
@@ -158,8 +158,8 @@ C {lab_pin.sym} 420 1310 0 0 {name=lp14 lab=VDD}
 C {lab_pin.sym} 420 1490 0 0 {name=ln14 lab=VSS}
 T {inv_6 drive} 450 1408 0 0 0.15 0.15 {}
 T {about 0.3 pF of top-plate gates} 540 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1350 0 0 {name=MP15 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1450 0 0 {name=MN15 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1350 0 0 {name=MP15 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1450 0 0 {name=MN15 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 1350 580 1450 {lab=p1e_b}
 N 560 1400 580 1400 {lab=p1e_b}
 N 620 1380 620 1420 {lab=P1E}
@@ -172,8 +172,8 @@ C {lab_pin.sym} 620 1310 0 0 {name=lp15 lab=VDD}
 C {lab_pin.sym} 620 1490 0 0 {name=ln15 lab=VSS}
 T {inv_16 drive} 650 1408 0 0 0.15 0.15 {}
 T {six comparator clocks, about 0.1 pF} 540 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1550 0 0 {name=MP16 L=0.15 W=6 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1650 0 0 {name=MN16 L=0.15 W=3.9 nf=6 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1550 0 0 {name=MP16 L=0.15 W=6 nf=6 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1650 0 0 {name=MN16 L=0.15 W=3.9 nf=6 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 1550 580 1650 {lab=P1E}
 N 560 1600 580 1600 {lab=P1E}
 N 620 1580 620 1620 {lab=P1EB}
@@ -201,8 +201,8 @@ C {lab_pin.sym} 60 2000 0 0 {name=l57 lab=p2_n}
 C {sky130_stdcells/inv_2.sym} 200 2000 0 0 {name=x20 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 2000 0 0 {name=l58 lab=p2_n}
 C {lab_pin.sym} 240 2000 0 0 {name=l59 lab=p2_a}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 1950 0 0 {name=MP21 L=0.15 W=8 nf=8 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 2050 0 0 {name=MN21 L=0.15 W=5.2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 1950 0 0 {name=MP21 L=0.15 W=8 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 2050 0 0 {name=MN21 L=0.15 W=5.2 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 380 1950 380 2050 {lab=p2_a}
 N 360 2000 380 2000 {lab=p2_a}
 N 420 1980 420 2020 {lab=p2_b}
@@ -215,8 +215,8 @@ C {lab_pin.sym} 420 1910 0 0 {name=lp21 lab=VDD}
 C {lab_pin.sym} 420 2090 0 0 {name=ln21 lab=VSS}
 T {inv_8 drive} 450 2008 0 0 0.15 0.15 {}
 T {two in parallel for 0.5 pF of feedback TG, CMFB and DAC gates} 540 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1950 0 0 {name=MP22 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 2050 0 0 {name=MN22 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1950 0 0 {name=MP22 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2050 0 0 {name=MN22 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 1950 580 2050 {lab=p2_b}
 N 560 2000 580 2000 {lab=p2_b}
 N 620 1980 620 2020 {lab=P2}
@@ -228,8 +228,8 @@ N 620 2080 620 2090 {lab=VSS}
 C {lab_pin.sym} 620 1910 0 0 {name=lp22 lab=VDD}
 C {lab_pin.sym} 620 2090 0 0 {name=ln22 lab=VSS}
 T {inv_16 drive} 650 2008 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2150 0 0 {name=MP23 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 2250 0 0 {name=MN23 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2150 0 0 {name=MP23 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2250 0 0 {name=MN23 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 2150 580 2250 {lab=p2_b}
 N 560 2200 580 2200 {lab=p2_b}
 N 620 2180 620 2220 {lab=P2}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 620 2110 0 0 {name=lp23 lab=VDD}
 C {lab_pin.sym} 620 2290 0 0 {name=ln23 lab=VSS}
 T {inv_16 drive} 650 2208 0 0 0.15 0.15 {}
 T {one stage late, so P1 waits for P2B} 340 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 2350 0 0 {name=MP24 L=0.15 W=8 nf=8 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 2450 0 0 {name=MN24 L=0.15 W=5.2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 400 2350 0 0 {name=MP24 L=0.15 W=8 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 2450 0 0 {name=MN24 L=0.15 W=5.2 nf=8 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 380 2350 380 2450 {lab=p2_b}
 N 360 2400 380 2400 {lab=p2_b}
 N 420 2380 420 2420 {lab=p2_c}
@@ -255,8 +255,8 @@ N 420 2480 420 2490 {lab=VSS}
 C {lab_pin.sym} 420 2310 0 0 {name=lp24 lab=VDD}
 C {lab_pin.sym} 420 2490 0 0 {name=ln24 lab=VSS}
 T {inv_8 drive} 450 2408 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2350 0 0 {name=MP25 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 2450 0 0 {name=MN25 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2350 0 0 {name=MP25 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2450 0 0 {name=MN25 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 2350 580 2450 {lab=p2_c}
 N 560 2400 580 2400 {lab=p2_c}
 N 620 2380 620 2420 {lab=P2B}
@@ -268,8 +268,8 @@ N 620 2480 620 2490 {lab=VSS}
 C {lab_pin.sym} 620 2310 0 0 {name=lp25 lab=VDD}
 C {lab_pin.sym} 620 2490 0 0 {name=ln25 lab=VSS}
 T {inv_16 drive} 650 2408 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2550 0 0 {name=MP26 L=0.15 W=16 nf=16 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 2650 0 0 {name=MN26 L=0.15 W=10.4 nf=16 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2550 0 0 {name=MP26 L=0.15 W=16 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2650 0 0 {name=MN26 L=0.15 W=10.4 nf=16 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 2550 580 2650 {lab=p2_c}
 N 560 2600 580 2600 {lab=p2_c}
 N 620 2580 620 2620 {lab=P2B}

@@ -57,8 +57,8 @@ C {lab_pin.sym} -60 -420 0 0 {name=l46 lab=P2}
 C {lab_pin.sym} -60 -380 0 0 {name=l47 lab=p2_late}
 C {lab_pin.sym} 60 -400 0 0 {name=l48 lab=p2_gate_n}
 T {twelve NAND inputs} 140 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 200 -450 0 0 {name=MP3 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 -350 0 0 {name=MN3 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 200 -450 0 0 {name=MP3 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -350 0 0 {name=MN3 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 180 -450 180 -350 {lab=p2_gate_n}
 N 160 -400 180 -400 {lab=p2_gate_n}
 N 220 -420 220 -380 {lab=p2_gate}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 340 -40 0 0 {name=l57 lab=p2_gate}
 C {lab_pin.sym} 340 0 0 0 {name=l58 lab=t1}
 C {lab_pin.sym} 340 40 0 0 {name=l59 lab=DNB1}
 C {lab_pin.sym} 460 0 0 0 {name=l60 lab=up1_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 -50 0 0 {name=MP7 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 50 0 0 {name=MN7 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 -50 0 0 {name=MP7 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 50 0 0 {name=MN7 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 -50 580 50 {lab=up1_n}
 N 560 0 580 0 {lab=up1_n}
 N 620 -20 620 20 {lab=UP1}
@@ -98,8 +98,8 @@ N 620 80 620 90 {lab=VSS}
 C {lab_pin.sym} 620 -90 0 0 {name=lp7 lab=VDD}
 C {lab_pin.sym} 620 90 0 0 {name=ln7 lab=VSS}
 T {inv_4 drive} 650 8 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 -50 0 0 {name=MP8 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 50 0 0 {name=MN8 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 -50 0 0 {name=MP8 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 50 0 0 {name=MN8 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 -50 780 50 {lab=UP1}
 N 760 0 780 0 {lab=UP1}
 N 820 -20 820 20 {lab=UPB1}
@@ -117,8 +117,8 @@ C {lab_pin.sym} 340 260 0 0 {name=l65 lab=p2_gate}
 C {lab_pin.sym} 340 300 0 0 {name=l66 lab=t1_n}
 C {lab_pin.sym} 340 340 0 0 {name=l67 lab=UPB1}
 C {lab_pin.sym} 460 300 0 0 {name=l68 lab=dn1_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 250 0 0 {name=MP10 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 350 0 0 {name=MN10 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 250 0 0 {name=MP10 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 350 0 0 {name=MN10 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 250 580 350 {lab=dn1_n}
 N 560 300 580 300 {lab=dn1_n}
 N 620 280 620 320 {lab=DN1}
@@ -130,8 +130,8 @@ N 620 380 620 390 {lab=VSS}
 C {lab_pin.sym} 620 210 0 0 {name=lp10 lab=VDD}
 C {lab_pin.sym} 620 390 0 0 {name=ln10 lab=VSS}
 T {inv_4 drive} 650 308 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 250 0 0 {name=MP11 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 350 0 0 {name=MN11 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 250 0 0 {name=MP11 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 350 0 0 {name=MN11 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 250 780 350 {lab=DN1}
 N 760 300 780 300 {lab=DN1}
 N 820 280 820 320 {lab=DNB1}
@@ -156,8 +156,8 @@ C {lab_pin.sym} 340 560 0 0 {name=l79 lab=p2_gate}
 C {lab_pin.sym} 340 600 0 0 {name=l80 lab=t2}
 C {lab_pin.sym} 340 640 0 0 {name=l81 lab=DNB2}
 C {lab_pin.sym} 460 600 0 0 {name=l82 lab=up2_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 550 0 0 {name=MP15 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 650 0 0 {name=MN15 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 550 0 0 {name=MP15 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 650 0 0 {name=MN15 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 550 580 650 {lab=up2_n}
 N 560 600 580 600 {lab=up2_n}
 N 620 580 620 620 {lab=UP2}
@@ -169,8 +169,8 @@ N 620 680 620 690 {lab=VSS}
 C {lab_pin.sym} 620 510 0 0 {name=lp15 lab=VDD}
 C {lab_pin.sym} 620 690 0 0 {name=ln15 lab=VSS}
 T {inv_4 drive} 650 608 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 550 0 0 {name=MP16 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 650 0 0 {name=MN16 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 550 0 0 {name=MP16 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 650 0 0 {name=MN16 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 550 780 650 {lab=UP2}
 N 760 600 780 600 {lab=UP2}
 N 820 580 820 620 {lab=UPB2}
@@ -187,8 +187,8 @@ C {lab_pin.sym} 340 860 0 0 {name=l87 lab=p2_gate}
 C {lab_pin.sym} 340 900 0 0 {name=l88 lab=t2_n}
 C {lab_pin.sym} 340 940 0 0 {name=l89 lab=UPB2}
 C {lab_pin.sym} 460 900 0 0 {name=l90 lab=dn2_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 850 0 0 {name=MP18 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 950 0 0 {name=MN18 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 850 0 0 {name=MP18 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 950 0 0 {name=MN18 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 850 580 950 {lab=dn2_n}
 N 560 900 580 900 {lab=dn2_n}
 N 620 880 620 920 {lab=DN2}
@@ -200,8 +200,8 @@ N 620 980 620 990 {lab=VSS}
 C {lab_pin.sym} 620 810 0 0 {name=lp18 lab=VDD}
 C {lab_pin.sym} 620 990 0 0 {name=ln18 lab=VSS}
 T {inv_4 drive} 650 908 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 850 0 0 {name=MP19 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 950 0 0 {name=MN19 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 850 0 0 {name=MP19 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 950 0 0 {name=MN19 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 850 780 950 {lab=DN2}
 N 760 900 780 900 {lab=DN2}
 N 820 880 820 920 {lab=DNB2}
@@ -226,8 +226,8 @@ C {lab_pin.sym} 340 1160 0 0 {name=l101 lab=p2_gate}
 C {lab_pin.sym} 340 1200 0 0 {name=l102 lab=t3}
 C {lab_pin.sym} 340 1240 0 0 {name=l103 lab=DNB3}
 C {lab_pin.sym} 460 1200 0 0 {name=l104 lab=up3_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1150 0 0 {name=MP23 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1250 0 0 {name=MN23 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1150 0 0 {name=MP23 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1250 0 0 {name=MN23 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 1150 580 1250 {lab=up3_n}
 N 560 1200 580 1200 {lab=up3_n}
 N 620 1180 620 1220 {lab=UP3}
@@ -239,8 +239,8 @@ N 620 1280 620 1290 {lab=VSS}
 C {lab_pin.sym} 620 1110 0 0 {name=lp23 lab=VDD}
 C {lab_pin.sym} 620 1290 0 0 {name=ln23 lab=VSS}
 T {inv_4 drive} 650 1208 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1150 0 0 {name=MP24 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 1250 0 0 {name=MN24 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1150 0 0 {name=MP24 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1250 0 0 {name=MN24 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 1150 780 1250 {lab=UP3}
 N 760 1200 780 1200 {lab=UP3}
 N 820 1180 820 1220 {lab=UPB3}
@@ -257,8 +257,8 @@ C {lab_pin.sym} 340 1460 0 0 {name=l109 lab=p2_gate}
 C {lab_pin.sym} 340 1500 0 0 {name=l110 lab=t3_n}
 C {lab_pin.sym} 340 1540 0 0 {name=l111 lab=UPB3}
 C {lab_pin.sym} 460 1500 0 0 {name=l112 lab=dn3_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1450 0 0 {name=MP26 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1550 0 0 {name=MN26 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1450 0 0 {name=MP26 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1550 0 0 {name=MN26 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 1450 580 1550 {lab=dn3_n}
 N 560 1500 580 1500 {lab=dn3_n}
 N 620 1480 620 1520 {lab=DN3}
@@ -270,8 +270,8 @@ N 620 1580 620 1590 {lab=VSS}
 C {lab_pin.sym} 620 1410 0 0 {name=lp26 lab=VDD}
 C {lab_pin.sym} 620 1590 0 0 {name=ln26 lab=VSS}
 T {inv_4 drive} 650 1508 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1450 0 0 {name=MP27 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 1550 0 0 {name=MN27 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1450 0 0 {name=MP27 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1550 0 0 {name=MN27 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 1450 780 1550 {lab=DN3}
 N 760 1500 780 1500 {lab=DN3}
 N 820 1480 820 1520 {lab=DNB3}
@@ -296,8 +296,8 @@ C {lab_pin.sym} 340 1760 0 0 {name=l123 lab=p2_gate}
 C {lab_pin.sym} 340 1800 0 0 {name=l124 lab=t4}
 C {lab_pin.sym} 340 1840 0 0 {name=l125 lab=DNB4}
 C {lab_pin.sym} 460 1800 0 0 {name=l126 lab=up4_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1750 0 0 {name=MP31 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 1850 0 0 {name=MN31 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 1750 0 0 {name=MP31 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1850 0 0 {name=MN31 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 1750 580 1850 {lab=up4_n}
 N 560 1800 580 1800 {lab=up4_n}
 N 620 1780 620 1820 {lab=UP4}
@@ -309,8 +309,8 @@ N 620 1880 620 1890 {lab=VSS}
 C {lab_pin.sym} 620 1710 0 0 {name=lp31 lab=VDD}
 C {lab_pin.sym} 620 1890 0 0 {name=ln31 lab=VSS}
 T {inv_4 drive} 650 1808 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1750 0 0 {name=MP32 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 1850 0 0 {name=MN32 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 1750 0 0 {name=MP32 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1850 0 0 {name=MN32 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 1750 780 1850 {lab=UP4}
 N 760 1800 780 1800 {lab=UP4}
 N 820 1780 820 1820 {lab=UPB4}
@@ -327,8 +327,8 @@ C {lab_pin.sym} 340 2060 0 0 {name=l131 lab=p2_gate}
 C {lab_pin.sym} 340 2100 0 0 {name=l132 lab=t4_n}
 C {lab_pin.sym} 340 2140 0 0 {name=l133 lab=UPB4}
 C {lab_pin.sym} 460 2100 0 0 {name=l134 lab=dn4_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2050 0 0 {name=MP34 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 2150 0 0 {name=MN34 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2050 0 0 {name=MP34 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2150 0 0 {name=MN34 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 2050 580 2150 {lab=dn4_n}
 N 560 2100 580 2100 {lab=dn4_n}
 N 620 2080 620 2120 {lab=DN4}
@@ -340,8 +340,8 @@ N 620 2180 620 2190 {lab=VSS}
 C {lab_pin.sym} 620 2010 0 0 {name=lp34 lab=VDD}
 C {lab_pin.sym} 620 2190 0 0 {name=ln34 lab=VSS}
 T {inv_4 drive} 650 2108 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2050 0 0 {name=MP35 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 2150 0 0 {name=MN35 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2050 0 0 {name=MP35 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 2150 0 0 {name=MN35 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 2050 780 2150 {lab=DN4}
 N 760 2100 780 2100 {lab=DN4}
 N 820 2080 820 2120 {lab=DNB4}
@@ -366,8 +366,8 @@ C {lab_pin.sym} 340 2360 0 0 {name=l145 lab=p2_gate}
 C {lab_pin.sym} 340 2400 0 0 {name=l146 lab=t5}
 C {lab_pin.sym} 340 2440 0 0 {name=l147 lab=DNB5}
 C {lab_pin.sym} 460 2400 0 0 {name=l148 lab=up5_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2350 0 0 {name=MP39 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 2450 0 0 {name=MN39 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2350 0 0 {name=MP39 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2450 0 0 {name=MN39 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 2350 580 2450 {lab=up5_n}
 N 560 2400 580 2400 {lab=up5_n}
 N 620 2380 620 2420 {lab=UP5}
@@ -379,8 +379,8 @@ N 620 2480 620 2490 {lab=VSS}
 C {lab_pin.sym} 620 2310 0 0 {name=lp39 lab=VDD}
 C {lab_pin.sym} 620 2490 0 0 {name=ln39 lab=VSS}
 T {inv_4 drive} 650 2408 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2350 0 0 {name=MP40 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 2450 0 0 {name=MN40 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2350 0 0 {name=MP40 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 2450 0 0 {name=MN40 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 2350 780 2450 {lab=UP5}
 N 760 2400 780 2400 {lab=UP5}
 N 820 2380 820 2420 {lab=UPB5}
@@ -397,8 +397,8 @@ C {lab_pin.sym} 340 2660 0 0 {name=l153 lab=p2_gate}
 C {lab_pin.sym} 340 2700 0 0 {name=l154 lab=t5_n}
 C {lab_pin.sym} 340 2740 0 0 {name=l155 lab=UPB5}
 C {lab_pin.sym} 460 2700 0 0 {name=l156 lab=dn5_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2650 0 0 {name=MP42 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 2750 0 0 {name=MN42 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2650 0 0 {name=MP42 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 2750 0 0 {name=MN42 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 2650 580 2750 {lab=dn5_n}
 N 560 2700 580 2700 {lab=dn5_n}
 N 620 2680 620 2720 {lab=DN5}
@@ -410,8 +410,8 @@ N 620 2780 620 2790 {lab=VSS}
 C {lab_pin.sym} 620 2610 0 0 {name=lp42 lab=VDD}
 C {lab_pin.sym} 620 2790 0 0 {name=ln42 lab=VSS}
 T {inv_4 drive} 650 2708 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2650 0 0 {name=MP43 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 2750 0 0 {name=MN43 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2650 0 0 {name=MP43 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 2750 0 0 {name=MN43 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 2650 780 2750 {lab=DN5}
 N 760 2700 780 2700 {lab=DN5}
 N 820 2680 820 2720 {lab=DNB5}
@@ -436,8 +436,8 @@ C {lab_pin.sym} 340 2960 0 0 {name=l167 lab=p2_gate}
 C {lab_pin.sym} 340 3000 0 0 {name=l168 lab=t6}
 C {lab_pin.sym} 340 3040 0 0 {name=l169 lab=DNB6}
 C {lab_pin.sym} 460 3000 0 0 {name=l170 lab=up6_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2950 0 0 {name=MP47 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 3050 0 0 {name=MN47 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 2950 0 0 {name=MP47 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 3050 0 0 {name=MN47 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 2950 580 3050 {lab=up6_n}
 N 560 3000 580 3000 {lab=up6_n}
 N 620 2980 620 3020 {lab=UP6}
@@ -449,8 +449,8 @@ N 620 3080 620 3090 {lab=VSS}
 C {lab_pin.sym} 620 2910 0 0 {name=lp47 lab=VDD}
 C {lab_pin.sym} 620 3090 0 0 {name=ln47 lab=VSS}
 T {inv_4 drive} 650 3008 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2950 0 0 {name=MP48 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 3050 0 0 {name=MN48 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 2950 0 0 {name=MP48 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 3050 0 0 {name=MN48 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 2950 780 3050 {lab=UP6}
 N 760 3000 780 3000 {lab=UP6}
 N 820 2980 820 3020 {lab=UPB6}
@@ -467,8 +467,8 @@ C {lab_pin.sym} 340 3260 0 0 {name=l175 lab=p2_gate}
 C {lab_pin.sym} 340 3300 0 0 {name=l176 lab=t6_n}
 C {lab_pin.sym} 340 3340 0 0 {name=l177 lab=UPB6}
 C {lab_pin.sym} 460 3300 0 0 {name=l178 lab=dn6_n}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 3250 0 0 {name=MP50 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 3350 0 0 {name=MN50 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 600 3250 0 0 {name=MP50 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 3350 0 0 {name=MN50 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 580 3250 580 3350 {lab=dn6_n}
 N 560 3300 580 3300 {lab=dn6_n}
 N 620 3280 620 3320 {lab=DN6}
@@ -480,8 +480,8 @@ N 620 3380 620 3390 {lab=VSS}
 C {lab_pin.sym} 620 3210 0 0 {name=lp50 lab=VDD}
 C {lab_pin.sym} 620 3390 0 0 {name=ln50 lab=VSS}
 T {inv_4 drive} 650 3308 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 3250 0 0 {name=MP51 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 3350 0 0 {name=MN51 L=0.15 W=2.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 3250 0 0 {name=MP51 L=0.15 W=4 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=pfet_01v8_hvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 3350 0 0 {name=MN51 L=0.15 W=2.6 nf=4 mult=1 nrd="'0.14 / W'" nrs="'0.14 / W'" model=nfet_01v8 spiceprefix=X body=VSS}
 N 780 3250 780 3350 {lab=DN6}
 N 760 3300 780 3300 {lab=DN6}
 N 820 3280 820 3320 {lab=DNB6}
