@@ -78,13 +78,22 @@ stage: all
 tcltest:
 	tclsh tests/all.tcl
 
-# Run the configurations side by side, each line tagged with its name, then repeat each
-# verdict. A configuration's exit status is kept in a file because a pipe would hide it.
-# The cores are shared out so that the two runs never ask for more than the machine has,
-# which would stretch every bench's run time.
+# Run the configurations, each line tagged with its name, then repeat each verdict. A
+# configuration's exit status is kept in a file because a pipe would hide it. On 8 cores or
+# more they run side by side, with a quarter of the cores for the drawn core; on fewer they
+# run one after another with every core each, the stage first, because a share of one core
+# would sit idle once the drawn core's runs were done. They never ask for more cores than
+# the machine has, which would stretch every bench's run time.
 CORES := $(shell nproc)
-JOBS_mdac_core := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
-JOBS_armstage := $(shell echo $$(( $(CORES) - $(JOBS_mdac_core) > 1 ? $(CORES) - $(JOBS_mdac_core) : 1 )))
+ifeq ($(shell test $(CORES) -ge 8 && echo wide),wide)
+JOBS_mdac_core := $(shell echo $$(( $(CORES) / 4 )))
+JOBS_armstage := $(shell echo $$(( $(CORES) - $(CORES) / 4 )))
+ONE_AT_A_TIME :=
+else
+JOBS_mdac_core := $(CORES)
+JOBS_armstage := $(CORES)
+ONE_AT_A_TIME := wait;
+endif
 
 signoff: all
 	@mkdir -p build && rm -f $(patsubst signoff/%.toml,build/%.status,$(CONFIGS))
@@ -94,6 +103,7 @@ signoff: all
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config -j $$jobs"; \
 		{ signoff run $$config -j $$jobs; echo $$? > build/$$name.status; } 2>&1 | sed -u "s/^/[$$name] /" & \
+		$(ONE_AT_A_TIME) \
 	done; \
 	wait; \
 	$(MAKE) --no-print-directory bench-times; \
