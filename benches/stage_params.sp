@@ -76,8 +76,10 @@ lhcm hcm cmfb 1meg
 * Start the residue at VCM, so the CMFB capacitors begin with their settled charge.
 .ic v(resp)=0.9 v(resn)=0.9
 * KLU from the first operating point on: with the sparse solver, that point failed to
-* converge in one mismatch sample of the model's sweep.
-.options klu reltol=1e-6 vntol=1e-9 abstol=1e-15
+* converge in one mismatch sample of the model's sweep. A 1 Tohm shunt on every node lets
+* each operating point converge without gmin stepping, which took 5 to 8 s a point, and
+* leaks about a picoampere.
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-15 rshunt=1e12
 
 * Damp the trapezoidal rule as the stage benches do, because undamped the input pins ring
 * by tenths of a millivolt from one time point to the next.
