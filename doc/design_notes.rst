@@ -433,3 +433,101 @@ First operating point still lost at the tight tolerances
    the sweep ran on the deck that run H had checked. The sample stands as a miss of the sweep,
    and ``model_sweep_op`` in ``signoff/pending`` says so.
 
+
+Model on block parameters
+-------------------------
+
+These notes come from runs of 2026-12-23 on this machine: ``signoff sim signoff/armstage.toml
+agreement`` at each corner with ``--samples 0`` (MDAC core extracted, every other block on its
+schematic), and ngspice run by hand on copies of the parameter deck of those runs.
+
+Model parameters fitted to the core's own conversions
+   The parameter deck ran seven conversions of the core, and the model's OTA gain, its fall
+   with the swing, the stage offset and a reference gain were fitted to them. The fit absorbed
+   whatever the model lacked: at tt it gave an OTA gain of 7944 against 12540 at the held
+   operating point, and the agreement row could not show a missing term. The deck now gives
+   every parameter as a block quantity: the capacitances from AC points as before, the OTA
+   gain from an AC point at the held operating point, its fall with the swing from four held
+   operating points with the SN hold moved by 0.25 V and 0.5 V of residue over that gain, the
+   settling from one step of the core (next note), and the offset from the residue at the held
+   operating point, where the input is zero at code 0, less the model's own residue there. No
+   parameter is fitted to a conversion. With the kit-cell drivers of that day the agreement was
+   0.195 mV at tt, 0.055 mV at ss_cold, 0.217 mV at ss_hot and 0.220 mV at ff_hot.
+
+What the model leaves out
+   Read conversion by conversion, the difference of the transistor and model errors has a part
+   that grows with the code, about 0.06 mV a code step at tt and at ff_hot, as if the
+   transistors' reference were 0.012 % larger than at the pins. A conversion of the parameter
+   deck at code +3 and a zero residue, held in amplify for 250 ns, settled within 0.003 mV of
+   4 x - 3 Vref, while the model with the AC weights gives 0.12 mV more, so the AC weights put
+   the feedback pair about 0.03 % above twice a unit. At ss_hot the transistors add more error
+   than the model at the largest residues (1.42 mV against 1.27 mV at -510 mV). A held
+   operating point taken at the end of a +500 mV step at tt gave an incremental OTA gain of
+   8640 against 12890 at zero residue, a larger fall than the secant gains from zero show, but
+   that point reproduced the transient's residue only within 5 mV, so the cause is not
+   settled. Neither is mended, because the agreement row holds with 0.28 mV to spare at every
+   corner.
+
+Settling from one step of the core
+   The time constant of the loop crossover (5.6 ns at tt) with 45.5 ns of amplify phase gives
+   0.15 mV of settling error at 500 mV, but a 500 mV step of the core through the stage's own
+   clkgen and dac_logic left 0.26 mV at the judging time, because the residue slews first.
+   The deck now steps the residue to 500 mV at code 0 in a 250 ns amplify phase and reads its
+   error against the settled value 10 ns before and at the judging time. The fall between the
+   two gives the tail's time constant (5.80 ns at tt), and the error at the judging time gives
+   the time over which linear settling with that constant would leave it (43.8 ns at tt, in
+   place of 45.5 ns). The step also creeps by 0.02 mV between 110 ns and 300 ns after it
+   starts, a slow doublet of the gain boosters, which the model leaves out.
+
+Settling error on a held residue
+   The model took its settling error off every residue, so in test mode, where amplify is held
+   for 2 us, it would have put 0.21 mV of settling error on a 400 mV residue that the
+   transistors settle completely. A held amplify phase now settles in the model at the next
+   PH2 rise, and the model runner holds a conversion for 20 periods when asked (the test-mode
+   bench and the offset's model run do).
+
+Sweep of the summing-node hold
+   The OTA's fall with the swing was first taken from a DC sweep of the SN hold at the held
+   operating point. At the deck's tolerances every point of the sweep needed gmin stepping and
+   the sweep took 357 s, so the deck takes four operating points instead.
+
+CI time of the model and the stage
+----------------------------------
+
+These notes come from ``signoff sim`` runs of 2026-12-23 at tt with ``--samples 0``, two to
+seven runs side by side on this machine, and from ngspice run by hand on copies of those runs'
+decks.
+
+Parallel fingers merged in the drawn core
+   Magic writes each finger of the core's transistors as a device of its own (372 fingers).
+   Merged into one device each with m and mult of the finger count and the fingers' mean
+   junctions (98 devices, the kit's mismatch then drawn for the whole width), the core gave the
+   same figures in the ``mdac_step`` bench (0.543 mV) and an 8-conversion cut of the function
+   deck ran 14 % faster. But in the parameter deck, at its tolerances (reltol 1e-4, vntol
+   1e-7, abstol 1e-13 on KLU), the step's transient took 279 s with 38827 Newton iterations
+   against 54 s and 5150, and its settling error at the judging time moved by 6 % with the
+   tolerances, where the finger-by-finger core moved by less than 0.1 %. ngspice tests each
+   device's current against abstol, so a device that stands for 24 fingers is held 24 times
+   tighter than the fingers it replaces. The noise, stability and parameter decks all run at
+   those tolerances, so the merged core is not used, and the benches simulate Magic's
+   extraction as it comes.
+
+Driver inverters and the operating point
+   With the driver inverters of clkgen and dac_logic drawn as single devices (see CI time
+   above), the parameter deck's first operating point needed true gmin stepping and two of its
+   unit-weight points failed with a singular matrix at DNB2 of the code mux. The xschem symbols
+   give each device 0.29/W squares of source and drain, twice the kit's own 0.14/W that its
+   standard cells take by default. With the kit's 0.14/W the points converge, the phase gap of
+   the ``logic_cells`` bench is 2.723 ns at tt and 2.631 ns at ss_cold (2.713 and 2.608 ns
+   with the kit cells) and the 10-90 edges 0.349 ns at tt (0.344 ns). One square, tried first,
+   slowed the drivers so that the phase gap fell to 1.67 ns.
+
+Operating points of the parameter deck
+   Each of the parameter deck's fifteen operating points took 5 to 8 s, because Newton's method
+   from the initial guess failed at the deck's tolerances (reltol 1e-6, vntol 1e-9, abstol
+   1e-15) and gmin stepping took over. A 1 Tohm shunt on every node (``rshunt``) lets them
+   converge directly in 2 to 4 s each, and the deck at tt took 49 s in place of 124 s. Its
+   parameters moved within their numerical noise: the unit weights by less than 1e-5 of
+   themselves, the OTA gain by 0.5 % with a 4 mV shift of the held output common mode, which
+   the held operating point sets poorly, and the settling error at the judging time by 2.4 %
+   (0.006 mV). The agreement at tt went from 0.170 mV to 0.168 mV.
