@@ -16,15 +16,16 @@ vclk clk_src 0 pulse(0 {vdd} 46n 0.2n 0.2n 53.6n 100n)
 xrclk clk_src clk_in sky130_fd_pr__res_generic_po w=2 l=2
 xbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_8
 
-* input sequence, one value a conversion, stepped at 60 ns with a 0.2 ns edge
-* Conversions 0 and 1 settle the latches. Conversions 2 to 19 step each threshold
-* by -20, +20 and -20 mV for the decision time. From conversion 20 each threshold
-* gets a 1 mV staircase over +-20 mV, 41 conversions each.
-.param vrefnom=0.5 overdrive=0.02 halfspan=20 step=0.001
+* Step the input at 60 ns into each period with a 0.2 ns edge. Conversions 0 and 1 settle
+* the latches at zero input. In the decision run (bisect=0), conversions 2 to 19 step each
+* threshold by -20, +20 and -20 mV. In a bisection run (bisect=1), conversion j + 1 tries
+* comparator j at its own trial level.
+.param bisect=0 vrefnom=0.5 overdrive=0.02
+.param try1=-0.3125 try2=-0.1875 try3=-0.0625 try4=0.0625 try5=0.1875 try6=0.3125
 .func center(j) {(2*j - 7)*vrefnom/8}
 .func xdecide(n) {center(floor((n - 2)/3) + 1) + overdrive*(2*(abs(n - 3 - 3*floor((n - 2)/3)) < 0.5) - 1)}
-.func xramp(n) {center(floor((n - 20)/41) + 1) + ((n - 20) - 41*floor((n - 20)/41) - halfspan)*step}
-.func xseq(n) {(n >= 2)*(n < 20)*xdecide(n) + (n >= 20)*xramp(n)}
+.func xtry(n) {(n == 2)*try1 + (n == 3)*try2 + (n == 4)*try3 + (n == 5)*try4 + (n == 6)*try5 + (n == 7)*try6}
+.func xseq(n) {(1 - bisect)*(n >= 2)*(n < 20)*xdecide(n) + bisect*xtry(n)}
 bstep level 0 v = floor(time/100n - 0.6) + min(max((time/100n - 0.6 - floor(time/100n - 0.6))/0.002, 0), 1)
 rlevel level 0 1k
 bvinp vinp_src 0 v = 0.9 + 0.5*(xseq(floor(v(level))) + (v(level) - floor(v(level)))*(xseq(floor(v(level)) + 1) - xseq(floor(v(level)))))
@@ -47,7 +48,10 @@ xld6 c6 0 0 vdd vdd c6_load sky130_fd_sc_hd__inv_1
 
 .save vdd vinp vinn refp refn clk c1 c2 c3 c4 c5 c6 vsub#branch
 .control
-tran 1n 26.6u
+set num_threads=1
+
+* run the decision-time sequence
+tran 1n 2u
 
 * decision time at 20 mV overdrive, both edges of every comparator
 let vhalf = v(vdd)[0]/2
@@ -66,18 +70,20 @@ foreach j 1 2 3 4 5 6
 end
 echo "decide_ns = $&decide_ns"
 
-* power of the six comparators over the ramps
-meas tran isub avg i(vsub) from=2u to=26.6u
+* power of the six comparators over the decision-time conversions
+meas tran isub avg i(vsub) from=200n to=2u
 let subadc_power_uw = -1e6*isub*v(vdd)[0]
 echo "subadc_power_uw = $&subadc_power_uw"
 
-* one record per conversion, input at the clock edge, outputs at 96 ns
+* Write one record per conversion, the input at the clock edge and the outputs at 96 ns.
+* The file keeps the records of every run, numbered on from one run to the next.
 linearize
 echo "# n x_mv vref_mv vdd c1 c2 c3 c4 c5 c6" > thresholds.txt
-let n = 0
-while n < 266
-  let isample = n*100 + 46
-  let ijudge = n*100 + 96
+let record = 0
+let conversion = 0
+while conversion < 20
+  let isample = conversion*100 + 46
+  let ijudge = conversion*100 + 96
   let x_mv = 1000*(v(vinp)[isample] - v(vinn)[isample])
   let vref_mv = 1000*(v(refp)[isample] - v(refn)[isample])
   let supply = v(vdd)[isample]
@@ -87,8 +93,63 @@ while n < 266
   let out4 = v(c4)[ijudge]
   let out5 = v(c5)[ijudge]
   let out6 = v(c6)[ijudge]
-  echo "$&n $&x_mv $&vref_mv $&supply $&out1 $&out2 $&out3 $&out4 $&out5 $&out6" >> thresholds.txt
-  let n = n + 1
+  echo "$&record $&x_mv $&vref_mv $&supply $&out1 $&out2 $&out3 $&out4 $&out5 $&out6" >> thresholds.txt
+  let record = record + 1
+  let conversion = conversion + 1
+end
+set records = $&record
+
+* Bisect every threshold at once over +-0.7 V, one trial each in every run of eight
+* conversions. Twelve runs leave a bracket of 0.34 mV. The brackets live in the constant
+* plot, which every run can read.
+alterparam bisect = 1
+setplot const
+foreach unit 1 2 3 4 5 6
+  let low$unit = -0.7
+  let high$unit = 0.7
+end
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+  foreach unit 1 2 3 4 5 6
+    let middle = (low$unit + high$unit) / 2
+    alterparam try$unit = $&middle
+  end
+  reset
+  tran 1n 800n
+  linearize
+
+  * record conversions 2 to 7
+  let record = $records
+  let conversion = 2
+  while conversion < 8
+    let isample = conversion*100 + 46
+    let ijudge = conversion*100 + 96
+    let x_mv = 1000*(v(vinp)[isample] - v(vinn)[isample])
+    let vref_mv = 1000*(v(refp)[isample] - v(refn)[isample])
+    let supply = v(vdd)[isample]
+    let out1 = v(c1)[ijudge]
+    let out2 = v(c2)[ijudge]
+    let out3 = v(c3)[ijudge]
+    let out4 = v(c4)[ijudge]
+    let out5 = v(c5)[ijudge]
+    let out6 = v(c6)[ijudge]
+    echo "$&record $&x_mv $&vref_mv $&supply $&out1 $&out2 $&out3 $&out4 $&out5 $&out6" >> thresholds.txt
+    let record = record + 1
+    let conversion = conversion + 1
+  end
+  set records = $&record
+
+  * move each bracket by its own comparator's decision
+  let half = v(vdd)[0] / 2
+  foreach unit 1 2 3 4 5 6
+    let ijudge = $unit*100 + 196
+    let decided = v(c$unit)[ijudge]
+    let middle = (low$unit + high$unit) / 2
+    if decided > half
+      let const.high$unit = middle
+    else
+      let const.low$unit = middle
+    end
+  end
 end
 .endc
 .end

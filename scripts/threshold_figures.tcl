@@ -20,7 +20,8 @@ proc thresholds::decision {volts vdd} {
     return [stage::logic_bit $volts $vdd]
 }
 
-# Threshold of comparator j, midway between its highest 0 and its lowest 1
+# Threshold of comparator j, midway between its highest 0 and its lowest 1 over every
+# record, whether from the decision-time steps or the bisection trials
 proc thresholds::threshold {records j} {
     variable inversion_mv
     set highest_zero ""
@@ -35,8 +36,13 @@ proc thresholds::threshold {records j} {
             set lowest_one $x
         }
     }
-    if {$highest_zero eq "" || $lowest_one eq ""} {
-        error "comparator $j never decided both ways"
+    if {$highest_zero eq ""} {
+        error [format "comparator %d decided 1 down to %.2f mV, at the end of its bracket" \
+            $j $lowest_one]
+    }
+    if {$lowest_one eq ""} {
+        error [format "comparator %d decided 0 up to %.2f mV, at the end of its bracket" \
+            $j $highest_zero]
     }
     if {$highest_zero - $lowest_one > $inversion_mv} {
         error [format "comparator %d decided 1 at %.2f mV but 0 at %.2f mV" \

@@ -26,6 +26,55 @@ proc ramp {offsets_mv {vref_mv 500.0} {vdd 1.8}} {
     return $records
 }
 
+# Records as the bench writes them, for comparators that switch at the given thresholds:
+# two settling conversions, the decision-time steps 20 mV either side of each ideal
+# threshold, then twelve bisection runs over +-700 mV, each trying every comparator once
+proc bisection {thresholds_mv {vref_mv 500.0} {vdd 1.8}} {
+    set inputs {0.0 0.0}
+    foreach eighth {-5 -3 -1 1 3 5} {
+        set center [expr {$eighth * $vref_mv / 8.0}]
+        lappend inputs [expr {$center - 20.0}] [expr {$center + 20.0}] [expr {$center - 20.0}]
+    }
+    set low {}
+    set high {}
+    foreach threshold $thresholds_mv {
+        lappend low -700.0
+        lappend high 700.0
+    }
+    for {set step 0} {$step < 12} {incr step} {
+        foreach threshold $thresholds_mv j {0 1 2 3 4 5} {
+            set middle [expr {([lindex $low $j] + [lindex $high $j]) / 2.0}]
+            lappend inputs $middle
+            if {$middle > $threshold} {
+                lset high $j $middle
+            } else {
+                lset low $j $middle
+            }
+        }
+    }
+
+    set records {}
+    set n 0
+    foreach x $inputs {
+        set record [dict create n $n x_mv $x vref_mv $vref_mv vdd $vdd]
+        foreach threshold $thresholds_mv j {1 2 3 4 5 6} {
+            dict set record c$j [expr {$x > $threshold ? $vdd : 0.0}]
+        }
+        lappend records $record
+        incr n
+    }
+    return $records
+}
+
+# Ideal thresholds of a 500 mV reference plus offsets_mv
+proc shifted {offsets_mv} {
+    set thresholds {}
+    foreach eighth {-5 -3 -1 1 3 5} offset $offsets_mv {
+        lappend thresholds [expr {$eighth * 62.5 + $offset}]
+    }
+    return $thresholds
+}
+
 # Figures rounded for comparison
 proc errors {figures} {
     set values {}
@@ -89,7 +138,52 @@ test never-switched {a comparator that never decides 1 fails} -body {
         lappend records $record
     }
     thresholds::figures $records 0
-} -returnCodes error -result {comparator 4 never decided both ways}
+} -returnCodes error -result {comparator 4 decided 0 up to 322.00 mV, at the end of its bracket}
+
+test bisection-offsets {bisection records give each offset within half the last bracket} -body {
+    set figures [thresholds::figures [bisection [shifted {3.0 -2.0 0.0 1.5 -4.5 6.0}]] 2]
+    set misses {}
+    foreach j {1 2 3 4 5 6} offset {3.0 -2.0 0.0 1.5 -4.5 6.0} {
+        lappend misses [expr {abs([dict get $figures thr_err${j}_mv] - $offset) <= 0.171}]
+    }
+    lappend misses [expr {abs([dict get $figures thr_err_max_mv] - 6.0) <= 0.171}]
+} -result {1 1 1 1 1 1 1}
+
+test bisection-bracket {twelve runs over +-700 mV leave a bracket of 0.34 mV} -body {
+    set figures [thresholds::figures [bisection [shifted {0.2 0 0 0 0 0}]] 2]
+    set brackets {}
+    foreach detail [dict get $figures details] {
+        lappend brackets [format %.3f [lindex $detail 3]]
+    }
+    set brackets
+} -result {0.342 0.342 0.342 0.342 0.342 0.342}
+
+test bisection-worst-order {a negative worst gives the same maximum first or last} -body {
+    set first [dict get [thresholds::figures [bisection [shifted {-7.0 0 0 0 0 2.0}]] 2] thr_err_max_mv]
+    set last [dict get [thresholds::figures [bisection [shifted {2.0 0 0 0 0 -7.0}]] 2] thr_err_max_mv]
+    list [expr {abs($first - 7.0) <= 0.171}] [expr {abs($last - 7.0) <= 0.171}]
+} -result {1 1}
+
+test swapped-taps {a comparator on the taps of +5/8 gives a figure, not a failure} -body {
+    set thresholds [shifted {0 0 0 0 0 0}]
+    lset thresholds 0 312.5
+    set figures [thresholds::figures [bisection $thresholds] 2]
+    list [expr {abs([dict get $figures thr_err1_mv] - 625.0) <= 0.171}] \
+        [expr {abs([dict get $figures thr_err_max_mv] - 625.0) <= 0.171}] \
+        [expr {abs([dict get $figures thr_err6_mv]) <= 0.171}]
+} -result {1 1 1}
+
+test bracket-low-end {a threshold below the bracket fails plainly} -body {
+    set thresholds [shifted {0 0 0 0 0 0}]
+    lset thresholds 2 -750.0
+    thresholds::figures [bisection $thresholds] 2
+} -returnCodes error -result {comparator 3 decided 1 down to -699.66 mV, at the end of its bracket}
+
+test bracket-high-end {a threshold above the bracket fails plainly} -body {
+    set thresholds [shifted {0 0 0 0 0 0}]
+    lset thresholds 5 900.0
+    thresholds::figures [bisection $thresholds] 2
+} -returnCodes error -result {comparator 6 decided 0 up to 699.66 mV, at the end of its bracket}
 
 test undecided-output {an output at half supply fails} -body {
     set records [ramp {0 0 0 0 0 0}]
