@@ -125,7 +125,7 @@ alterparam cmfb_start = $&vbp_op
 reset
 
 save resp resn vinp vinn refp refn vddcore#branch
-tran 0.1n 2700n 0 0.2n
+tran 0.1n 2700n 0 1n
 
 * check that the OTA is on from its supply current in the first sampling phase
 meas tran icore avg vddcore#branch from=5n to=40n
