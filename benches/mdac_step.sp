@@ -7,19 +7,29 @@
 * supplies, references through 20 ohm, VCM ladder and bias
 .include $ROOT/benches/core_pins.inc
 
-* drive the clocks through 50 ohm and two kit inverters
+* Drive inverter with the fingers of a kit inv_4 and the junction areas of the kit's layout.
+* Each device is one finger with m=4 and mult=4, so it keeps the finger's model and the spread
+* of four fingers' mismatch but is evaluated once. A single 2.6 um device with nf=4 is not the
+* same device, because the kit scales the corner shift of the threshold by the device's width,
+* there the whole 2.6 um.
+.subckt drive_inv in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.08775 as=0.128375 pd=0.92 ps=1.37 m=4 mult=4
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.135 as=0.1975 pd=1.27 ps=1.895 m=4 mult=4
+.ends drive_inv
+
+* drive the clocks through 50 ohm and two inverters
 vph1 ph1_src 0 pulse({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
 vph1e ph1e_src 0 pulse({vdd} 0 46n 0.2n 0.2n 53.6n 100n)
 vph2 ph2_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1b ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_4
-xiph1 ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_4
+xiph1b ph1_in ph1b vdd 0 drive_inv
+xiph1 ph1b ph1 vdd 0 drive_inv
 xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1eb ph1e_in 0 0 vdd vdd ph1eb sky130_fd_sc_hd__inv_4
-xiph1e ph1eb 0 0 vdd vdd ph1e sky130_fd_sc_hd__inv_4
+xiph1eb ph1e_in ph1eb vdd 0 drive_inv
+xiph1e ph1eb ph1e vdd 0 drive_inv
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph2b ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_4
-xiph2 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
+xiph2b ph2_in ph2b vdd 0 drive_inv
+xiph2 ph2b ph2 vdd 0 drive_inv
 
 * set the code k of each conversion in sampling, units 1 to k + 3 up in amplify
 vcode code 0 pwl(0 0 120n 0 120.2n 3 220n 3 220.2n -3 320n -3 320.2n 0 420n 0 420.2n 1
@@ -33,52 +43,52 @@ vwindow window 0 pulse(0 1 50n 0.2n 0.2n 46.8n 100n)
 rwindow window 0 1k
 bup1 up1_src 0 v = {vdd}*v(window)*(v(code) > 1-3.5)
 xrup1 up1_src up1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb1 up1_in 0 0 vdd vdd upb1 sky130_fd_sc_hd__inv_4
-xiup1 upb1 0 0 vdd vdd up1 sky130_fd_sc_hd__inv_4
+xiupb1 up1_in upb1 vdd 0 drive_inv
+xiup1 upb1 up1 vdd 0 drive_inv
 bdn1 dn1_src 0 v = {vdd}*v(window)*(v(code) < 1-3.5)
 xrdn1 dn1_src dn1_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb1 dn1_in 0 0 vdd vdd dnb1 sky130_fd_sc_hd__inv_4
-xidn1 dnb1 0 0 vdd vdd dn1 sky130_fd_sc_hd__inv_4
+xidnb1 dn1_in dnb1 vdd 0 drive_inv
+xidn1 dnb1 dn1 vdd 0 drive_inv
 bup2 up2_src 0 v = {vdd}*v(window)*(v(code) > 2-3.5)
 xrup2 up2_src up2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb2 up2_in 0 0 vdd vdd upb2 sky130_fd_sc_hd__inv_4
-xiup2 upb2 0 0 vdd vdd up2 sky130_fd_sc_hd__inv_4
+xiupb2 up2_in upb2 vdd 0 drive_inv
+xiup2 upb2 up2 vdd 0 drive_inv
 bdn2 dn2_src 0 v = {vdd}*v(window)*(v(code) < 2-3.5)
 xrdn2 dn2_src dn2_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb2 dn2_in 0 0 vdd vdd dnb2 sky130_fd_sc_hd__inv_4
-xidn2 dnb2 0 0 vdd vdd dn2 sky130_fd_sc_hd__inv_4
+xidnb2 dn2_in dnb2 vdd 0 drive_inv
+xidn2 dnb2 dn2 vdd 0 drive_inv
 bup3 up3_src 0 v = {vdd}*v(window)*(v(code) > 3-3.5)
 xrup3 up3_src up3_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb3 up3_in 0 0 vdd vdd upb3 sky130_fd_sc_hd__inv_4
-xiup3 upb3 0 0 vdd vdd up3 sky130_fd_sc_hd__inv_4
+xiupb3 up3_in upb3 vdd 0 drive_inv
+xiup3 upb3 up3 vdd 0 drive_inv
 bdn3 dn3_src 0 v = {vdd}*v(window)*(v(code) < 3-3.5)
 xrdn3 dn3_src dn3_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb3 dn3_in 0 0 vdd vdd dnb3 sky130_fd_sc_hd__inv_4
-xidn3 dnb3 0 0 vdd vdd dn3 sky130_fd_sc_hd__inv_4
+xidnb3 dn3_in dnb3 vdd 0 drive_inv
+xidn3 dnb3 dn3 vdd 0 drive_inv
 bup4 up4_src 0 v = {vdd}*v(window)*(v(code) > 4-3.5)
 xrup4 up4_src up4_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb4 up4_in 0 0 vdd vdd upb4 sky130_fd_sc_hd__inv_4
-xiup4 upb4 0 0 vdd vdd up4 sky130_fd_sc_hd__inv_4
+xiupb4 up4_in upb4 vdd 0 drive_inv
+xiup4 upb4 up4 vdd 0 drive_inv
 bdn4 dn4_src 0 v = {vdd}*v(window)*(v(code) < 4-3.5)
 xrdn4 dn4_src dn4_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb4 dn4_in 0 0 vdd vdd dnb4 sky130_fd_sc_hd__inv_4
-xidn4 dnb4 0 0 vdd vdd dn4 sky130_fd_sc_hd__inv_4
+xidnb4 dn4_in dnb4 vdd 0 drive_inv
+xidn4 dnb4 dn4 vdd 0 drive_inv
 bup5 up5_src 0 v = {vdd}*v(window)*(v(code) > 5-3.5)
 xrup5 up5_src up5_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb5 up5_in 0 0 vdd vdd upb5 sky130_fd_sc_hd__inv_4
-xiup5 upb5 0 0 vdd vdd up5 sky130_fd_sc_hd__inv_4
+xiupb5 up5_in upb5 vdd 0 drive_inv
+xiup5 upb5 up5 vdd 0 drive_inv
 bdn5 dn5_src 0 v = {vdd}*v(window)*(v(code) < 5-3.5)
 xrdn5 dn5_src dn5_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb5 dn5_in 0 0 vdd vdd dnb5 sky130_fd_sc_hd__inv_4
-xidn5 dnb5 0 0 vdd vdd dn5 sky130_fd_sc_hd__inv_4
+xidnb5 dn5_in dnb5 vdd 0 drive_inv
+xidn5 dnb5 dn5 vdd 0 drive_inv
 bup6 up6_src 0 v = {vdd}*v(window)*(v(code) > 6-3.5)
 xrup6 up6_src up6_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb6 up6_in 0 0 vdd vdd upb6 sky130_fd_sc_hd__inv_4
-xiup6 upb6 0 0 vdd vdd up6 sky130_fd_sc_hd__inv_4
+xiupb6 up6_in upb6 vdd 0 drive_inv
+xiup6 upb6 up6 vdd 0 drive_inv
 bdn6 dn6_src 0 v = {vdd}*v(window)*(v(code) < 6-3.5)
 xrdn6 dn6_src dn6_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb6 dn6_in 0 0 vdd vdd dnb6 sky130_fd_sc_hd__inv_4
-xidn6 dnb6 0 0 vdd vdd dn6 sky130_fd_sc_hd__inv_4
+xidnb6 dn6_in dnb6 vdd 0 drive_inv
+xidn6 dnb6 dn6 vdd 0 drive_inv
 
 * step the inputs through 100 ohm, 60 ns into each period
 vinp vinp_src 0 pwl(0 0.9 60n 0.9 60.2n 1.15 160n 1.15 160.2n 0.65 260n 0.65 260.2n 0.93
