@@ -4,71 +4,81 @@
 * supplies, references through 20 ohm, VCM ladder and bias
 .include $ROOT/benches/core_pins.inc
 
+* Drive inverter with the fingers of a kit inv_4 and the junction areas of the kit's layout.
+* Each device is one finger with m=4 and mult=4, so it keeps the finger's model and the spread
+* of four fingers' mismatch but is evaluated once. A single 2.6 um device with nf=4 is not the
+* same device, because the kit scales the corner shift of the threshold by the device's width,
+* there the whole 2.6 um.
+.subckt drive_inv in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.08775 as=0.128375 pd=0.92 ps=1.37 m=4 mult=4
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.135 as=0.1975 pd=1.27 ps=1.895 m=4 mult=4
+.ends drive_inv
+
 * Drive the clocks through 50 ohm. They give three conversions ending in a long amplify
 * phase in the transient, and hold amplify (amp=1) or sampling (amp=0) at DC.
 .param amp=1
 vph1 ph1_src 0 dc {vdd*(1-amp)} pwl(0 {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0 200n 0 200.2n {vdd} 247n {vdd} 247.2n 0)
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1b ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_4
-xiph1 ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_4
+xiph1b ph1_in ph1b vdd 0 drive_inv
+xiph1 ph1b ph1 vdd 0 drive_inv
 vph1e ph1e_src 0 dc {vdd*(1-amp)} pwl(0 {vdd} 46n {vdd} 46.2n 0 100n 0 100.2n {vdd} 146n {vdd} 146.2n 0 200n 0 200.2n {vdd} 246n {vdd} 246.2n 0)
 xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1eb ph1e_in 0 0 vdd vdd ph1eb sky130_fd_sc_hd__inv_4
-xiph1e ph1eb 0 0 vdd vdd ph1e sky130_fd_sc_hd__inv_4
+xiph1eb ph1e_in ph1eb vdd 0 drive_inv
+xiph1e ph1eb ph1e vdd 0 drive_inv
 vph2 ph2_src 0 dc {vdd*amp} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph2b ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_4
-xiph2 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
+xiph2b ph2_in ph2b vdd 0 drive_inv
+xiph2 ph2b ph2 vdd 0 drive_inv
 
 * select code 0, units 1 to 3 up
 vup1 up1_src 0 dc {vdd*amp} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
 xrup1 up1_src up1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb1 up1_in 0 0 vdd vdd upb1 sky130_fd_sc_hd__inv_4
-xiup1 upb1 0 0 vdd vdd up1 sky130_fd_sc_hd__inv_4
+xiupb1 up1_in upb1 vdd 0 drive_inv
+xiup1 upb1 up1 vdd 0 drive_inv
 vdn1 dn1_src 0 dc 0 pwl(0 0)
 xrdn1 dn1_src dn1_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb1 dn1_in 0 0 vdd vdd dnb1 sky130_fd_sc_hd__inv_4
-xidn1 dnb1 0 0 vdd vdd dn1 sky130_fd_sc_hd__inv_4
+xidnb1 dn1_in dnb1 vdd 0 drive_inv
+xidn1 dnb1 dn1 vdd 0 drive_inv
 vup2 up2_src 0 dc {vdd*amp} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
 xrup2 up2_src up2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb2 up2_in 0 0 vdd vdd upb2 sky130_fd_sc_hd__inv_4
-xiup2 upb2 0 0 vdd vdd up2 sky130_fd_sc_hd__inv_4
+xiupb2 up2_in upb2 vdd 0 drive_inv
+xiup2 upb2 up2 vdd 0 drive_inv
 vdn2 dn2_src 0 dc 0 pwl(0 0)
 xrdn2 dn2_src dn2_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb2 dn2_in 0 0 vdd vdd dnb2 sky130_fd_sc_hd__inv_4
-xidn2 dnb2 0 0 vdd vdd dn2 sky130_fd_sc_hd__inv_4
+xidnb2 dn2_in dnb2 vdd 0 drive_inv
+xidn2 dnb2 dn2 vdd 0 drive_inv
 vup3 up3_src 0 dc {vdd*amp} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
 xrup3 up3_src up3_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb3 up3_in 0 0 vdd vdd upb3 sky130_fd_sc_hd__inv_4
-xiup3 upb3 0 0 vdd vdd up3 sky130_fd_sc_hd__inv_4
+xiupb3 up3_in upb3 vdd 0 drive_inv
+xiup3 upb3 up3 vdd 0 drive_inv
 vdn3 dn3_src 0 dc 0 pwl(0 0)
 xrdn3 dn3_src dn3_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb3 dn3_in 0 0 vdd vdd dnb3 sky130_fd_sc_hd__inv_4
-xidn3 dnb3 0 0 vdd vdd dn3 sky130_fd_sc_hd__inv_4
+xidnb3 dn3_in dnb3 vdd 0 drive_inv
+xidn3 dnb3 dn3 vdd 0 drive_inv
 vup4 up4_src 0 dc 0 pwl(0 0)
 xrup4 up4_src up4_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb4 up4_in 0 0 vdd vdd upb4 sky130_fd_sc_hd__inv_4
-xiup4 upb4 0 0 vdd vdd up4 sky130_fd_sc_hd__inv_4
+xiupb4 up4_in upb4 vdd 0 drive_inv
+xiup4 upb4 up4 vdd 0 drive_inv
 vdn4 dn4_src 0 dc {vdd*amp} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
 xrdn4 dn4_src dn4_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb4 dn4_in 0 0 vdd vdd dnb4 sky130_fd_sc_hd__inv_4
-xidn4 dnb4 0 0 vdd vdd dn4 sky130_fd_sc_hd__inv_4
+xidnb4 dn4_in dnb4 vdd 0 drive_inv
+xidn4 dnb4 dn4 vdd 0 drive_inv
 vup5 up5_src 0 dc 0 pwl(0 0)
 xrup5 up5_src up5_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb5 up5_in 0 0 vdd vdd upb5 sky130_fd_sc_hd__inv_4
-xiup5 upb5 0 0 vdd vdd up5 sky130_fd_sc_hd__inv_4
+xiupb5 up5_in upb5 vdd 0 drive_inv
+xiup5 upb5 up5 vdd 0 drive_inv
 vdn5 dn5_src 0 dc {vdd*amp} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
 xrdn5 dn5_src dn5_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb5 dn5_in 0 0 vdd vdd dnb5 sky130_fd_sc_hd__inv_4
-xidn5 dnb5 0 0 vdd vdd dn5 sky130_fd_sc_hd__inv_4
+xidnb5 dn5_in dnb5 vdd 0 drive_inv
+xidn5 dnb5 dn5 vdd 0 drive_inv
 vup6 up6_src 0 dc 0 pwl(0 0)
 xrup6 up6_src up6_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb6 up6_in 0 0 vdd vdd upb6 sky130_fd_sc_hd__inv_4
-xiup6 upb6 0 0 vdd vdd up6 sky130_fd_sc_hd__inv_4
+xiupb6 up6_in upb6 vdd 0 drive_inv
+xiup6 upb6 up6 vdd 0 drive_inv
 vdn6 dn6_src 0 dc {vdd*amp} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 197n {vdd} 197.2n 0 250n 0 250.2n {vdd} 600n {vdd} 600.2n 0)
 xrdn6 dn6_src dn6_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb6 dn6_in 0 0 vdd vdd dnb6 sky130_fd_sc_hd__inv_4
-xidn6 dnb6 0 0 vdd vdd dn6 sky130_fd_sc_hd__inv_4
+xidnb6 dn6_in dnb6 vdd 0 drive_inv
+xidn6 dnb6 dn6 vdd 0 drive_inv
 
 * hold the inputs at 0.9 V through 100 ohm
 vinp vinp_src 0 dc 0.9 ac 1
@@ -124,11 +134,11 @@ alterparam hold_sp = $&vcmi_op
 alterparam hold_sn = $&vcmi_op
 reset
 
-* Run into amplify and read the settled nodes. The transient runs on KLU at looser
-* tolerances, because with the extracted core the tight ones stall it at the clock edges.
-* KLU breaks .noise, so the next reset returns to the sparse solver and the deck's
-* tolerances.
-option klu reltol=1e-4 vntol=1e-7 abstol=1e-13
+* Run into amplify and read the settled nodes, at ngspice's default vntol and abstol, because
+* tighter ones stalled the sparse solver at a clock edge of the stability bench at ff_hot. The
+* transient keeps the sparse solver: with the drive inverters the deck took 153 s on KLU at
+* tt, against 10 s. The next reset returns to the deck's tolerances.
+option reltol=1e-4 vntol=1e-6 abstol=1e-12
 tran 0.2n 600n 0 0.5n
 let tjudge = 596e-9
 meas tran tr_sp find v(sp) at=$&tjudge
