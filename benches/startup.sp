@@ -18,19 +18,27 @@ xrv1 vdd vcm 0 sky130_fd_pr__res_high_po w=0.69 l=24
 xrv2 vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=24
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 
+* Drive inverter with the fingers of a kit inv_4 and the junction areas of the kit's layout.
+* Each device is one finger with m=4 and mult=4, so it keeps the finger's model but is
+* evaluated once.
+.subckt drive_inv in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.08775 as=0.128375 pd=0.92 ps=1.37 m=4 mult=4
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.135 as=0.1975 pd=1.27 ps=1.895 m=4 mult=4
+.ends drive_inv
+
 * clock the CMFB through 50 ohm, from each supply
 vph1 ph1_src 0 pulse({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
 vph2 ph2_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
-xi1 ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_4
-xi2 ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_4
-xi3 ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_4
-xi4 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
-xi5 ph1_in 0 0 vddr vddr ph1br sky130_fd_sc_hd__inv_4
-xi6 ph1br 0 0 vddr vddr ph1r sky130_fd_sc_hd__inv_4
-xi7 ph2_in 0 0 vddr vddr ph2br sky130_fd_sc_hd__inv_4
-xi8 ph2br 0 0 vddr vddr ph2r sky130_fd_sc_hd__inv_4
+xi1 ph1_in ph1b vdd 0 drive_inv
+xi2 ph1b ph1 vdd 0 drive_inv
+xi3 ph2_in ph2b vdd 0 drive_inv
+xi4 ph2b ph2 vdd 0 drive_inv
+xi5 ph1_in ph1br vddr 0 drive_inv
+xi6 ph1br ph1r vddr 0 drive_inv
+xi7 ph2_in ph2br vddr 0 drive_inv
+xi8 ph2br ph2r vddr 0 drive_inv
 
 * start one copy by EN
 xbias_en en low high vcmi_en vbn_en vcp_en vbp_en vdd 0 bias
