@@ -165,6 +165,118 @@ up to 150 minutes. A clean-clone CI run of 2026-12-22 with both configurations s
 was stretched because each configuration asked for every core, so the Makefile now shares the
 cores out, three quarters to the stage and a quarter to the drawn core.
 
+Block bench cuts
+   The block benches and the drawn core's bench were cut one at a time, and each cut was run
+   before and after through ``signoff sim`` on 2026-12-23 at the corner named with
+   ``--samples 0`` (``--samples 2`` or ``8`` for the mismatch samples), the old and the new
+   deck side by side on this machine, with the MDAC core extracted and merged and every other block on its
+   schematic. The times are the lives of the run logs of those pairs, except for the thresholds
+   bench's sample 1 and the stability bench at tt, ss_cold and ff_hot, whose runs were not side
+   by side. Before the cut the stability bench at tt hit its 30-minute time-out, and its
+   figures come from the same deck run by hand (1460 s).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Figures before
+        - Figures after
+        - Time before, after
+      * - ``thresholds``, tt
+        - thr_err_max_mv 1.238, decide_ns 0.6687
+        - 1.494, 0.6687
+        - 96 s, 40 s
+      * - ``thresholds``, ss_cold
+        - 4.241, 0.9158
+        - 3.892, 0.9158
+        - 99 s, 49 s
+      * - ``thresholds``, tt sample 1
+        - 12.761, 0.8009
+        - 12.861, 0.8009
+        - 108 s, 48 s
+      * - ``mdac_step``, tt
+        - residue_err_mv 0.543, step_err_max_mv 0.483, offset_mv -0.0109,
+          gain_err_pct -0.0968
+        - 0.533, 0.481, -0.0110, -0.0962
+        - 84 s, 23 s
+      * - ``mdac_step``, ss_hot
+        - 1.167, 0.986, -0.0084, -0.2145
+        - 1.159, 0.977, -0.0085, -0.2130
+        - 88 s, 24 s
+      * - ``ota``, tt
+        - dc_gain_db 81.135, gain_cm_db 82.266, swing_mv 562.46, vocm_mv 863.03,
+          gm_ms 1.1115
+        - 81.136, 82.288, 562.46, 863.07, 1.1115
+        - 38 s, 20 s
+      * - ``ota``, ss_cold
+        - 79.371, 80.698, 566.78, 859.07, 0.9898
+        - 79.370, 80.691, 566.71, 859.07, 0.9898
+        - 41 s, 20 s
+      * - ``stability``, tt
+        - pm_dm_deg 88.643 and 95.475, pm_cm_deg 98.490 and 92.713 (normal and test-mode load)
+        - 88.643 and 95.517, 98.490 and 92.721
+        - over 30 min, 24 s
+      * - ``stability``, ss_cold
+        - 88.551 and 103.448, 98.356 and 94.186
+        - 88.541 and 103.426, 98.356 and 94.182
+        - 986 s, 23 s
+      * - ``stability``, ss_hot
+        - 88.664 and 100.014, 97.557 and 93.499
+        - 88.658 and 100.062, 97.562 and 93.509
+        - 52 s, 23 s
+      * - ``stability``, ff_hot
+        - 88.124 and 94.013, 98.732 and 92.515
+        - 88.124 and 94.010, 98.734 and 92.515
+        - 44 s, 24 s
+      * - ``noise``, tt at 85 C
+        - in_noise_uv 123.853, c_par_ff 325.08
+        - 123.853, 325.11
+        - 11 s, 6 s
+      * - ``startup``, ss_cold
+        - t_start_us 0.745
+        - 0.745
+        - 12 s, 9 s
+
+   The thresholds bench finds each threshold by bisection over +-0.7 V, as the stage model's
+   threshold deck does: twelve runs of eight conversions leave a bracket of 0.34 mV in place of
+   the staircase's 1 mV. The decision-time steps are the same 20 conversions as before, so
+   decide_ns is unchanged to the last digit. At tt every threshold lies within the staircase's
+   bracket, and at ss_cold every new bracket overlaps the old one. In sample 1 the outer
+   threshold at -5/8 decided 1 at -321.64 mV where the staircase had decided 0 at -321.51 mV, a
+   difference of about 0.13 mV between the two sequences, which did not go away with a longer
+   settling run or a conversion 1 mV below the trial. With the ladder taps of the -5/8
+   comparator swapped, the bench prints thr_err1_mv = 625.7 and decide_ns = 1500.7, both
+   failing their rows, where the staircase had no threshold to give. A threshold that stays at
+   an end of the bracket fails with a plain message from the post script.
+
+   The bench drivers of ``mdac_step``, ``ota``, ``stability``, ``noise`` and ``startup`` are
+   inverters of the kit's devices in place of kit inv_4 cells: one finger of each type with
+   m=4 and mult=4, with the junction areas of the kit's layout. A first cut drew them as one
+   2.6 um and one 4 um device with nf=4, which moved the test-mode pm_dm_deg at ss_hot by
+   0.17 deg, because the kit scales the corner shift of a device's threshold by its whole
+   width. ``mdac_step`` also runs with a 1 ns maximum step in place of 0.2 ns. That step
+   alone gave 0.534, 0.481, -0.0109 and -0.0961 at tt, in 68 s against 99 s for the old deck
+   in runs that were not side by side.
+
+   The drive inverters draw two mismatch samples an inverter where the kit cells drew eight,
+   so from the driver change on, every mismatch sample of ``mdac_step`` is another draw of the
+   core. Over the eight samples of ``dac_step`` the largest step error was 0.478 to 0.904 mV
+   with the 1 ns step and the kit cells, and is 0.536 to 0.984 mV with the drive inverters.
+   The stage offset spans -7.5 to +7.2 mV and -5.0 to +15.2 mV. The 1 ns step alone keeps
+   the draws (sample 1: 0.598, 0.597, 0.335, -0.089 against 0.605, 0.599, 0.334, -0.090).
+
+   The test-mode margins of the stability bench are its most sensitive figures. With the old
+   drivers, the sparse solver moved the test-mode pm_dm_deg at ss_cold by 0.13 deg against
+   KLU (103.575 against 103.448), and two forms of the same inverter without junctions (m=4
+   against four devices) differ by 0.07 deg there, so their numerical noise is about 0.1 deg.
+
+   Measured and not used: holding the OTA bench's first three holds for 0.6 us in place of 2 us
+   kept its figures within 0.01 dB and 0.02 % at tt and ss_cold, but saved only about a fifth
+   of a run by hand and was not checked at the hot corners. In a profile of the old stability
+   deck on the sparse solver at tt, its eight AC runs took 6.6 s of 61 s, so fewer frequency
+   points were not tried. ``switches`` and ``half_unit`` take about 1 s a run. ``logic_cells``
+   takes 77 s at tt and is left as it is, because its cells' drivers are being redrawn.
+
 Drawn core
 ----------
 
@@ -207,6 +319,21 @@ Settling transients stalled on the extracted core
    abstol 1e-15. On the extracted core the time step collapsed at the first sampling edge
    (46 ns), so no figure came out. The transients now run at reltol 1e-4, vntol 1e-7 and abstol
    1e-13, and the reset before the held operating point returns to the tight tolerances.
+
+KLU slowed the settling transients on the merged core
+   With each transistor's fingers merged into one device, the stability bench at tt did not
+   finish within its 30-minute time-out. Run by hand on the same deck, its first 600 ns
+   transient took 192 s on KLU, with about 39 Newton iterations an accepted time point, and the
+   whole deck took 1460 s. Through ``signoff sim`` the deck took 986 s at ss_cold and 45 s at
+   ss_hot and ff_hot (85 C). On the sparse solver the first transient needed 3.5 iterations an
+   accepted time point and the whole deck took 61 s at tt, but at ff_hot, with the drive
+   inverters, the sparse solver stopped at 100.2 ns with "Timestep too small" at vntol 1e-7 and
+   abstol 1e-13. The stability and noise benches now run their transients on the sparse solver
+   at ngspice's default vntol and abstol, and keep the tight tolerances for the held operating
+   point and the small-signal runs. With the old drivers, that change left every printed
+   stability figure at ss_hot as it was, and moved the test-mode pm_dm_deg by 0.016 deg at tt
+   and 0.13 deg at ss_cold. With the drive inverters, the noise bench took 153 s on KLU at tt
+   (85 C) against 10 s on the sparse solver.
 
 Summing-node parasitic above the plan
    The extracted core has a Cp of about 325 fF a side in the noise bench at tt (167 fF on the
