@@ -213,11 +213,16 @@ Block bench cuts
    The block benches and the drawn core's bench were cut one at a time, and each cut was run
    before and after through ``signoff sim`` on 2026-12-23 at the corner named with
    ``--samples 0`` (``--samples 2`` or ``8`` for the mismatch samples), the old and the new
-   deck side by side on this machine, with the MDAC core extracted and merged and every other block on its
-   schematic. The times are the lives of the run logs of those pairs, except for the thresholds
-   bench's sample 1 and the stability bench at tt, ss_cold and ff_hot, whose runs were not side
-   by side. Before the cut the stability bench at tt hit its 30-minute time-out, and its
-   figures come from the same deck run by hand (1460 s).
+   deck side by side on this machine, with the MDAC core extracted with its fingers merged
+   (the form that was measured and dropped, see "Parallel fingers merged in the drawn core"
+   below) and every other block on its schematic. The times are the lives of the run logs of
+   those pairs, except for the thresholds bench's sample 1 and the stability bench at tt,
+   ss_cold and ff_hot, whose runs were not side by side. Before the cut the stability bench at
+   tt hit its 30-minute time-out, and its figures come from the same deck run by hand (1460 s).
+   On the core as Magic extracts it, with eight runs side by side on the machine, the cut
+   benches gave the same figures at tt (pm_dm_deg 88.643 and 95.516, pm_cm_deg 98.490 and
+   92.721, in_noise_uv 123.858, dc_gain_db 81.135, thr_err_max_mv 1.494, t_start_us 0.645) in
+   84 s (stability), 30 s (noise), 67 s (ota), 44 s (thresholds) and 11 s (startup).
 
    .. list-table::
       :header-rows: 1
@@ -658,3 +663,10 @@ Operating points of the parameter deck
    themselves, the OTA gain by 0.5 % with a 4 mV shift of the held output common mode, which
    the held operating point sets poorly, and the settling error at the judging time by 2.4 %
    (0.006 mV). The agreement at tt went from 0.170 mV to 0.168 mV.
+
+A larger truncation-error factor
+   A truncation-error factor (``trtol``) of 14 in place of ngspice's 7 ran an 8-conversion cut
+   of the function deck 19 % faster with its residues within 0.024 mV, but the whole function
+   bench at tt then moved three residues near x = +375 mV by 0.16 to 0.17 mV, and at ss_hot
+   the residue error went from 1.469 to 1.511 mV. That is beyond the figures' numerical noise,
+   so the stage benches keep the default.
