@@ -103,6 +103,20 @@ UP and DN overlap
    UP and DN of a unit overlapped by 243 mV when a forced code changed on the PH2 rise, because
    the code flop raced P2. dac_logic now delays only the rising edge of P2, by about 0.9 ns.
 
+Logic bench blind between holds
+   The sequence bench counted PH2 rises only up to the first hold, which must start on rise 36
+   (two synchroniser periods, the 32-period wait and two conversions). A test_seq that waited 31
+   periods and ran three conversions before each hold also starts its first hold on rise 36, and
+   the bench gave it 0 failures over its nine seeds. The bench now also counts the PH2 rises from
+   every HOLD fall to the next change of F, which must be 1, and to the next HOLD rise, which
+   must be 3, and it fails any change of F after the last hold. The planted bug is
+   ``tests/cases/logic/wait_31_three_conversions.patch``, which the ``bench-wait-31`` test of
+   ``tests/logic.test`` applies to a copy of the project before it runs the bench there. On
+   2026-12-23, ``make logic-bench`` printed ``failures = 0`` on the clean RTL, and the same bench
+   on the patched copy (``tclsh tests/logic.test -match bench-wait-31``) printed
+   ``failures = 54``, six late holds for each of the nine seeds. With the old bench, the patched
+   copy gave ``failures = 0``.
+
 Stage
 -----
 

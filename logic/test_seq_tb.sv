@@ -10,6 +10,7 @@ module test_seq_tb;
     localparam int WaitPeriods = 32;
     localparam int Conversions = 2;
     localparam int HoldPeriods = 20;
+    localparam int StepPeriods = 1;
     localparam int Codes = 7;
     localparam int StartPeriods = 4;
     localparam int DonePeriods = 30;
@@ -45,6 +46,10 @@ module test_seq_tb;
     int held_periods;
     real held_residue;
     bit held_residue_seen;
+    int release_rise;
+    int step_rises;
+    bit step_due;
+    bit hold_due;
 
     // Bench clocks: PH1 0 to 47 ns, PH1E 0 to 46 ns, PH2 50 to 97 ns
     always begin
@@ -99,6 +104,14 @@ module test_seq_tb;
         return periods == HoldPeriods;
     endfunction
 
+    function automatic bit step_ok(int rises_after_release);
+        return rises_after_release == StepPeriods;
+    endfunction
+
+    function automatic bit gap_ok(int rises_after_release);
+        return rises_after_release == StepPeriods + Conversions;
+    endfunction
+
     function automatic bit residue_ok(real residue, int k);
         real error;
         error = residue - expected_residue(k);
@@ -143,6 +156,36 @@ module test_seq_tb;
         if (armed && HOLD === 1'b1) fail($sformatf("F went to %b during a hold", F));
     end
 
+    // F moves one PH2 rise after each hold ends, and never after the last one
+    always @(F) begin
+        if (armed && holds >= Codes) begin
+            fail($sformatf("F went to %b after the last hold", F));
+        end else if (step_due) begin
+            step_due = 1'b0;
+            step_rises = rises - release_rise;
+            if (!step_ok(rises - release_rise))
+                fail($sformatf("F moved %0d PH2 rises after hold %0d ended, expected %0d",
+                               rises - release_rise, holds, StepPeriods));
+        end
+    end
+
+    // The next hold follows its code's step and conversions
+    always @(posedge HOLD) begin
+        if (hold_due) begin
+            hold_due = 1'b0;
+            if (step_due) begin
+                step_due = 1'b0;
+                fail($sformatf("hold %0d starts before F moved", holds + 1));
+            end else if (gap_ok(rises - release_rise)) begin
+                $display("code %0d: F moved after %0d and the hold started after %0d PH2 rises",
+                         holds - 3, step_rises, rises - release_rise);
+            end
+            if (!gap_ok(rises - release_rise))
+                fail($sformatf("hold %0d starts %0d PH2 rises after hold %0d ended, expected %0d",
+                               holds + 1, rises - release_rise, holds, StepPeriods + Conversions));
+        end
+    end
+
     // Start each hold on the next code
     always @(posedge HOLD) begin
         if (armed) begin
@@ -180,6 +223,9 @@ module test_seq_tb;
                 $display("code %0d: %0d held periods, residue %.6f V", holds - 3, held_periods,
                          held_residue);
             holds++;
+            release_rise = rises;
+            step_due = holds < Codes;
+            hold_due = holds < Codes;
         end
     end
 
@@ -189,6 +235,8 @@ module test_seq_tb;
         earlier_failures = failures;
         if (!wait_ok(36) || wait_ok(35) || wait_ok(37)) fail("wait check does not single out 32 periods");
         if (!hold_ok(20) || hold_ok(19) || hold_ok(21)) fail("hold check does not single out 20 periods");
+        if (!step_ok(1) || step_ok(0) || step_ok(2)) fail("step check does not single out 1 period");
+        if (!gap_ok(3) || gap_ok(2) || gap_ok(4)) fail("gap check does not single out 3 periods");
         if (!residue_ok(0.4, -3) || !residue_ok(-0.4, 3) || residue_ok(-0.4, -3) || residue_ok(0.8, -3))
             fail("residue check does not give +-0.4 V at the end codes");
         if (thermometer(0) !== 6'b000000 || thermometer(1) !== 6'b000001 || thermometer(6) !== 6'b111111)
@@ -242,6 +290,8 @@ module test_seq_tb;
         rises = 0;
         holds = 0;
         first_change_seen = 1'b0;
+        step_due = 1'b0;
+        hold_due = 1'b0;
         EN = 1'b1;
         TEST = 1'b1;
         armed = 1'b1;
