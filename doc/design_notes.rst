@@ -117,6 +117,35 @@ Logic bench blind between holds
    ``failures = 54``, six late holds for each of the nine seeds. With the old bench, the patched
    copy gave ``failures = 0``.
 
+Output delay of test_seq too loose
+   The flow's constraints set 20 ns of output delay on HOLD and F, so a HOLD that fell 80 ns
+   after the PH2 rise would have met timing. That is 33 ns after PH2 falls, where a late HOLD
+   keeps P2 high into the next PH1 and clkgen holds P1 off until it drops. HOLD and F must
+   settle within the 46.8 ns of PH2 of the stage's bench clocks, less clkgen's smallest
+   non-overlap gap, 2.631 ns at ss_cold (``signoff sim signoff/armstage.toml logic_cells --corner
+   ss_cold --samples 0`` of 2026-12-23 on schematics, 2.651 ns at ss_hot). The output delay is
+   now 100 - 46.8 + 2.63 = 55.83 ns, so the required time is 43.97 ns after the PH2 rise. Both
+   runs below are ``make flow`` of 2026-12-23 on the routed test_seq at the slow and fast
+   Liberty corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output delay
+        - Violations
+        - Setup slack
+        - Hold slack
+      * - 20 ns
+        - 0
+        - 78.0932 ns
+        - 0.1406 ns
+      * - 55.83 ns
+        - 0
+        - 42.2632 ns
+        - 0.1406 ns
+
+   The worst setup path is still the F[1] flop to its port, 1.71 ns at the slow corner.
+
 Stage
 -----
 

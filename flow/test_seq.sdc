@@ -18,6 +18,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock PH2 -max 20.0 [get_ports {EN TEST}]
 set_input_delay -clock PH2 -min 0.0 [get_ports {EN TEST}]
 
-# HOLD and F feed the stage's phase and code logic within the period
-set_output_delay -clock PH2 -max 20.0 [all_outputs]
+# HOLD and F must settle within the PH2 window (46.8 ns high) less clkgen's
+# smallest non-overlap gap (2.63 ns, ss_cold), because a HOLD that falls after
+# PH2 keeps P2 high into the next PH1 and holds P1 off.
+set ph2_high 46.8
+set phase_gap 2.63
+set_output_delay -clock PH2 -max [expr {$period - $ph2_high + $phase_gap}] [all_outputs]
 set_output_delay -clock PH2 -min 0.0 [all_outputs]
