@@ -603,10 +603,11 @@ First operating point still lost at the tight tolerances
    sample 66's deck, the same first operating point at the transient's tolerances (reltol 1e-4,
    vntol 1e-7, abstol 1e-13) converged, with VBP at 0.6145 V and VCMI at 0.7318 V; and
    linearity sample 1's whole deck with its first operating point at those tolerances printed
-   the same residues, weights, capacitances, gain and tau as before. That change is the next
-   fix. It is not made yet, because it has to go through a whole CI run before it lands, and
-   the sweep ran on the deck that run H had checked. The sample stands as a miss of the sweep,
-   and ``model_sweep_op`` in ``signoff/pending`` says so.
+   the same residues, weights, capacitances, gain and tau as before. The fix that landed is
+   the 1 Tohm shunt of "Operating points of the parameter deck" below, which lets every
+   operating point converge at the tight tolerances without gmin stepping. With it, the sweep
+   of commit bd8190a gave a figure in all 200 samples, samples 66 and 155 included
+   (``doc/model_sweep.rst``).
 
 
 Model on block parameters
@@ -713,3 +714,64 @@ A larger truncation-error factor
    bench at tt then moved three residues near x = +375 mV by 0.16 to 0.17 mV, and at ss_hot
    the residue error went from 1.469 to 1.511 mV. That is beyond the figures' numerical noise,
    so the stage benches keep the default.
+
+Runs of the whole stage
+-----------------------
+
+Each run below is a whole CI run (``.ci/run``, which calls ``make test``) or a ``signoff run``
+on this machine's 8 cores, named by letter as the datasheet and the notes above name them. The
+figures of the README and the datasheet come from the newest run of this list. A run's bench
+time is the sum of its bench runs, each counted from its log's creation to its last change
+(``make bench-times``), except where a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+     - Verdicts
+     - Time
+   * - D
+     - clean-clone CI of commit 08d97a4, 2026-12-22, configurations side by side
+     - stage configuration met all 34 rows of its ``spec`` check and caught three of its four
+       planted faults, but ended ``SIGNOFF FAIL``, because the patch of the start-up fault no
+       longer applied to the redrawn bias schematic; drawn core ``SIGNOFF PASS``
+     - 94 min; 575.3 min of bench time counted afterwards on its build
+   * - E
+     - clean-clone CI of commit f88617b, 2026-12-22, with that patch redrawn
+     - the same ``values.csv`` as run D for both configurations, line for line; both
+       ``SIGNOFF PASS`` with every planted fault caught; 243 of 243 Tcl tests
+     - 80 min; the 197.7 min it printed left out the command benches and the fault reruns
+   * - F
+     - ``signoff run signoff/armstage.toml --release`` in the clone of run E
+     - all 34 rows met with the same ``values.csv``, all four faults caught, ``SIGNOFF PASS``
+     -
+   * - G
+     - clean-clone CI of commit ad80507, 2026-12-22
+     - stopped after the stage's ``spec`` check failed (see Notes inside printed figures)
+     -
+   * - H
+     - clean-clone CI of commit e859356, 2026-12-22, empty HOME
+     - the same ``values.csv`` as run D; both ``SIGNOFF PASS`` with every planted fault caught;
+       244 of 244 Tcl tests
+     - 69 min 31 s; 401.7 min of bench time (293.7 in the ``spec`` checks, 108.1 in the fault
+       reruns), with the model's sweep running niced beside its faults check
+   * - J
+     - clean-clone CI of commit 03e6564, 2026-12-23, empty HOME, the model on block
+       parameters
+     - both ``SIGNOFF PASS`` with every planted fault caught; 252 of 252 Tcl tests
+     - 32 min 44 s; 190.0 min of bench time
+
+Run J's bench time by bench, in minutes (runs in brackets): function 50.0 (4), ``mdac_step``
+23.1 (12), agreement 21.5 (4), test mode 20.9 (1), linearity 16.7 (8), thresholds 12.8 (12),
+the comparator-taps fault's linearity reruns 12.5 (8), the small feedback half-unit's
+``mdac_step`` reruns 7.3 (4), stability 6.7 (4), ota 4.8 (4), logic_cells 3.1 (4), power 2.7,
+flow 2.0, spectrum 1.9, noise 1.7 (4), start-up 1.2 (4) and its fault's reruns 0.8 (4). The
+stage's ``spec`` check ran for 26 min, most of it behind the test-mode bench, which started
+5 min into the run and took 21 min, and its faults check for 6.4 min after it. The drawn
+core's configuration ended after 19 min, and its two cores sat idle from then on.
+
+Run alone, each bench run is shorter: an 8-conversion cut of the function deck took 29.2 s of
+transient alone, 1.29 times that with four copies side by side and 1.56 times with eight
+(ngspice run by hand on 2026-12-23, extracted core, tt). Run J's 190.0 min are about 119 min of
+runs alone.

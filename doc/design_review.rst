@@ -6,8 +6,11 @@ only the requirements and the plan, worked concrete cases through it, and report
 they could show. A second reading of the plan later added two cases (S1 and S2). The first
 transistor cut was then reviewed by reading its netlists, benches, pending list and CI, and by
 one clean-clone CI run (R12 to R18), and the plan's sections on the drawn core, the model and
-the logic were read once more against it (R19 to R23). Each row gives the failing case, its
-severity, the fix (or the reason for none) and the test or run that covers it.
+the logic were read once more against it (R19 to R23). The landed stage, with its drawn core,
+model and logic, was then read as a whole and run once more in CI (R24 to R35), and a last
+reading of the amended plan added R36 to R40. Each row gives the failing case, its severity,
+the fix (or the reason for none) and the test or run that covers it. A fix that is planned but
+not made yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +47,9 @@ severity, the fix (or the reason for none) and the test or run that covers it.
      - blocks testmode_model
      - test_seq waits 32 PH2 periods after reset and runs two normal conversions before each
        hold. The test-mode bench raises EN with TEST already high.
-     - ``testmode`` bench (EN rises at 150 ns); ``logic`` bench, which checks the 32-period
-       wait and flags a sequencer that waits 31
+     - ``testmode`` bench (EN rises at 150 ns); ``logic`` bench, which checks the first hold
+       at PH2 rise 36 and, since R25, the count of PH2 rises between holds, so that a
+       sequencer that waits 31 periods fails it (``tests/logic.test``, bench-wait-31)
    * - R4
      - An asynchronous reset can drop HOLD while PH1 is high, so PH2i falls and PH1i rises on
        one edge and the references touch the input switches.
@@ -215,3 +219,122 @@ severity, the fix (or the reason for none) and the test or run that covers it.
        command bench; ``signoff/mdac_core.toml`` for the mdac_step rows; CI bench times, with
        run D's in ``doc/design_notes.rst`` (Sign-off of the whole step). The cost is still over
        the budget (R15)
+   * - R24
+     - The model's OTA gain, its fall with the swing, the stage offset and a reference gain were
+       fitted to conversions of the core, so the fit absorbed what the model lacked and
+       model_agreement could not fail.
+     - a binding row judges nothing
+     - Every parameter is a block quantity from the parameter deck: capacitances by AC points,
+       OTA gain at the held operating point, its fall from held operating points at +-0.25 V
+       and +-0.5 V of residue, settling from one step of the core, the offset at the held
+       operating point, thresholds by bisection. Nothing is fitted to a conversion.
+     - ``agreement`` bench at every corner and ``testmode`` bench (model_agreement and
+       testmode_model rows); ``tests/stage_params.test`` (settling and swing from known
+       answers); @RUN@
+   * - R25
+     - The logic bench passes a sequencer that waits 31 periods and runs three conversions.
+     - a verification hole
+     - The logic bench counts the PH2 rises from each HOLD fall to the next F change (one) and
+       to the next HOLD rise (three), besides the first hold at rise 36.
+     - ``tests/logic.test`` (bench-wait-31): a patch with a 31-period wait and three
+       conversions between holds, applied to a copy, gives 54 failures over the bench's 9
+       seeds, where the old bench gave 0 (run of 2026-12-23 in ``doc/design_notes.rst``,
+       Logic and test path); ``logic`` bench in CI
+   * - R26
+     - The flow's output delay lets HOLD and F change 33 ns after PH2 falls.
+     - slack overstated
+     - The output delay of HOLD and F is 55.83 ns, the period less PH2's 46.8 ns window
+       shortened by clkgen's smallest non-overlap gap of 2.63 ns, so STA requires them
+       44.17 ns after the PH2 rise (43.97 ns with the clock's uncertainty).
+     - ``flow`` bench (setup_slack_ns, 42.26 ns at the slow corner in ``make flow`` of
+       2026-12-23, against 78.09 ns with the old delay); @RUN@
+   * - R27
+     - The CMFB sense capacitors are a twentieth of the gate they drive, so the CM loop is weak
+       and the test-mode crossing misses its check.
+     - weak CM loop, crossing missed
+     - Planned: most of each PMOS load on VBP and a fraction under CMFB control.
+     - not made yet (``cmfb_sense_ratio`` and ``crossing_testmode_loop`` in
+       ``signoff/pending``)
+   * - R28
+     - The summed bench time broke a 2-core CI.
+     - CI on a 2-core machine fails
+     - Bench time counted from each log's creation; thresholds by bisection; the MDAC step
+       bench at a 1 ns step with its own inverters; the small feedback half-unit aimed at the
+       drawn core's own residue row; the model's parameter decks of R24 with a shunt that spares
+       their operating points gmin stepping; the clock and code drivers drawn as single
+       devices; the configurations one after another on fewer than 8 cores.
+     - CI log (``make bench-times`` and the wall time); before and after of each cut in
+       ``doc/design_notes.rst``; @RUN@
+   * - R29
+     - VCMI is undecoupled and pumped by the top-plate switches, and the vcmi row is judged at
+       DC.
+     - a row judged at the wrong time
+     - Planned with R36: judge VCMI at the sampling instant in a transient and lower its source
+       impedance.
+     - not made yet (``vcmi_pumping`` in ``signoff/pending``)
+   * - R30
+     - Two summing-node stripes per array column couple SP to SN by 48 fF, so Cp is 325 fF and
+       beta 0.19.
+     - margin of noise and settling
+     - Planned: P units in columns 1 and 4 and N units in 2 and 3, one stripe per column.
+     - not made yet (``array_columns`` in ``signoff/pending``)
+   * - R31
+     - RESP and RESN run 0.4 um apart and load the CMFB unequally.
+     - asymmetry, load
+     - Planned: 1.5 um between the buses and equal tracks beside the CMFB capacitors.
+     - not made yet (``residue_buses`` in ``signoff/pending``)
+   * - R32
+     - No fill blockage over the array, the input pair or the summing lines.
+     - unit-dependent Cp after chip fill
+     - Planned: the kit's fill-blocking layers there.
+     - not made yet (``fill_blockage`` in ``signoff/pending``)
+   * - R33
+     - The west dummy column sits 1.3 um from the array, the others 4.6 um.
+     - unequal unit surroundings
+     - Planned: one column pitch everywhere.
+     - not made yet (``dummy_spacing`` in ``signoff/pending``)
+   * - R34
+     - The core is 211 x 139 um with a third of it empty.
+     - area
+     - Planned: the amplifier beside the array, the port edge pulled in.
+     - not made yet (``core_area`` in ``signoff/pending``)
+   * - R35
+     - The benches feed VDD from an ideal source.
+     - supply disturbance untested
+     - Planned: VDD through a bond wire and package with the stage's own decoupling.
+     - not made yet (``package_supply`` in ``signoff/pending``)
+   * - R36
+     - A capacitor alone can't stop the summing nodes pumping VCMI through its 43 kohm source.
+     - the R29 fix would not work
+     - Planned: a VCMI buffer of a few kohm or less, VCMI judged at the sampling instant and
+       loaded in the start-up bench.
+     - not made yet (``vcmi_pumping`` in ``signoff/pending``)
+   * - R37
+     - With EN low the clocks still run inside the stage, so its current can't reach
+       microamps.
+     - the power-down row unreachable
+     - Planned: EN gates the phases and the comparator clock and parks the switches.
+     - not made yet (``power_down`` in ``signoff/pending``)
+   * - R38
+     - Once the bias is drawn, the start-up fault patches a schematic that the benches no
+       longer simulate.
+     - faults check fails
+     - Planned with the drawn bias: the patch cuts the drain in the schematic and the Magic
+       script alike. The bias is still a schematic, so the patch still reaches it.
+     - ``tests/faults/startup_device_cut.patch``, caught by the faults check; @RUN@
+   * - R39
+     - The measured cuts of R28 alone leave about 140 to 163 min of bench time, and later steps
+       add more.
+     - the 130-min budget
+     - The merged extraction was measured in the benches' own conditions and is not used (its
+       parameter deck was five times slower, see ``doc/design_notes.rst``); the cuts of R28
+       above. Every later addition is timed on a copy before it lands.
+     - CI log; @RUN@
+   * - R40
+     - Tau from the loop crossover is 5.7 to 6.8 ns at tt and ss, over the 5.5 ns budget, and
+       underrates the settling error.
+     - settling error, agreement
+     - The model takes its settling from a step of the core at the stage's own PH2 timing,
+       printed at every corner by the parameter deck. The repair to 5.5 ns is planned.
+     - ``agreement`` bench at every corner (tau and settling time printed); the repair is not
+       made yet (``tau_budget`` in ``signoff/pending``)

@@ -8,6 +8,45 @@ the stage's phase generator, code mux and test mux, and the schematic sub-ADC) w
 sample's fixed-seed mismatch, then the model over a ramp of 64 points per code. Every figure
 below comes from the model with those parameters. The sweep is not part of CI.
 
+Run of 2026-12-23 (commit bd8190a)
+----------------------------------
+
+The model takes every parameter from block runs of the core, and the parameter deck shunts
+each node by 1 Tohm so that its operating points converge without gmin stepping
+(``doc/design_notes.rst``, Model on block parameters, and Operating points of the parameter
+deck). ``make model-sweep`` with ``SWEEP_SAMPLES=200`` and ``CORES=6``, at ``nice -n 5``, with
+two other bench runs beside it for part of the time, ran all 200 samples in 52 minutes. Every
+sample gave a figure, and ``scripts/sweep_yield.tcl`` counted them from ``values.csv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Samples with a figure
+     - Within the limit
+     - Worst
+     - Mean
+     - Sigma
+   * - DNL (LSB)
+     - 0.5
+     - 200 of 200
+     - 200
+     - 0.360 (sample 190)
+     - 0.211
+     - 0.055
+   * - INL (LSB)
+     - 1.0
+     - 200 of 200
+     - 200
+     - 0.385 (sample 45)
+     - 0.193
+     - 0.056
+
+Samples 66 and 155, whose first operating point failed in the run of commit e859356, gave DNL
+0.250 and 0.219 LSB and INL 0.194 and 0.184 LSB. The runs below used the model of that time,
+whose gain, offset and reference gain were fitted to conversions of the core.
+
 Run of 2026-12-22 (commit e859356)
 ----------------------------------
 
