@@ -9,12 +9,11 @@
 
 * Drive the bench clocks through 50 ohm into the stage's own phase generator. Conversion 0
 * settles the loops, conversion 1 steps the residue to +500 mV in a long amplify phase, and
-* conversion 2 holds a zero input in amplify to the end. At DC the phases come from
-* parameters: amplify, or sampling with the top plates open.
-.param ph1_dc=0 ph1e_dc=0 ph2_dc=1
-vph1 ph1_src 0 dc {vdd*ph1_dc} pwl(0 {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0 500n 0 500.2n {vdd} 547n {vdd} 547.2n 0)
-vph1e ph1e_src 0 dc {vdd*ph1e_dc} pwl(0 {vdd} 46n {vdd} 46.2n 0 100n 0 100.2n {vdd} 146n {vdd} 146.2n 0 500n 0 500.2n {vdd} 546n {vdd} 546.2n 0)
-vph2 ph2_src 0 dc {vdd*ph2_dc} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 400n {vdd} 400.2n 0 550n 0 550.2n {vdd})
+* conversion 2 holds a zero input in amplify to the end. At DC the phases hold amplify,
+* until the control section alters them to sampling with the top plates open.
+vph1 ph1_src 0 dc 0 pwl(0 {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0 500n 0 500.2n {vdd} 547n {vdd} 547.2n 0)
+vph1e ph1e_src 0 dc 0 pwl(0 {vdd} 46n {vdd} 46.2n 0 100n 0 100.2n {vdd} 146n {vdd} 146.2n 0 500n 0 500.2n {vdd} 546n {vdd} 546.2n 0)
+vph2 ph2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 97n {vdd} 97.2n 0 150n 0 150.2n {vdd} 400n {vdd} 400.2n 0 550n 0 550.2n {vdd})
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
 xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
@@ -22,16 +21,15 @@ vhold hold 0 0
 xclk ph1_in ph1e_in ph2_in hold ph1 ph1b ph1e ph1eb ph2 ph2b vdd 0 clkgen
 
 * Force the DAC code through the stage's code mux in test mode, so the reference switches
-* turn on with the stage's own timing. The transient takes code 0. For the unit weights
-* each unit's code comes from a parameter.
-.param f1=1 f2=1 f3=1 f4=0 f5=0 f6=0
+* turn on with the stage's own timing. The transient takes code 0, and the unit weights
+* alter each unit's source.
 vtest test 0 {vdd}
-vf1 f1 0 {vdd*f1}
-vf2 f2 0 {vdd*f2}
-vf3 f3 0 {vdd*f3}
-vf4 f4 0 {vdd*f4}
-vf5 f5 0 {vdd*f5}
-vf6 f6 0 {vdd*f6}
+vf1 f1 0 {vdd}
+vf2 f2 0 {vdd}
+vf3 f3 0 {vdd}
+vf4 f4 0 0
+vf5 f5 0 0
+vf6 f6 0 0
 xdac low low low low low low f1 f2 f3 f4 f5 f6 test ph2
 + up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6
 + dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6
@@ -65,10 +63,9 @@ xctestp 0 testp sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 
 * hold the floating nodes at DC only
-.param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6
-vhsp hsp 0 dc {hold_sp} ac 0
-vhsn hsn 0 dc {hold_sn} ac 0
-vhcm hcm 0 {hold_cmfb}
+vhsp hsp 0 dc 0.73 ac 0
+vhsn hsn 0 dc 0.73 ac 0
+vhcm hcm 0 0.6
 lhsp hsp sp 1meg
 lhsn hsn sn 1meg
 lhcm hcm cmfb 1meg
@@ -77,9 +74,11 @@ lhcm hcm cmfb 1meg
 .ic v(resp)=0.9 v(resn)=0.9
 * KLU from the first operating point on: with the sparse solver, that point failed to
 * converge in one mismatch sample of the model's sweep. A 1 Tohm shunt on every node lets
-* each operating point converge without gmin stepping, which took 5 to 8 s a point, and
-* leaks about a picoampere.
-.options klu reltol=1e-6 vntol=1e-9 abstol=1e-15 rshunt=1e12
+* each operating point converge in a short dynamic gmin stepping in place of 5 to 8 s of
+* true gmin stepping, and leaks about a picoampere. Newton's method from the initial guess
+* still fails at these tolerances, so every point skips it (noopiter) and starts with the
+* stepping, which reaches the same point.
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-15 rshunt=1e12 noopiter
 
 * Damp the trapezoidal rule as the stage benches do, because undamped the input pins ring
 * by tenths of a millivolt from one time point to the next.
@@ -87,7 +86,7 @@ lhcm hcm cmfb 1meg
 
 .control
 set num_threads=1
-save vcmi vbp sp sn cmfb resp resn outp outn refp refn vddcore#branch vprobep#branch vproben#branch lhsp#branch lhsn#branch vinp#branch vinn#branch
+save vdd vcmi vbp sp sn cmfb resp resn outp outn refp refn vddcore#branch vprobep#branch vproben#branch lhsp#branch lhsn#branch vinp#branch vinn#branch
 
 * Start the holds at VCMI and VBP from a first operating point. A point that fails leaves
 * no vector behind, so the marker set before it stays and the deck stops.
@@ -99,15 +98,16 @@ if vbp_op < 0
   quit 1
 end
 let vcmi_op = v(vcmi)
+let vdd_op = v(vdd)
 set vcmi_dc = $&vcmi_op
-alterparam hold_cmfb = $&vbp_op
-alterparam hold_sp = $&vcmi_op
-alterparam hold_sn = $&vcmi_op
-reset
+set vdd_dc = $&vdd_op
+alter vhcm dc = $&vbp_op
+alter vhsp dc = $&vcmi_op
+alter vhsn dc = $&vcmi_op
 
 * Run the three conversions. The transient runs on KLU at looser tolerances, because the
 * tight ones stall it at the clock edges.
-option klu reltol=1e-4 vntol=1e-7 abstol=1e-13
+option reltol=1e-4 vntol=1e-7 abstol=1e-13
 tran 1n 900n 0 5n
 
 * Read the step against its settled value, at the judging time (96 ns into the period) and
@@ -139,11 +139,12 @@ set ocm_tran = $&tr_ocm
 set sp_held = $&tr_sp
 set sn_held = $&tr_sn
 
-* hold those nodes and compare the operating point
-alterparam hold_sp = $&tr_sp
-alterparam hold_sn = $&tr_sn
-alterparam hold_cmfb = $&tr_cmfb
-reset
+* Hold those nodes, back at the tight tolerances, which every analysis below keeps.
+alter vhsp dc = $&tr_sp
+alter vhsn dc = $&tr_sn
+alter vhcm dc = $&tr_cmfb
+option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
 op
 let idd_core_ua = -i(vddcore) * 1e6
 let idd_core_tran_ua = -1e6 * $idd_tran
@@ -181,8 +182,7 @@ foreach level 250 500
   foreach sign 1 -1
     let shift = $sign * $level * 1e-3 / $a0_held
     let sn_shifted = $sn_held + shift
-    alterparam hold_sn = $&sn_shifted
-    reset
+    alter vhsn dc = $&sn_shifted
     op
     let res_mv = (v(resp) - v(resn)) * 1000
     let secant = (res_mv - $res_held) * 1e-3 / (v(sn) - v(sp) - ($sn_held - $sp_held))
@@ -195,7 +195,7 @@ foreach level 250 500
     echo "swing_gain_{$name} = $&secant"
   end
 end
-alterparam hold_sn = $sn_held
+alter vhsn dc = $sn_held
 
 * Weigh each DAC half-unit against its side's feedback pair. From code 0, unit j is
 * turned over, and the change of each side's residue is read with the references
@@ -204,30 +204,25 @@ alterparam hold_sn = $sn_held
 * The summing-node change is printed too, because the script corrects for it. Both
 * sides print with the signs of side P, where the ratio is the residue change over the
 * reference change and the summing-node change adds C_node / C_f times itself.
-reset
 alter @vrefp[acmag] = 0.5
 alter @vrefn[acmag] = 0.5
 alter @vrefn[acphase] = 180
 ac lin 1 10k 10k
 set base = $curplot
 foreach unit 1 2 3 4 5 6
-  alterparam f1 = 1
-  alterparam f2 = 1
-  alterparam f3 = 1
-  alterparam f4 = 0
-  alterparam f5 = 0
-  alterparam f6 = 0
+  alter vf1 dc = $vdd_dc
+  alter vf2 dc = $vdd_dc
+  alter vf3 dc = $vdd_dc
+  alter vf4 dc = 0
+  alter vf5 dc = 0
+  alter vf6 dc = 0
   if $unit le 3
-    alterparam f$unit = 0
+    alter vf$unit dc = 0
     set sign = 1
   else
-    alterparam f$unit = 1
+    alter vf$unit dc = $vdd_dc
     set sign = -1
   end
-  reset
-  alter @vrefp[acmag] = 0.5
-  alter @vrefn[acmag] = 0.5
-  alter @vrefn[acphase] = 180
   ac lin 1 10k 10k
   let drive = v(refp) - v(refn)
   let ratio_p = real(-$sign * ({$base}.resp - v(resp)) / drive)
@@ -243,12 +238,14 @@ end
 * Switch to sampling with the top plates open, and drive the summing nodes in antiphase
 * at 1 MHz through their holds. The port current gives each node's capacitance, and the
 * current into each input its sampling capacitance.
-alterparam ph1_dc = 1
-alterparam ph1e_dc = 0
-alterparam ph2_dc = 0
-alterparam hold_sp = $vcmi_dc
-alterparam hold_sn = $vcmi_dc
-reset
+alter vph1 dc = $vdd_dc
+alter vph1e dc = 0
+alter vph2 dc = 0
+alter vhsp dc = $vcmi_dc
+alter vhsn dc = $vcmi_dc
+alter @vrefp[acmag] = 0
+alter @vrefn[acmag] = 0
+alter @vrefn[acphase] = 0
 alter @vhsp[acmag] = 1e6
 alter @vhsn[acmag] = 1e6
 alter @vhsn[acphase] = 180

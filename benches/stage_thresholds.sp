@@ -14,10 +14,16 @@ xrclk clk_src clk_in sky130_fd_pr__res_generic_po w=2 l=2
 xclkn clk_in 0 0 vdd vdd clkn sky130_fd_sc_hd__inv_4
 xclk clkn 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 
-* Step the input at 60 ns into each period. Conversions 0 and 1 settle the latches at zero
-* input, and conversion j + 1 tries comparator j at its own trial level.
-.param try1=-0.3125 try2=-0.1875 try3=-0.0625 try4=0.0625 try5=0.1875 try6=0.3125
-.func xseq(n) {(n == 2)*try1 + (n == 3)*try2 + (n == 4)*try3 + (n == 5)*try4 + (n == 6)*try5 + (n == 7)*try6}
+* Step the input at 60 ns into each period. Conversion 0 settles the latches at zero input,
+* and conversion j tries comparator j at the level of its own source, which the search
+* alters between runs without a reset.
+vtry1 try1 0 -0.3125
+vtry2 try2 0 -0.1875
+vtry3 try3 0 -0.0625
+vtry4 try4 0 0.0625
+vtry5 try5 0 0.1875
+vtry6 try6 0 0.3125
+.func xseq(n) {(n == 1)*v(try1) + (n == 2)*v(try2) + (n == 3)*v(try3) + (n == 4)*v(try4) + (n == 5)*v(try5) + (n == 6)*v(try6)}
 bstep level 0 v = floor(time/100n - 0.6) + min(max((time/100n - 0.6 - floor(time/100n - 0.6))/0.002, 0), 1)
 rlevel level 0 1k
 bvinp vinp_src 0 v = 0.9 + 0.5*(xseq(floor(v(level))) + (v(level) - floor(v(level)))*(xseq(floor(v(level)) + 1) - xseq(floor(v(level)))))
@@ -42,30 +48,69 @@ xld6 c6 0 0 vdd vdd c6_load sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 
-* Bisect every threshold at once over +-0.7 V, one trial each in every run of eight
-* conversions. Twelve runs leave a bracket of 0.34 mV. The brackets live in the constant
-* plot, which every run can read.
+* Bisect every threshold at once within 40 mV of its ideal level, one trial each in every
+* run of seven conversions. Eight runs leave a bracket of 0.31 mV. The brackets live in the
+* constant plot, which every run can read.
 setplot const
 foreach unit 1 2 3 4 5 6
-  let low$unit = -0.7
-  let high$unit = 0.7
+  let ideal$unit = (2 * $unit - 7) * 0.0625
+  let low$unit = ideal$unit - 0.04
+  let high$unit = ideal$unit + 0.04
+  let wide$unit = 0
 end
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+let last = 0
+foreach step 1 2 3 4 5 6 7 8
   foreach unit 1 2 3 4 5 6
     let middle = (low$unit + high$unit) / 2
-    alterparam try$unit = $&middle
+    alter vtry$unit dc = $&middle
   end
-  reset
-  tran 0.5n 800n 0 2n
+  tran 0.5n 700n 0 2n
   let half = v(vdd)[0] / 2
   foreach unit 1 2 3 4 5 6
-    let tjudge = $unit * 100e-9 + 196e-9
+    let tjudge = $unit * 100e-9 + 96e-9
     meas tran decided find v(c$unit) at=$&tjudge
     let middle = (low$unit + high$unit) / 2
     if decided > half
       let const.high$unit = middle
     else
       let const.low$unit = middle
+    end
+  end
+end
+
+* A bracket that kept one of its ends never saw both decisions, so its comparator may lie
+* outside it. Search those comparators again over +-0.7 V in twelve runs, which end after
+* the last of their trials.
+foreach unit 1 2 3 4 5 6
+  let const.wide$unit = (low$unit lt ideal$unit - 0.0399) or (high$unit gt ideal$unit + 0.0399)
+  if wide$unit
+    echo "comparator $unit did not flip within 40 mV of its ideal threshold, searching +-0.7 V"
+    let const.low$unit = -0.7
+    let const.high$unit = 0.7
+    let const.last = $unit
+  end
+end
+if last > 0
+  let tstop = last * 100e-9 + 100e-9
+  set tstop = $&tstop
+  foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+    foreach unit 1 2 3 4 5 6
+      let middle = (low$unit + high$unit) / 2
+      alter vtry$unit dc = $&middle
+    end
+    tran 0.5n $tstop 0 2n
+    let half = v(vdd)[0] / 2
+    foreach unit 1 2 3 4 5 6
+      if wide$unit
+        let tjudge = $unit * 100e-9 + 96e-9
+        meas tran decided find v(c$unit) at=$&tjudge
+        let middle = (low$unit + high$unit) / 2
+        if decided > half
+          let const.high$unit = middle
+        else
+          let const.low$unit = middle
+        end
+      end
     end
   end
 end

@@ -670,3 +670,70 @@ A larger truncation-error factor
    bench at tt then moved three residues near x = +375 mV by 0.16 to 0.17 mV, and at ss_hot
    the residue error went from 1.469 to 1.511 mV. That is beyond the figures' numerical noise,
    so the stage benches keep the default.
+
+Resets and searches of the parameter decks
+   The core's parameter deck spent a third of its time re-reading the kit's models, because
+   each of its fourteen ``alterparam`` and ``reset`` pairs took 1.0 to 1.9 s. Every operating
+   point also ran 100 Newton iterations from the initial guess, which failed at the deck's
+   tolerances, before the dynamic gmin stepping that found the point. The deck now alters its
+   hold, code and phase sources in place and skips the plain Newton start (``noopiter``). By
+   hand at tt sample 1 (ngspice alone on a copy of a linearity run's deck) the sources took it
+   from 60 s to 35 s. With ``noopiter`` as well, beside one other run, its nine AC analyses
+   took 5.2 s in place of 7.0 s. Every figure it prints came out the same to the last printed
+   digit.
+
+   The threshold deck bisected each threshold over +-0.7 V in twelve runs of eight conversions.
+   It now bisects within 40 mV of each ideal threshold in eight runs of seven conversions,
+   which leaves a bracket of 0.31 mV in place of 0.34 mV, and alters the trial sources without
+   a reset. It took 14 s in place of 30 s. With two settling conversions in place of one, its
+   eight runs gave the same six thresholds. A comparator whose bracket kept one of its ends is
+   searched again over +-0.7 V, in twelve runs that stop after its trial. With the ladder taps
+   of the -5/8 comparator unswapped, that comparator read +303.7 mV as it did in the old deck,
+   and the threshold deck took 24 s in place of 28 s, the two run by hand side by side.
+
+   The runs below are ``signoff sim signoff/armstage.toml BENCH --corner CORNER -j 1`` of
+   2026-12-23 on the extracted core with the other blocks on their schematics, linearity with
+   ``--samples 2`` and agreement with ``--samples 0``. Before is commit 03e6564 and after is
+   this change without ``noopiter``, and each pair ran side by side. The deck times are those
+   that the bench prints. The bench time runs from its log's birth to its last write.
+
+   ======================= =============== =============== =============== ===============
+   run                     parameter deck  threshold deck  bench           figure
+   ======================= =============== =============== =============== ===============
+   agreement, tt           53 s, 43 s      23 s, 14 s      219 s, 199 s    0.1683 mV, same
+   agreement, ss_hot       56 s, 44 s      25 s, 15 s      228 s, 209 s    0.174 mV, same
+   linearity, tt sample 1  56 s, 43 s      28 s, 16 s      88 s, 64 s      0.2501, 0.2264
+   linearity, tt sample 2  53 s, 45 s      24 s, 17 s      82 s, 68 s      0.1564, 0.1273
+   ======================= =============== =============== =============== ===============
+
+   Each cell gives before, then after. The linearity figures are DNL and INL in LSB, the same
+   before and after. Side by side the parameter deck gained 8 to 13 s, against 25 s alone. The
+   unit weights and capacitances moved by less than 1e-5 of themselves, the held residue by
+   less than 1e-5 mV, and the OTA gain, the secant gains and the step not at all. The
+   thresholds moved by up to 0.25 mV, within the two brackets. In sample 1 that moved the DNL
+   of codes 321, 322, 579 and 580 by up to 0.14 LSB, because a sub-ADC transition now falls at
+   another place within those codes, and left the worst DNL and INL the same. With
+   ``noopiter``, the two agreement corners, run side by side, took 34 s in the parameter deck,
+   16 s and 14 s in the threshold deck and 195 s and 184 s in all, and the linearity samples
+   took 72 s each beside the taps fault's run. Each wrote the same parameters as its run in the
+   table. With the taps fault in samples 1 and 2 the model's DNL was 70.85 and 78.77 LSB, so
+   ``spec:dnl`` still fails.
+
+   A DC sweep of the SN hold through the held point and the four secant points took 7.5 s
+   against 3.6 s for five points altered in place, because every point of the sweep still fell
+   back to gmin stepping, so the deck keeps the separate points. At reltol 1e-4 an operating
+   point took 1.51 s against 1.55 s at the deck's tolerances, so the AC analyses keep them. The
+   flat ends of the two long amplify phases hold about 100 of the transient's 1417 time points,
+   so the transient keeps its length. Ending the step's hold 100 ns earlier would save under a
+   second and moves the settled step by 1.9 uV, 0.8 % of the settling error at the judging
+   time.
+
+Held point rounded to six digits
+   The control section passes each held voltage through ``$&``, which prints six significant
+   digits, so the holds of SP and SN are rounded to 1 uV. With an OTA gain near 15000 the held
+   residue, and with it the stage offset, can move by up to about 15 mV in a mismatch sample.
+   At tt sample 1 the held residue is 9.34 mV, while the transient's residue at the instant the
+   holds are read is -1.09 mV. At sample 0 both sides round alike and the offset stays near
+   0.01 mV. The deck keeps the rounding, so that the offset of each sample stays as it was.
+   Holding the full values would change the offset of every mismatch sample, and its effect on
+   DNL and INL has not been measured.

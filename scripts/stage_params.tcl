@@ -73,7 +73,9 @@ proc params::assemble {deck target {extra {}}} {
 # no model parameter check, which stops some binned models of the kit's cells at the slow
 # corner. The standard output goes to NAME.log and the error output to NAME.err, because in
 # one file ngspice's notes land inside printed figures wherever the output's buffer breaks.
-# Any ngspice error in either voids the run. Returns the standard output.
+# Any ngspice error in either voids the run, and so does a vector that the control section
+# reads but never made, which ngspice only warns about and takes as false or empty.
+# Returns the standard output.
 proc params::simulate {deck folder} {
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
@@ -95,7 +97,7 @@ proc params::simulate {deck folder} {
         set text [read $channel]
         close $channel
         foreach line [split $text \n] {
-            if {[regexp {^\s*(Error|ERROR)\y|\merror:} $line]} {
+            if {[regexp {^\s*(Error|ERROR)\y|\merror:|is not available or has zero length} $line]} {
                 error "ngspice reported an error in $deck, see $path: [string trim $line]"
             }
         }

@@ -229,6 +229,14 @@ test simulate-error-logged {an error that ngspice only logs voids the run too} -
     params::simulate $deck $scratch
 } -returnCodes error -match glob -result {ngspice reported an error*}
 
+test simulate-missing-vector {a control section that reads a vector it never made voids the run} -body {
+    set deck [file join $scratch missing.sp]
+    set channel [open $deck w]
+    puts $channel "* missing vector\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nif nowhere\n  echo \"x = 1\"\nend\necho \"y = 2\"\n.endc\n.end"
+    close $channel
+    params::simulate $deck $scratch
+} -returnCodes error -match glob -result {ngspice reported an error*nowhere is not available*}
+
 test simulate-known {a deck's figures come back} -body {
     set deck [file join $scratch divider.sp]
     set channel [open $deck w]
