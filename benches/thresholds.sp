@@ -16,15 +16,15 @@ vclk clk_src 0 pulse(0 {vdd} 46n 0.2n 0.2n 53.6n 100n)
 xrclk clk_src clk_in sky130_fd_pr__res_generic_po w=2 l=2
 xbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_8
 
-* Step the input at 60 ns into each period with a 0.2 ns edge. Conversions 0 and 1 settle
-* the latches at zero input. In the decision run (bisect=0), conversions 2 to 19 step each
-* threshold by -20, +20 and -20 mV. In a bisection run (bisect=1), conversion j + 1 tries
-* comparator j at its own trial level.
+* Step the input at 60 ns into each period with a 0.2 ns edge. In the decision run
+* (bisect=0), conversions 0 and 1 settle the latches at zero input and conversions 2 to 19
+* step each threshold by -20, +20 and -20 mV. In a bisection run (bisect=1), conversion 0
+* settles and conversion j tries comparator j at its own trial level.
 .param bisect=0 vrefnom=0.5 overdrive=0.02
 .param try1=-0.3125 try2=-0.1875 try3=-0.0625 try4=0.0625 try5=0.1875 try6=0.3125
 .func center(j) {(2*j - 7)*vrefnom/8}
 .func xdecide(n) {center(floor((n - 2)/3) + 1) + overdrive*(2*(abs(n - 3 - 3*floor((n - 2)/3)) < 0.5) - 1)}
-.func xtry(n) {(n == 2)*try1 + (n == 3)*try2 + (n == 4)*try3 + (n == 5)*try4 + (n == 6)*try5 + (n == 7)*try6}
+.func xtry(n) {(n == 1)*try1 + (n == 2)*try2 + (n == 3)*try3 + (n == 4)*try4 + (n == 5)*try5 + (n == 6)*try6}
 .func xseq(n) {(1 - bisect)*(n >= 2)*(n < 20)*xdecide(n) + bisect*xtry(n)}
 bstep level 0 v = floor(time/100n - 0.6) + min(max((time/100n - 0.6 - floor(time/100n - 0.6))/0.002, 0), 1)
 rlevel level 0 1k
@@ -99,28 +99,53 @@ while conversion < 20
 end
 set records = $&record
 
-* Bisect every threshold at once over +-0.7 V, one trial each in every run of eight
-* conversions. Twelve runs leave a bracket of 0.34 mV. The brackets live in the constant
-* plot, which every run can read.
+* Bisect every threshold at once, one trial each in every run of seven conversions. The
+* decision steps have already tried each comparator 20 mV below and above its ideal level, so
+* when every comparator decided 0 below and 1 above, seven runs bisect those 40 mV brackets
+* to 0.31 mV. Otherwise every comparator is searched over +-0.7 V in twelve runs, which leave
+* 0.34 mV, so a threshold far from its ideal level is still found. The brackets live in the
+* constant plot, which every run can read.
+let half = v(vdd)[0] / 2
+set inside = 1
+foreach unit 1 2 3 4 5 6
+  let ibelow = (3*$unit - 1)*100 + 96
+  let iabove = ibelow + 100
+  let iagain = ibelow + 200
+  if (v(c$unit)[ibelow] > half) or (v(c$unit)[iabove] < half) or (v(c$unit)[iagain] > half)
+    set inside = 0
+  end
+end
 alterparam bisect = 1
 setplot const
-foreach unit 1 2 3 4 5 6
-  let low$unit = -0.7
-  let high$unit = 0.7
+if $inside = 1
+  echo "every threshold within 20 mV of its ideal level, bisecting those brackets"
+  let runs = 7
+  foreach unit 1 2 3 4 5 6
+    let low$unit = (2*$unit - 7)/16 - 0.02
+    let high$unit = (2*$unit - 7)/16 + 0.02
+  end
+else
+  echo "a threshold lies over 20 mV from its ideal level, bisecting over +-0.7 V"
+  let runs = 12
+  foreach unit 1 2 3 4 5 6
+    let low$unit = -0.7
+    let high$unit = 0.7
+  end
 end
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+let run = 0
+while run < runs
   foreach unit 1 2 3 4 5 6
     let middle = (low$unit + high$unit) / 2
     alterparam try$unit = $&middle
   end
   reset
-  tran 1n 800n
+  tran 1n 700n
   linearize
 
-  * record conversions 2 to 7
+  * record conversions 1 to 6
   let record = $records
-  let conversion = 2
-  while conversion < 8
+  let conversion = 1
+  while conversion < 7
     let isample = conversion*100 + 46
     let ijudge = conversion*100 + 96
     let x_mv = 1000*(v(vinp)[isample] - v(vinn)[isample])
@@ -141,7 +166,7 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12
   * move each bracket by its own comparator's decision
   let half = v(vdd)[0] / 2
   foreach unit 1 2 3 4 5 6
-    let ijudge = $unit*100 + 196
+    let ijudge = $unit*100 + 96
     let decided = v(c$unit)[ijudge]
     let middle = (low$unit + high$unit) / 2
     if decided > half
@@ -150,6 +175,7 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12
       let const.low$unit = middle
     end
   end
+  let const.run = run + 1
 end
 .endc
 .end
