@@ -123,7 +123,10 @@ xcln resn 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 * the CMFB node and the operating point would leave it at zero.
 .param cmfb_start=0.6
 .ic v(cmfb)={cmfb_start} v(resp)=0.9 v(resn)=0.9
-.options reltol=1e-4
+* KLU takes the same time points and gives the same figures as the sparse solver on this core
+* as Magic extracts it, in less time. Looser tolerances or longer steps moved single residues
+* by up to 0.03 mV, four times what a tighter reference run moves them.
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1

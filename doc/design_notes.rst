@@ -326,6 +326,96 @@ Block bench cuts
    points were not tried. ``switches`` and ``half_unit`` take about 1 s a run. ``logic_cells``
    takes 77 s at tt and is left as it is, because its cells' drivers are being redrawn.
 
+Threshold search and the step bench's solver
+   The second round of cuts was run on 2026-12-23 with the MDAC core as Magic extracts it and
+   every other block on its schematic. The new deck ran through ``signoff sim`` at the corner
+   named with ``--samples 0`` (``--samples 2`` for sample 1), and the old deck was run by hand
+   with ngspice on a copy of that run's deck. Each pair of times was taken side by side on a
+   machine shared with other work: for ``thresholds`` both decks by hand, for ``mdac_step`` the
+   new deck through ``signoff sim`` (the life of its run log) and the old one by hand.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Figures before
+        - Figures after
+        - Time before, after
+      * - ``thresholds``, tt
+        - thr_err_max_mv 1.494, decide_ns 0.6687
+        - 1.517, 0.6687
+        - 55 s, 30 s
+      * - ``thresholds``, ss_cold
+        - 3.892, 0.9158
+        - 3.711, 0.9158
+        - 42 s, 28 s
+      * - ``thresholds``, tt sample 1
+        - 12.861, 0.8009
+        - 12.855, 0.8009
+        - 55 s, 42 s
+      * - ``mdac_step``, tt
+        - residue_err_mv 0.533, step_err_max_mv 0.481, offset_mv -0.01103,
+          gain_err_pct -0.0962
+        - the same
+        - 75 s, 68 s
+      * - ``mdac_step``, ss_hot
+        - 1.160, 0.977, -0.008454, -0.213
+        - the same
+        - 66 s, 59 s
+
+   The decision steps of the thresholds bench already try each comparator 20 mV below and above
+   its ideal level. When every comparator decides 0 below and 1 above, the bench now bisects
+   inside those 40 mV brackets in seven runs, each with one settling conversion in place of two,
+   and leaves a bracket of 0.31 mV. Otherwise it searches every comparator over +-0.7 V in twelve
+   runs as before. At tt, ss_cold and sample 1 every new bracket overlaps the old one, and one
+   settling conversion gave the same thresholds as two at tt. With the ladder taps of the -5/8
+   comparator swapped (the planted fault ``taps_unswapped.patch`` applied to a copy), the bench
+   fell back to the full search, with one settling conversion a run, and printed thr_err1_mv =
+   625.71 and decide_ns = 1500.7, both failing their rows, in 38 s at tt.
+
+   ``mdac_step`` now runs on KLU. Its time points, Newton iterations and figures were the same
+   as on the sparse solver to the last digit, with less time in the matrix factor. With the
+   planted fault ``feedback_unit_small.patch`` applied to a copy and ``make layout`` run there,
+   the bench at tt read residue_err_mv = 2.824 against the 1.5 mV limit, in 62 s.
+
+   Measured and not used, by hand on copies of the ``mdac_step`` deck (KLU where named). A run
+   at reltol 2e-5 with a 0.5 ns maximum step served as the reference. The deck as it stands
+   lies within 0.009 mV of it in every conversion at tt and 0.007 mV at ss_hot. The other
+   settings moved single conversions further:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Figures at tt
+        - Largest move of one conversion against the reference
+        - Time, runs not paired (the deck as it stands took 64 to 90 s)
+      * - reference
+        - 0.540, 0.482, -0.01113, -0.0965
+        - 0
+        - 109 s
+      * - reltol 1e-3
+        - 0.539, 0.488, -0.01007, -0.0984
+        - 0.018 mV at tt, 0.032 mV at ss_hot (residue_err_mv 1.137 against 1.166)
+        - 59 s
+      * - reltol 3e-4, KLU
+        - 0.557, 0.481, -0.00908, -0.0973
+        - 0.024 mV
+        - 56 s
+      * - 2 ns maximum step
+        - 0.529, 0.474, -0.01088, -0.0951
+        - 0.016 mV
+        - 82 s
+
+   At ss_hot, where the residue row has the least margin, reltol 1e-3 lowered the residue error by
+   0.029 mV, so no looser setting is used. Moving the code changes from 20 ns to 47 ns into each
+   period, onto the breakpoints of the PH1 fall, does not change what the core sees, because the
+   code acts only through the amplify window. Yet it moved the offset from -0.011 to +0.027 mV and
+   single conversions by up to 0.075 mV. The cause was not traced further. Breakpoints that nearly
+   coincide at the sampling edge are the likely one, so the code changes stay in the middle of the
+   sampling phase. ``xmu=0.4`` was tried only together with that move. The ``logic_cells``,
+   ``ota`` and ``stability`` benches were not cut in this round.
+
 Drawn core
 ----------
 
