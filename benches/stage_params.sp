@@ -136,12 +136,20 @@ meas tran tr_resn find v(resn) at=$&tjudge
 let tr_ocm = (tr_resp + tr_resn) / 2
 set idd_tran = $&tr_idd
 set ocm_tran = $&tr_ocm
-set sp_held = $&tr_sp
-set sn_held = $&tr_sn
+set tran_plot = $curplot
+setplot const
+let hold_sp = {$tran_plot}.tr_sp
+let hold_sn = {$tran_plot}.tr_sn
+setplot $tran_plot
 
 * Hold those nodes, back at the tight tolerances, which every analysis below keeps.
-alter vhsp dc = $&tr_sp
-alter vhsn dc = $&tr_sn
+* Pass the holds as vectors of the current plot, because $& keeps six digits and would
+* round SN - SP to 1 uV, which A0 turns into up to 15 mV of held residue. alter finds no
+* vector of the constant plot.
+let sp_now = hold_sp
+let sn_now = hold_sn
+alter vhsp dc = sp_now
+alter vhsn dc = sn_now
 alter vhcm dc = $&tr_cmfb
 option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
@@ -181,11 +189,11 @@ alter @vproben[acphase] = 0
 foreach level 250 500
   foreach sign 1 -1
     let shift = $sign * $level * 1e-3 / $a0_held
-    let sn_shifted = $sn_held + shift
-    alter vhsn dc = $&sn_shifted
+    let sn_now = hold_sn + shift
+    alter vhsn dc = sn_now
     op
     let res_mv = (v(resp) - v(resn)) * 1000
-    let secant = (res_mv - $res_held) * 1e-3 / (v(sn) - v(sp) - ($sn_held - $sp_held))
+    let secant = (res_mv - $res_held) * 1e-3 / (v(sn) - v(sp) - (hold_sn - hold_sp))
     if $sign > 0
       set name = p$level
     else
@@ -195,7 +203,8 @@ foreach level 250 500
     echo "swing_gain_{$name} = $&secant"
   end
 end
-alter vhsn dc = $sn_held
+let sn_now = hold_sn
+alter vhsn dc = sn_now
 
 * Weigh each DAC half-unit against its side's feedback pair. From code 0, unit j is
 * turned over, and the change of each side's residue is read with the references

@@ -796,7 +796,10 @@ Operating points of the parameter deck
    parameters moved within their numerical noise: the unit weights by less than 1e-5 of
    themselves, the OTA gain by 0.5 % with a 4 mV shift of the held output common mode, which
    the held operating point sets poorly, and the settling error at the judging time by 2.4 %
-   (0.006 mV). The agreement at tt went from 0.170 mV to 0.168 mV.
+   (0.006 mV). The agreement at tt went from 0.170 mV to 0.168 mV. A later profile showed that
+   the shunt did not spare them gmin stepping: each point still failed its plain Newton start
+   and converged by dynamic gmin stepping, only faster (see Resets and searches of the
+   parameter decks below).
 
 A larger truncation-error factor
    A truncation-error factor (``trtol``) of 14 in place of ngspice's 7 ran an 8-conversion cut
@@ -863,14 +866,26 @@ Resets and searches of the parameter decks
    time.
 
 Held point rounded to six digits
-   The control section passes each held voltage through ``$&``, which prints six significant
-   digits, so the holds of SP and SN are rounded to 1 uV. With an OTA gain near 15000 the held
-   residue, and with it the stage offset, can move by up to about 15 mV in a mismatch sample.
-   At tt sample 1 the held residue is 9.34 mV, while the transient's residue at the instant the
-   holds are read is -1.09 mV. At sample 0 both sides round alike and the offset stays near
-   0.01 mV. The deck keeps the rounding, so that the offset of each sample stays as it was.
-   Holding the full values would change the offset of every mismatch sample, and its effect on
-   DNL and INL has not been measured.
+   The control section passed each held voltage through ``$&``, which prints six significant
+   digits, so the holds of SP and SN were rounded to 1 uV. With an OTA gain near 15000 the held
+   residue, and with it the stage offset, could move by up to about 15 mV in a mismatch sample.
+   At tt sample 1 the held residue was 9.34 mV, while the transient's residue at the instant the
+   holds are read was -1.09 mV. At sample 0 both sides round alike and the offset stayed near
+   0.01 mV. The deck now keeps the two holds as vectors of the constant plot and hands each to
+   ``alter`` as a vector of the current plot, which passes it at full precision (``alter``
+   finds no vector of the constant plot, and ``let const.NAME`` makes none). A first fix that
+   held SN on a source in series with SP's changed the matrix enough that the first operating
+   point failed every stepping method at tt and in sample 2 and fell back to a transient
+   operating point that had not ended after 8 minutes.
+
+   ``signoff sim signoff/armstage.toml linearity --corner tt --samples 8 -j 4`` and agreement
+   at tt, ss_cold and ff_hot with ``--samples 0``, all side by side on 2026-12-23 (extracted
+   core, other blocks on their schematics), gave stage offsets of -4.05 to +3.87 mV in the 8
+   samples (sample 1 -0.78 mV, where its transient reads -1.09 mV), against -7.73 to +9.53 mV
+   in run J, and 0.012 to 0.014 mV at the three corners. DNL was 0.156 to 0.250 LSB and INL
+   0.127 to 0.226 LSB over the samples, and residue_delta_mv 0.1683 at tt (the same as before),
+   0.0858 at ss_cold and 0.2261 at ff_hot. Each linearity sample took 67 to 97 s and each
+   agreement corner 245 to 248 s, with up to seven runs side by side.
 
 Runs of the whole stage
 -----------------------
