@@ -96,26 +96,20 @@ Clocks and operating conditions
 Results
 -------
 
-Every figure below comes from run D: the clean-clone CI run of commit 08d97a4 on 2026-12-22
-(``.ci/run``, which calls ``make test``), with ``signoff run signoff/armstage.toml`` and
-``signoff run signoff/mdac_core.toml`` side by side on 8 cores. The MDAC core is the extracted
-layout (capacitance only) in every stage, noise and stability bench and in the parameter decks
-of the model; every other block is its schematic. The model rows (agreement, DNL, INL, SNDR and
-the model side of test mode) come from the stage model with parameters that its own decks
-measured in the same run. In run D the stage configuration met all 34 rows of its ``spec``
-check, but ended ``SIGNOFF FAIL`` because the patch of its start-up fault no longer applied to
-the redrawn bias schematic; the patch was redrawn after the run (see ``doc/design_notes.rst``).
-The drawn core's configuration ended ``SIGNOFF PASS``. Run E, the clean-clone CI run of commit
-f88617b on 2026-12-22 with that patch redrawn, wrote the same ``values.csv`` as run D for both
-configurations, line for line, and ended ``SIGNOFF PASS`` for both, with every planted fault
-caught. So did run H, the clean-clone CI run of commit e859356 on 2026-12-22, after the
-parameter decks were moved to KLU from their first operating point and their error output was
-kept apart from their printed figures.
+Every figure below comes from run K: the clean-clone CI run of commit bea1c55 on 2026-12-23
+(``.ci/run``, which calls ``make test``) with an empty HOME, with ``signoff run
+signoff/armstage.toml`` and ``signoff run signoff/mdac_core.toml`` side by side on 8 cores.
+Both configurations ended ``SIGNOFF PASS``, with every planted fault caught. The MDAC core is
+the extracted layout (capacitance only) in every stage, noise and stability bench and in the
+parameter decks of the model; every other block is its schematic. The model rows (agreement,
+DNL, INL, SNDR and the model side of test mode) come from the stage model with parameters that
+its own decks measured in the same run. Earlier runs are listed in ``doc/design_notes.rst``
+(Runs of the whole stage).
 
 Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and
 85 C, with resistors and capacitors at their high corner for ss and low for ff.
 
-.. list-table:: Rows at the corners, run D
+.. list-table:: Rows at the corners, run K
    :header-rows: 1
 
    * - Figure
@@ -127,10 +121,10 @@ Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_
      - From
    * - residue error against 4 x - k Vref, 128-step full-scale ramp (mV)
      - 1.5 at tt, 2.0
-     - 0.662
-     - 1.117
-     - 1.459
-     - 0.497
+     - 0.641
+     - 1.120
+     - 1.469
+     - 0.490
      - whole stage, extracted core
    * - wrong sub-ADC decisions more than 20 mV from a threshold
      - 0
@@ -153,11 +147,18 @@ Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_
      - 115.9
      - 133.5
      - ``.noise`` in amplify plus sampled kT/C, extracted core
+   * - summing-node Cp in the noise estimate (fF)
+     - 
+     - 325
+     - 322
+     - 322
+     - 328
+     - extracted core
    * - differential loop phase margin, next-stage and test-mode load (deg)
      - 60
      - 88.6, 95.5
      - 88.5, 103.7
-     - 88.7, 100.0
+     - 88.7, 100.1
      - 88.1, 94.0
      - extracted core
    * - common-mode loop phase margin, next-stage and test-mode load (deg)
@@ -176,14 +177,14 @@ Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_
      - schematic
    * - core supply power, references excluded (uW)
      - 500 at tt
-     - 341.9
+     - 343.9
      -
      -
      -
      - whole stage, extracted core
    * - test pin against internal residue, seven forced codes (mV)
      - 0.5 at tt
-     - 0.0006
+     - 0.00065
      -
      -
      -
@@ -197,21 +198,21 @@ Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_
      - same run
    * - internal residue against the model, seven forced codes (mV)
      - 0.5 at tt
-     - 0.269
+     - 0.158
      -
      -
      -
      - same run against the model
    * - model against transistors, 32-step ramp (mV)
      - 0.5
-     - 0.080
-     - 0.054
-     - 0.056
-     - 0.045
+     - 0.168
+     - 0.086
+     - 0.174
+     - 0.226
      - model against the whole stage, extracted core
    * - model SNDR near 1 MHz with thermal noise (dB)
      - 59 at tt (stretch)
-     - 60.68
+     - 60.71
      -
      -
      -
@@ -239,20 +240,20 @@ Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_
      - schematic
    * - largest comparator threshold error, ladder and kickback (mV)
      - 10 (plan)
-     - 1.24
-     - 4.24
-     - 3.28
-     - 2.04
+     - 1.52
+     - 3.71
+     - 3.43
+     - 1.89
      - schematic
    * - MDAC core alone, residue error (mV)
      - 1.5 (plan)
-     - 0.543
-     - 0.859
-     - 1.167
-     - 0.449
+     - 0.533
+     - 0.852
+     - 1.160
+     - 0.439
      - extracted core
 
-.. list-table:: Rows with fixed-seed mismatch at tt, run D
+.. list-table:: Rows with fixed-seed mismatch at tt, run K
    :header-rows: 1
 
    * - Figure
@@ -261,33 +262,38 @@ Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_
      - From
    * - converter DNL, 8 samples, no trim (LSB)
      - 0.5
-     - 0.125 to 0.297
+     - 0.156 to 0.250
      - model with each sample's parameters
    * - converter INL, 8 samples, no trim (LSB)
      - 1.0
-     - 0.135 to 0.222
+     - 0.127 to 0.226
      - model with each sample's parameters
+   * - stage offset in the model, 8 samples (mV)
+     - none, a converter offset
+     - -4.05 to +3.87
+     - held operating point of the extracted core
    * - half-unit capacitance, sigma over mean, 32 samples
      - 0.2 %
      - 0.059 %
      - kit capacitor model
    * - comparator threshold error with offset, worst of 8 samples (mV)
      - 40
-     - 16.6
+     - 17.2
      - schematic
    * - DAC step error at the residue, worst of 8 samples (mV)
      - 1.5 (plan)
-     - 1.08
+     - 0.887
      - extracted core alone
    * - stage offset at the residue, 8 samples (mV)
      - none, a converter offset
-     - -13.0 to +7.7, standard deviation 7.0
+     - -7.5 to +8.3, standard deviation 6.0
      - extracted core alone
 
-The logic rows are met as well: the self-checking test-mode bench around the model gives 0
-failures, the reset test 0 unknown outputs, and test_seq through the kit's OpenROAD flow on
-sky130hd gives 0 routing and antenna violations, 78.09 ns of setup slack and 0.141 ns of hold
-slack at the slow and fast corners with a 5 % derate (all run D).
+The logic rows are met as well (run K): the self-checking test-mode bench around the model
+gives 0 failures, the reset test 0 unknown outputs, and test_seq through the kit's OpenROAD flow
+on sky130hd gives 0 routing and antenna violations, 42.26 ns of setup slack and 0.141 ns of
+hold slack at the slow and fast corners with a 5 % derate. Its outputs are constrained to settle
+44.17 ns after the PH2 rise, inside the PH2 window less clkgen's smallest non-overlap gap.
 
 Not met or not shown
 --------------------
@@ -297,12 +303,18 @@ Not met or not shown
   switched-capacitor CMFB drifts during the 2 us hold (held 832.3 mV against 854.3 mV at its
   end, 2.6 % against the bench's 2 % check). It stands in ``signoff/pending``. The next-stage
   load there gives 88.6 and 97.2 deg.
+- The settling time constant that the parameter deck takes from a step of the core is
+  5.804 ns at tt, 6.721 ns at ss_cold, 7.003 ns at ss_hot and 5.210 ns at ff_hot
+  (run K), over the plan's 5.5 ns. The residue rows are met with it, and its repair stands in
+  ``signoff/pending``.
 - Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
-  simulated as schematics, with no wiring capacitance.
-- The model's 200-sample mismatch sweep (``make model-sweep``, commit e859356 on 2026-12-22,
-  not part of CI) gave DNL and INL within their limits in 198 of 200 samples (worst 0.391 and
-  0.339 LSB, mean 0.202 and 0.190 LSB, from the model); samples 66 and 155 gave no figure,
-  because the parameter deck's first operating point did not converge at its tight tolerances
+  simulated as schematics, with no wiring capacitance. VDD comes from an ideal source, and
+  there is no power-down mode.
+- The model's 200-sample mismatch sweep (``make model-sweep``, commit bd8190a on 2026-12-23,
+  not part of CI) gave DNL and INL within their limits in all 200 samples (worst 0.360 and
+  0.385 LSB, mean 0.211 and 0.193 LSB, from the model). It ran before the parameter deck passed
+  its holds at full precision, so its stage offsets carry the rounding described in
+  ``doc/design_notes.rst`` (Held point rounded to six digits); it has not been run again
   (``doc/model_sweep.rst``).
 - Noise is an estimate: ngspice has no periodic noise analysis, so the figure adds ``.noise`` in
   the amplify phase to the sampled kT/C.
@@ -316,7 +328,8 @@ PH1E, lets comparator j decide x > t_j, and gives each side the residue (C_tot x
 C_i s_i Vref / 2) / C_f with its own capacitances, s_i being +-1 as unit i's comparator (or the
 forced code) says. The sides are differenced and multiplied by the closed-loop gain
 1 / (1 + 1 / (A beta)), with the OTA gain A = A0 / (1 + (v / v_swing)^2) falling with the
-residue v, by the settling factor 1 - exp(-t / tau), and the stage offset is added. The backend
+residue v, and by the settling factor 1 - exp(-t_amp / tau), and the stage offset is added.
+Nothing in the model is fitted to conversions of the stage. The backend
 takes B = floor((residue + Vref) 256 / (2 Vref)) clipped to 0 to 255, and the output is
 128 (k + 3) + B clipped to 0 to 1023. Input-referred noise, as a seeded Gaussian, is on for the
 spectrum only, because the transistor runs that the model is compared with are noiseless.
@@ -334,18 +347,25 @@ the schematic sub-ADC):
      - sampling capacitance and summing-node capacitance from one AC point in sampling, and each
        DAC half-unit's weight against the feedback pair from one AC point in amplify, the unit
        turned over from code 0 and the references driven in antiphase
-   * - A0, v_swing
-     - transistor conversions at code 0 with residues near +-250 and +-500 mV, driven through
-       the stage's own phase generator and code mux
-   * - tau
-     - crossover of the differential loop gain at the held operating point
+   * - A0
+     - OTA gain at the held operating point of amplify, from one AC point that drives the OTA
+       outputs through the loop probe (OUTP - OUTN over SN - SP)
+   * - v_swing
+     - held operating points with SN moved from its hold by 0.25 V and 0.5 V of residue over
+       A0, each way, for the secant gain over the swing
+   * - tau, t_amp
+     - one +500 mV step of the core alone through the stage's own phase generator, its error
+       10 ns before and at the judging time against its settled value
    * - stage offset
-     - a transistor conversion at zero input and code 0
-   * - reference gain
-     - transistor conversions at codes +-3 with residues near zero
+     - the held residue at zero input and code 0, less the model's residue for the same held
+       point
    * - t_j
-     - each comparator's threshold by bisection over +-0.7 V in twelve runs of eight
-       conversions
+     - each comparator's threshold by bisection within 40 mV of its ideal level, in eight runs
+       of seven conversions, and over +-0.7 V for a threshold outside that bracket
+
+The CMFB node is reached only by capacitors, so the deck settles the core in a transient of
+three conversions before it holds the summing and CMFB nodes at their values for the operating
+points.
 
 Plots
 -----
@@ -353,17 +373,17 @@ Plots
 .. figure:: img/residue.png
 
    Residue against sampled input on the extracted core at tt, from the function bench of
-   run D. Made by ``make plots`` (``scripts/plot_residue.tcl``).
+   run K. Made by ``make plots`` (``scripts/plot_residue.tcl``).
 
 .. figure:: img/linearity.png
 
    DNL and INL of the converter from the model, with the parameters of mismatch sample 1 of the
-   linearity bench of run D. Made by ``make plots`` (``scripts/plot_linearity.tcl``).
+   linearity bench of run K. Made by ``make plots`` (``scripts/plot_linearity.tcl``).
 
 .. figure:: img/spectrum.png
 
    Output spectrum of the model with thermal noise, 4096 conversions of a sine near 1 MHz at
-   -0.5 dBFS, tt, from the spectrum bench of run D. Made by ``make plots``
+   -0.5 dBFS, tt, from the spectrum bench of run K. Made by ``make plots``
    (``scripts/plot_spectrum.tcl``).
 
 .. figure:: mdac_core_layout.png

@@ -933,6 +933,11 @@ time is the sum of its bench runs, each counted from its log's creation to its l
        parameters
      - both ``SIGNOFF PASS`` with every planted fault caught; 252 of 252 Tcl tests
      - 32 min 44 s; 190.0 min of bench time
+   * - K
+     - clean-clone CI of commit bea1c55, 2026-12-23, empty HOME, the parameter decks
+       without resets, the narrower threshold searches and the holds at full precision
+     - both ``SIGNOFF PASS`` with every planted fault caught; 254 of 254 Tcl tests
+     - 31 min 26 s; 181.7 min of bench time
 
 Run J's bench time by bench, in minutes (runs in brackets): function 50.0 (4), ``mdac_step``
 23.1 (12), agreement 21.5 (4), test mode 20.9 (1), linearity 16.7 (8), thresholds 12.8 (12),
@@ -947,3 +952,17 @@ Run alone, each bench run is shorter: an 8-conversion cut of the function deck t
 transient alone, 1.29 times that with four copies side by side and 1.56 times with eight
 (ngspice run by hand on 2026-12-23, extracted core, tt). Run J's 190.0 min are about 119 min of
 runs alone.
+
+Run K's bench time by bench, in minutes (runs in brackets): function 55.4 (4), ``mdac_step`` 22.5 (12), test mode 21.1 (1), agreement 19.4 (4), linearity 11.7 (8), thresholds 10.5 (12), the comparator-taps fault's linearity reruns 8.1 (8), stability 7.3 (4), the small feedback half-unit's ``mdac_step`` reruns 6.5 (4), ota 5.5 (4), logic_cells 3.8 (4), power 2.5, flow 1.9, noise 1.9 (4), spectrum 1.7, start-up 1.0 (4) and its fault's reruns 0.6 (4). The stage's ``spec`` check took 1583 s and its faults check 257 s; the drawn core's configuration took 18 min (687 s in its ``spec`` check, 408 s in its faults check). Beside the faster model benches, the function bench's corners ran slower than in run J (55.4 against 50.0 min), with more of the other runs beside them. Against run J, the
+parameter and threshold decks of the model benches, the thresholds bench and the ``mdac_step``
+bench on KLU saved 8.3 min of the summed bench time. The budget of 130 min is not met. The
+levers measured and not taken are in the notes above: the merged extraction of the core
+(Parallel fingers merged in the drawn core), a larger truncation-error factor, looser
+tolerances and a coarser step in ``mdac_step`` (Threshold search and the step bench's
+solver), and a DC sweep and looser operating points in the parameter deck (Resets and
+searches of the parameter decks). The function bench's four corners, each 130 conversions
+of the whole stage at about 3.5 s a conversion alone, and the test-mode bench stay the
+largest runs. Fewer runs side by side would lower each run's time, but by the slowdowns
+measured above the wall time would then pass 30 min (about 116 min of runs alone over four
+cores at 1.29 times is 37 min, with no idle core). That was not run, and the configurations
+keep six and two cores.

@@ -152,9 +152,8 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - KLU and a maximum step on the transient stage benches, only measured vectors saved, and
        each bench's run time printed with their sum.
      - CI log (``make bench-times``, which counts the model benches and the fault reruns too);
-       before and after in ``doc/design_notes.rst``. Not met: counted whole, run D's bench runs
-       add up to 575 minutes and CI takes 65 to 80 minutes, so ``ci_time`` stands in
-       ``signoff/pending``
+       before and after in ``doc/design_notes.rst``. Not met: run K's bench runs add up to
+       181.7 minutes against 130, so ``ci_time`` stands in ``signoff/pending`` (R28, R39)
    * - R16
      - The OTA offset reaches the residue multiplied by about 4.4 and is measured nowhere.
      - margin of the residue range, model agreement
@@ -217,7 +216,7 @@ not made yet says so, and its item stands in ``signoff/pending``.
        ``signoff/mdac_core.toml`` only.
      - ``benches/stage_params.sp`` and ``benches/stage_thresholds.sp``, run once by each model
        command bench; ``signoff/mdac_core.toml`` for the mdac_step rows; CI bench times, with
-       run D's in ``doc/design_notes.rst`` (Sign-off of the whole step). The cost is still over
+       the runs in ``doc/design_notes.rst`` (Runs of the whole stage). The cost is still over
        the budget (R15)
    * - R24
      - The model's OTA gain, its fall with the swing, the stage offset and a reference gain were
@@ -230,7 +229,8 @@ not made yet says so, and its item stands in ``signoff/pending``.
        operating point, thresholds by bisection. Nothing is fitted to a conversion.
      - ``agreement`` bench at every corner and ``testmode`` bench (model_agreement and
        testmode_model rows); ``tests/stage_params.test`` (settling and swing from known
-       answers); @RUN@
+       answers); run K (clean-clone CI of commit bea1c55): residue_delta_mv 0.168,
+       0.086, 0.174 and 0.226 mV at the four corners, model_err_mv 0.158 mV
    * - R25
      - The logic bench passes a sequencer that waits 31 periods and runs three conversions.
      - a verification hole
@@ -247,7 +247,7 @@ not made yet says so, and its item stands in ``signoff/pending``.
        shortened by clkgen's smallest non-overlap gap of 2.63 ns, so STA requires them
        44.17 ns after the PH2 rise (43.97 ns with the clock's uncertainty).
      - ``flow`` bench (setup_slack_ns, 42.26 ns at the slow corner in ``make flow`` of
-       2026-12-23, against 78.09 ns with the old delay); @RUN@
+       2026-12-23, against 78.09 ns with the old delay); run K: 42.26 ns
    * - R27
      - The CMFB sense capacitors are a twentieth of the gate they drive, so the CM loop is weak
        and the test-mode crossing misses its check.
@@ -264,7 +264,8 @@ not made yet says so, and its item stands in ``signoff/pending``.
        their operating points gmin stepping; the clock and code drivers drawn as single
        devices; the configurations one after another on fewer than 8 cores.
      - CI log (``make bench-times`` and the wall time); before and after of each cut in
-       ``doc/design_notes.rst``; @RUN@
+       ``doc/design_notes.rst``. Not met: run K counted 181.7 min of bench time and took
+       31 min 26 s on 8 cores, so ``ci_time`` stands in ``signoff/pending``
    * - R29
      - VCMI is undecoupled and pumped by the top-plate switches, and the vcmi row is judged at
        DC.
@@ -321,7 +322,7 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - faults check fails
      - Planned with the drawn bias: the patch cuts the drain in the schematic and the Magic
        script alike. The bias is still a schematic, so the patch still reaches it.
-     - ``tests/faults/startup_device_cut.patch``, caught by the faults check; @RUN@
+     - ``tests/faults/startup_device_cut.patch``, caught by the faults check of run K
    * - R39
      - The measured cuts of R28 alone leave about 140 to 163 min of bench time, and later steps
        add more.
@@ -329,7 +330,8 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - The merged extraction was measured in the benches' own conditions and is not used (its
        parameter deck was five times slower, see ``doc/design_notes.rst``); the cuts of R28
        above. Every later addition is timed on a copy before it lands.
-     - CI log; @RUN@
+     - CI log: run K counted 181.7 min against 130, with the cuts of R28, the parameter
+       decks without resets and the narrower threshold searches (``doc/design_notes.rst``)
    * - R40
      - Tau from the loop crossover is 5.7 to 6.8 ns at tt and ss, over the 5.5 ns budget, and
        underrates the settling error.

@@ -27,97 +27,56 @@ The MDAC core (OTA, CMFB, capacitor array and switches) is drawn in Magic and si
 `signoff/mdac_core.toml`: zero DRC errors in KLayout's and Magic's decks, an LVS match against
 `netlist/mdac_core.spice` with its leaves, and the core's own rows on its extracted netlist
 (capacitance only). Every other block is still a schematic. The stage rows come from the whole
-stage on transistors, with the extracted core inside it and the logic that acts during the run.
-The model rows come from the real-number stage model in `model/`, whose parameters each model
-bench measures with its own short decks on the extracted core and the sub-ADC at the same corner
-and sample. Noise is an estimate from `.noise` in the amplify phase plus the sampled kT/C,
-because ngspice has no periodic noise analysis. Each column is a corner of
-`signoff/armstage.limits.toml`: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and
-85 C, ff_hot 1.9 V and 85 C, with resistors and capacitors at their high corner for ss and low for
-ff. The datasheet, `doc/datasheet.rst`, gives the same figures with its plots.
+stage on transistors, with the extracted core inside it. The model rows come from the
+real-number stage model in `model/`, whose parameters each model bench measures on the
+extracted core and the sub-ADC alone, at the same corner and sample, with no fit to stage
+conversions. Noise is an estimate from `.noise` in the amplify phase plus the sampled kT/C,
+because ngspice has no periodic noise analysis. tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C,
+ss_hot 1.7 V and 85 C, ff_hot 1.9 V and 85 C, with resistors and capacitors at their high corner
+for ss and low for ff.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
-| residue error, 128-step full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.662 | 1.117 | 1.459 | 0.497 | stage |
+| residue error, 128-step full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.641 | 1.120 | 1.469 | 0.490 | stage |
 | wrong sub-ADC decisions | 0 | 0 | 0 | 0 | 0 | stage |
-| judged span (mV), conversions | 1000, 128 | 1004, 128 | 1004, 128 | 1004, 128 | 1004, 128 | stage |
 | input-referred noise at 85 C, estimate (uV) | 150 | 123.9 | 115.9 | 115.9 | 133.5 | core |
-| summing-node Cp in the noise estimate (fF) | | 325 | 321 | 321 | 328 | core |
-| differential loop phase margin, normal and test-mode load (deg) | 60 | 88.6, 95.5 | 88.5, 103.7 | 88.7, 100.0 | 88.1, 94.0 | core |
+| differential loop phase margin, normal and test-mode load (deg) | 60 | 88.6, 95.5 | 88.5, 103.7 | 88.7, 100.1 | 88.1, 94.0 | core |
 | common-mode loop phase margin, normal and test-mode load (deg) | 60 | 98.5, 92.7 | 98.4, 94.2 | 97.6, 93.5 | 98.7, 92.5 | core |
 | bias start-up (us) | 2.0 | 0.645 | 0.745 | 0.645 | 0.745 | schematic |
-| core supply power (uW) | 500 at tt | 341.9 | | | | stage |
-| test pin against residue, seven codes (mV) | 0.5 at tt | 0.0006 | | | | stage |
-| forced codes held and judged | 7 at tt | 7 | | | | stage |
-| residue against the model, seven forced codes (mV) | 0.5 at tt | 0.269 | | | | stage and model |
-| model against transistors, 32-step ramp (mV) | 0.5 | 0.080 | 0.054 | 0.056 | 0.045 | stage and model |
-| model SNDR near 1 MHz with thermal noise (dB) | 59 at tt (stretch) | 60.68 | | | | model |
-| OTA secant gain over +-0.28 V a side (dB) | 72 at ss_cold (stretch), 68 (plan) | 81.1 | 79.4 | 75.5 | 80.9 | schematic |
-| OTA input gm (mS) | 0.85 (plan) | 1.11 | 0.99 | 0.98 | 1.28 | schematic |
-| VCMI (mV) | 800 (plan) | 737 | 747 | 752 | 738 | schematic |
-| largest comparator threshold error (mV) | 10 (plan) | 1.24 | 4.24 | 3.28 | 2.04 | schematic |
-| MDAC core alone, residue error (mV) | 1.5 (plan) | 0.543 | 0.859 | 1.167 | 0.449 | core |
+| core supply power (uW) | 500 at tt | 343.9 | | | | stage |
+| test pin against residue, seven codes (mV) | 0.5 at tt | 0.00065 | | | | stage |
+| residue against the model, seven forced codes (mV) | 0.5 at tt | 0.158 | | | | stage and model |
+| model against transistors, 32-step ramp (mV) | 0.5 | 0.168 | 0.086 | 0.174 | 0.226 | stage and model |
+| model SNDR near 1 MHz with thermal noise (dB) | 59 at tt (stretch) | 60.71 | | | | model |
+| converter DNL and INL, 8 mismatch samples, no trim (LSB) | 0.5 and 1.0 at tt | 0.250 and 0.226 | | | | model |
 
 "stage" is the whole stage on transistors with the extracted core, "core" the extracted core in
-its own bench with the other blocks as schematics, "model" the stage model with parameters from
-the same run's decks.
+its own bench with the other blocks as schematics, "model" the stage model with parameters
+from the same run's decks. The logic bench gives 0 failures and the reset test 0 unknown
+outputs, and test_seq through the kit's OpenROAD flow gives 0 violations, 42.26 ns of setup
+slack inside the PH2 window and 0.141 ns of hold slack.
 
-Rows with fixed-seed mismatch, at tt:
-
-| figure | limit | result | from |
-|---|---|---|---|
-| converter DNL, 8 samples, no trim (LSB) | 0.5 | 0.125 to 0.297 | model |
-| converter INL, 8 samples, no trim (LSB) | 1.0 | 0.135 to 0.222 | model |
-| half-unit capacitance, sigma over mean, 32 samples | 0.2 % | 0.059 % | kit capacitor model |
-| comparator threshold error with offset, worst of 8 samples (mV) | 40 | 16.6 | schematic |
-| DAC step error at the residue, worst of 8 samples (mV) | 1.5 | 1.08 | core alone |
-| stage offset at the residue, 8 samples (mV) | none, a converter offset | -13.0 to +7.7, standard deviation 7.0 | core alone |
-
-The logic rows: the self-checking test-mode bench around the model gives 0 failures, the reset
-test 0 unknown outputs, and test_seq through the kit's OpenROAD flow on sky130hd gives 0 routing
-and antenna violations, 78.09 ns of setup slack and 0.141 ns of hold slack at the slow and fast
-corners with a 5 % derate.
-
-All figures come from run D: the clean-clone CI run (`.ci/run`) of commit 08d97a4 on
-2026-12-22, both configurations side by side on 8 cores. In run D the stage configuration met all
-34 rows of its `spec` check and caught three of its four planted faults, but ended
-`SIGNOFF FAIL`, because the patch of its start-up fault no longer applied to the redrawn bias
-schematic. Run E, the clean-clone CI run of commit f88617b on 2026-12-22 with that patch
-redrawn, wrote the same `values.csv` as run D for both configurations, line for line. In run E
-`signoff run signoff/armstage.toml` ended `SIGNOFF PASS`, with all four of its planted faults
-caught (the start-up device cut off, a feedback half-unit drawn 3 % small, a comparator's ladder
-taps unswapped, test_seq holding 19 periods), and `signoff run signoff/mdac_core.toml` ended
-`SIGNOFF PASS`, with its planted layout fault (the via of one half-unit's top plate left out)
-caught by LVS. Run E took 80 minutes with 243 of 243 Tcl tests passed; the 197.7 minutes of
-summed bench time that it printed left out the model benches and the fault reruns (see
-`doc/design_notes.rst`). Run F, `signoff run signoff/armstage.toml --release` in the same clone
-after run E, met all 34 rows with the same `values.csv`, caught all four faults and ended
-`SIGNOFF PASS`. Run H, the clean-clone CI run of commit e859356 on 2026-12-22 with an empty
-HOME (the parameter decks on KLU from their first operating point, their error output kept
-apart from their figures), wrote the same `values.csv` as run D for both configurations, ended
-`SIGNOFF PASS` for both with every planted fault caught, passed 244 of 244 Tcl tests and exited
-0 in 69 minutes 31 s, with 401.7 minutes of bench time counted whole (293.7 in the `spec`
-checks, 108.1 in the fault reruns). The model's mismatch sweep ran at the lowest priority
-beside run H's faults check, which may have stretched that check.
+These figures come from run K, the clean-clone CI run of commit bea1c55 on 2026-12-23 with an
+empty HOME, in which both configurations ended `SIGNOFF PASS` with every planted fault caught.
+The datasheet, `doc/datasheet.rst`, gives every row of that run at each corner with its source,
+the block figures and the plots; the earlier runs are listed in `doc/design_notes.rst` (Runs of
+the whole stage).
 
 Open items, in `signoff/pending` (project keys, which the sign-off verdict does not cover):
 
+- CI is over its bench-time budget: run K's bench runs add up to 181.7 minutes against 130
+  (31 min 26 s of wall time on 8 cores, against 30). The function bench's four corners and the
+  test-mode bench are the longest runs.
 - At the crossing of fast process, 1.9 V and 85 C with passives high, the stability bench gives
   no test-mode margin, because the output common mode drifts by 2.6 % during the 2 us hold (its
-  check is 2 %). The crossings are run by `make crossings`, not by
-  `signoff run signoff/armstage.toml`.
-- CI is over its budget of 30 minutes on 8 cores and 200 minutes of summed bench time: 69 to 80
-  minutes on this machine (runs H and E) and 401.7 to 575.3 minutes of bench time counted
-  whole (runs H and D). The test-mode bench (1581 to 2585 s) and each corner of the function bench (about
-  1100 to 1700 s) are the longest runs.
-- The model's 200-sample mismatch sweep (`make model-sweep`, commit e859356, model with the
-  extracted core in its parameter deck) gave DNL and INL within their limits in 198 of 200
-  samples (worst 0.391 and 0.339 LSB). Samples 66 and 155 gave no figure, because the parameter
-  deck's first operating point did not converge at its tight tolerances; the fix, found by hand,
-  is not made yet (`doc/model_sweep.rst`).
+  check is 2 %). The crossings are run by `make crossings` (`doc/crossings.rst`).
+- Repairs of the last design review not made yet (`doc/design_review.rst`): a stronger
+  common-mode loop, a buffered VCMI judged at the sampling instant, the array by columns with
+  separated residue buses, fill blockage and equal dummy spacing in a smaller core, VDD through
+  a package model, and a settling time constant within the plan's 5.5 ns.
+- The comparator, ladder and bias are not drawn yet, and there is no power-down mode.
 
-The crossings of the ranges are recorded in `doc/crossings.rst`, and a
-picture of the drawn core, made from the built GDS by `make layout-png`, is in
+A picture of the drawn core, made from the built GDS by `make layout-png`, is in
 `doc/mdac_core_layout.png`.
 
 ## Use
@@ -139,9 +98,14 @@ Build everything from source, run the Tcl tests and `signoff run` on every confi
     make test
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means every
-failure is on the list in `signoff/pending`, which CI prints. The configurations run side by
-side on shares of the machine's cores, each output line tagged with the configuration's name, and
-each bench's run time and their sum are printed at the end, with the wall time of the whole run.
+failure is on the list in `signoff/pending`, which CI prints. Each output line is tagged with
+its configuration's name, and each bench's run time and their sum are printed at the end, with
+the wall time of the whole run.
+
+The configurations share the cores that `nproc` reports. On 8 cores or more they run side by
+side, the drawn core's with a quarter of the cores and the stage's with the rest. On fewer they
+run one after another, the stage first, each with every core, so that a 2-core machine gives
+both cores to the stage's configuration. No run asks for more cores than the machine has.
 
 Targets that run outside CI:
 
