@@ -304,9 +304,9 @@ Not met or not shown
   end, 2.6 % against the bench's 2 % check). It stands in ``signoff/pending``. The next-stage
   load there gives 88.6 and 97.2 deg.
 - The settling time constant that the parameter deck takes from a step of the core is
-  5.804 ns at tt, 6.721 ns at ss_cold, 7.003 ns at ss_hot and 5.210 ns at ff_hot
-  (run K), over the plan's 5.5 ns. The residue rows are met with it, and its repair stands in
-  ``signoff/pending``.
+  5.804 ns at tt, 6.721 ns at ss_cold, 7.003 ns at ss_hot and 5.210 ns at ff_hot (run K), over
+  the plan's 5.5 ns at tt and at the slow corners. The residue rows are met with it, and its
+  repair stands in ``signoff/pending``.
 - Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
   simulated as schematics, with no wiring capacitance. VDD comes from an ideal source, and
   there is no power-down mode.
