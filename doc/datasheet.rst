@@ -310,12 +310,9 @@ Not met or not shown
 - Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
   simulated as schematics, with no wiring capacitance. VDD comes from an ideal source, and
   there is no power-down mode.
-- The model's 200-sample mismatch sweep (``make model-sweep``, commit bd8190a on 2026-12-23,
-  not part of CI) gave DNL and INL within their limits in all 200 samples (worst 0.360 and
-  0.385 LSB, mean 0.211 and 0.193 LSB, from the model). It ran before the parameter deck passed
-  its holds at full precision, so its stage offsets carry the rounding described in
-  ``doc/design_notes.rst`` (Held point rounded to six digits); it has not been run again
-  (``doc/model_sweep.rst``).
+- The model's 200-sample mismatch sweep (``make model-sweep`` in the clone of run K, commit
+  bea1c55, not part of CI) gave DNL and INL within their limits in all 200 samples (worst 0.360
+  and 0.375 LSB, mean 0.210 and 0.193 LSB, from the model; ``doc/model_sweep.rst``).
 - Noise is an estimate: ngspice has no periodic noise analysis, so the figure adds ``.noise`` in
   the amplify phase to the sampled kT/C.
 

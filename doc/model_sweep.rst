@@ -8,6 +8,41 @@ the stage's phase generator, code mux and test mux, and the schematic sub-ADC) w
 sample's fixed-seed mismatch, then the model over a ramp of 64 points per code. Every figure
 below comes from the model with those parameters. The sweep is not part of CI.
 
+Run of 2026-12-23 (commit bea1c55)
+----------------------------------
+
+The parameter deck alters its sources in place of resetting the circuit, passes its held
+summing-node voltages at full precision, and the threshold deck bisects within 40 mV of each
+ideal threshold (``doc/design_notes.rst``, Resets and searches of the parameter decks, and Held
+point rounded to six digits). ``make model-sweep`` with ``CORES=6``, at ``nice -n 5`` in the
+clone of run K after that CI run, with nothing else running, ran all 200 samples in 43 minutes.
+Every sample gave a figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Samples with a figure
+     - Within the limit
+     - Worst
+     - Mean
+     - Sigma
+   * - DNL (LSB)
+     - 0.5
+     - 200 of 200
+     - 200
+     - 0.360 (sample 190)
+     - 0.210
+     - 0.056
+   * - INL (LSB)
+     - 1.0
+     - 200 of 200
+     - 200
+     - 0.375 (sample 190)
+     - 0.193
+     - 0.055
+
 Run of 2026-12-23 (commit bd8190a)
 ----------------------------------
 
