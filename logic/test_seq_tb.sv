@@ -176,11 +176,11 @@ module test_seq_tb;
             if (step_due) begin
                 step_due = 1'b0;
                 fail($sformatf("hold %0d starts before F moved", holds + 1));
-            end else if (gap_ok(rises - release_rise)) begin
+            end
+            if (gap_ok(rises - release_rise))
                 $display("code %0d: F moved after %0d and the hold started after %0d PH2 rises",
                          holds - 3, step_rises, rises - release_rise);
-            end
-            if (!gap_ok(rises - release_rise))
+            else
                 fail($sformatf("hold %0d starts %0d PH2 rises after hold %0d ended, expected %0d",
                                holds + 1, rises - release_rise, holds, StepPeriods + Conversions));
         end
