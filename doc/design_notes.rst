@@ -810,14 +810,14 @@ A larger truncation-error factor
 
 Solver settings of the function deck
    An 8-conversion cut of the function deck (run J's deck at tt with 6 steps, extracted core,
-   ngspice run by hand on 2026-12-23, two runs side by side) took 1477 accepted and 311
-   rejected time points, 7950 Newton iterations and 37.8 s, 78 % of it in device evaluation.
-   About 160 of the 185 time points of each period fall within 2 ns of a clock or input edge.
-   Gear integration took 1957 points and 46.9 s and moved the residues by up to 0.6 mV.
-   ``itl4=30`` and ``rshunt=1e12`` left the points within 0.4 % and the residues within 0.001 mV. A 2 ns edge
-   on the input steps saved 2 % of the points, and 0.5 ns bench clock edges 7 %, but the latter
-   moved the residues by up to 0.06 mV, because the phases move with the edges. None of them
-   is used.
+   ngspice run by hand on 2026-12-23, two runs side by side) took 1477 accepted and 311 rejected
+   time points, 7950 Newton iterations and 37.8 s, 78 % of it in device evaluation. About 160 of
+   the 185 time points of each period fall within 2 ns of a clock or input edge. Gear
+   integration took 1957 points and 46.9 s and moved the residues by up to 0.6 mV. ``itl4=30``
+   and ``rshunt=1e12`` left the points within 0.4 % and the residues within 0.001 mV. A 2 ns
+   edge on the input steps saved 2 % of the points, and 0.5 ns bench clock edges 7 %, but the
+   latter moved the residues by up to 0.06 mV, because the phases move with the edges. None of
+   them is used.
 
 Resets and searches of the parameter decks
    The core's parameter deck spent a third of its time re-reading the kit's models, because
