@@ -949,6 +949,11 @@ time is the sum of its bench runs, each counted from its log's creation to its l
        without resets, the narrower threshold searches and the holds at full precision
      - both ``SIGNOFF PASS`` with every planted fault caught; 254 of 254 Tcl tests
      - 31 min 26 s; 181.7 min of bench time
+   * - L
+     - clean-clone CI of commit 177c708, 2026-12-23, empty HOME, run K's design with the logic
+       bench's hold count judged once and documents changed
+     - both ``SIGNOFF PASS`` with every planted fault caught; 254 of 254 Tcl tests
+     - 28 min 23 s; 156.8 min of bench time
 
 Run J's bench time by bench, in minutes (runs in brackets): function 50.0 (4), ``mdac_step``
 23.1 (12), agreement 21.5 (4), test mode 20.9 (1), linearity 16.7 (8), thresholds 12.8 (12),
