@@ -4,12 +4,13 @@
 ven en 0 {vdd}
 
 * staircase from -502 to +502 mV, one step a conversion
-* Each step starts 60 ns into a period with a 0.2 ns edge; conversions 0 to 2 see -502 mV.
+* Each step starts with the PH2 rise, 50 ns into a period, with a 0.2 ns edge, so its time
+* points fall among those of the clock edge. Conversions 0 to 2 see -502 mV.
 .param xstart=-0.502 xstep={1.004/(steps - 1)}
 .csparam steps={steps}
-vedge edge 0 pulse(0 1 60n 0.2n 0.2n 1n 100n)
+vedge edge 0 pulse(0 1 50n 0.2n 0.2n 1n 100n)
 redge edge 0 1k
-bstep level 0 v = floor(time/100n - 0.6) + min(max((time/100n - 0.6 - floor(time/100n - 0.6))/0.002, 0), 1)
+bstep level 0 v = floor(time/100n - 0.5) + min(max((time/100n - 0.5 - floor(time/100n - 0.5))/0.002, 0), 1)
 rlevel level 0 1k
 bvinp vinp_src 0 v = 0.9 + 0.5*(xstart + xstep*max(v(level) - 2, 0))
 bvinn vinn_src 0 v = 0.9 - 0.5*(xstart + xstep*max(v(level) - 2, 0))
