@@ -819,6 +819,22 @@ Solver settings of the function deck
    latter moved the residues by up to 0.06 mV, because the phases move with the edges. None of
    them is used.
 
+Staircase steps with the PH2 rise
+   The staircase of the function and agreement benches stepped 60 ns into each period, an edge
+   of its own that cost about 19 of each period's 188 time points. It now steps with the PH2
+   rise at 50 ns, while the input switches are open and the comparators have decided, so its
+   points fall among those of the clock edge. The whole function deck at tt (ngspice by hand on
+   2026-12-23, extracted core, the two decks side by side) took 22297 accepted time points in
+   place of 24077 and 255.5 s of transient in place of 260.0 s, 1.8 % less. The residues moved
+   by at most 0.061 mV and residue_err_mv went from 0.641 to 0.653 mV.
+
+Speed of this machine
+   The same 8-conversion cut of the function deck at tt, run alone, took 37.5 s at 18:27 and
+   15.3 s at 19:01 on 2026-12-23, and eight copies side by side took 48.5 s and 18.3 s each at
+   those times. The machine's speed thus changed by 2.4 times within the hour, far more than
+   the slowdown of eight runs side by side (1.2 to 1.3 times). The bench time that a CI run
+   prints follows it, so sums of different runs compare only with that in mind.
+
 Resets and searches of the parameter decks
    The core's parameter deck spent a third of its time re-reading the kit's models, because
    each of its fourteen ``alterparam`` and ``reset`` pairs took 1.0 to 1.9 s. Every operating
