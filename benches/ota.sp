@@ -7,80 +7,43 @@
 * supplies, references through 20 ohm, VCM ladder and bias
 .include $ROOT/benches/core_pins.inc
 
-* Drive inverter with the fingers of a kit inv_4 and the junction areas of the kit's layout.
-* Each device is one finger with m=4 and mult=4, so it keeps the finger's model and the spread
-* of four fingers' mismatch but is evaluated once. A single 2.6 um device with nf=4 is not the
-* same device, because the kit scales the corner shift of the threshold by the device's width,
-* there the whole 2.6 um.
-.subckt drive_inv in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.08775 as=0.128375 pd=0.92 ps=1.37 m=4 mult=4
-xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.135 as=0.1975 pd=1.27 ps=1.895 m=4 mult=4
-.ends drive_inv
+* clock and code drivers, each a source through 50 ohm and two inverters
+.include $ROOT/benches/drivers.inc
 
 * Drive the clocks through 50 ohm, holding amplify 2 us. At DC they hold the amplify
 * phase of the third hold, with code 0 and its input.
 vph1 ph1_src 0 dc 0 pwl(0 {vdd} 47n {vdd} 47.2n 0 2100n 0 2100.2n {vdd} 2147n {vdd} 2147.2n 0 4200n 0 4200.2n {vdd} 4247n {vdd} 4247.2n 0 6300n 0 6300.2n {vdd} 6347n {vdd} 6347.2n 0)
-xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1b ph1_in ph1b vdd 0 drive_inv
-xiph1 ph1b ph1 vdd 0 drive_inv
+xdph1 ph1_src ph1 ph1b vdd 0 drive
 vph1e ph1e_src 0 dc 0 pwl(0 {vdd} 46n {vdd} 46.2n 0 2100n 0 2100.2n {vdd} 2146n {vdd} 2146.2n 0 4200n 0 4200.2n {vdd} 4246n {vdd} 4246.2n 0 6300n 0 6300.2n {vdd} 6346n {vdd} 6346.2n 0)
-xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph1eb ph1e_in ph1eb vdd 0 drive_inv
-xiph1e ph1eb ph1e vdd 0 drive_inv
+xdph1e ph1e_src ph1e ph1eb vdd 0 drive
 vph2 ph2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
-xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiph2b ph2_in ph2b vdd 0 drive_inv
-xiph2 ph2b ph2 vdd 0 drive_inv
+xdph2 ph2_src ph2 ph2b vdd 0 drive
 
 * set the thermometer code, high only in amplify
 vup1 up1_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
-xrup1 up1_src up1_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb1 up1_in upb1 vdd 0 drive_inv
-xiup1 upb1 up1 vdd 0 drive_inv
+xdup1 up1_src up1 upb1 vdd 0 drive
 vdn1 dn1_src 0 dc 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
-xrdn1 dn1_src dn1_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb1 dn1_in dnb1 vdd 0 drive_inv
-xidn1 dnb1 dn1 vdd 0 drive_inv
+xddn1 dn1_src dn1 dnb1 vdd 0 drive
 vup2 up2_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
-xrup2 up2_src up2_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb2 up2_in upb2 vdd 0 drive_inv
-xiup2 upb2 up2 vdd 0 drive_inv
+xdup2 up2_src up2 upb2 vdd 0 drive
 vdn2 dn2_src 0 dc 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
-xrdn2 dn2_src dn2_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb2 dn2_in dnb2 vdd 0 drive_inv
-xidn2 dnb2 dn2 vdd 0 drive_inv
+xddn2 dn2_src dn2 dnb2 vdd 0 drive
 vup3 up3_src 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
-xrup3 up3_src up3_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb3 up3_in upb3 vdd 0 drive_inv
-xiup3 upb3 up3 vdd 0 drive_inv
+xdup3 up3_src up3 upb3 vdd 0 drive
 vdn3 dn3_src 0 dc 0 pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0)
-xrdn3 dn3_src dn3_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb3 dn3_in dnb3 vdd 0 drive_inv
-xidn3 dnb3 dn3 vdd 0 drive_inv
+xddn3 dn3_src dn3 dnb3 vdd 0 drive
 vup4 up4_src 0 dc 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
-xrup4 up4_src up4_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb4 up4_in upb4 vdd 0 drive_inv
-xiup4 upb4 up4 vdd 0 drive_inv
+xdup4 up4_src up4 upb4 vdd 0 drive
 vdn4 dn4_src 0 dc {vdd} pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
-xrdn4 dn4_src dn4_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb4 dn4_in dnb4 vdd 0 drive_inv
-xidn4 dnb4 dn4 vdd 0 drive_inv
+xddn4 dn4_src dn4 dnb4 vdd 0 drive
 vup5 up5_src 0 dc 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
-xrup5 up5_src up5_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb5 up5_in upb5 vdd 0 drive_inv
-xiup5 upb5 up5 vdd 0 drive_inv
+xdup5 up5_src up5 upb5 vdd 0 drive
 vdn5 dn5_src 0 dc {vdd} pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
-xrdn5 dn5_src dn5_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb5 dn5_in dnb5 vdd 0 drive_inv
-xidn5 dnb5 dn5 vdd 0 drive_inv
+xddn5 dn5_src dn5 dnb5 vdd 0 drive
 vup6 up6_src 0 dc 0 pwl(0 0 50n 0 50.2n {vdd} 2050n {vdd} 2050.2n 0)
-xrup6 up6_src up6_in sky130_fd_pr__res_generic_po w=2 l=2
-xiupb6 up6_in upb6 vdd 0 drive_inv
-xiup6 upb6 up6 vdd 0 drive_inv
+xdup6 up6_src up6 upb6 vdd 0 drive
 vdn6 dn6_src 0 dc {vdd} pwl(0 0 2150n 0 2150.2n {vdd} 4150n {vdd} 4150.2n 0 4250n 0 4250.2n {vdd} 6250n {vdd} 6250.2n 0 6350n 0 6350.2n {vdd} 8350n {vdd} 8350.2n 0)
-xrdn6 dn6_src dn6_in sky130_fd_pr__res_generic_po w=2 l=2
-xidnb6 dn6_in dnb6 vdd 0 drive_inv
-xidn6 dnb6 dn6 vdd 0 drive_inv
+xddn6 dn6_src dn6 dnb6 vdd 0 drive
 
 * step the inputs through 100 ohm, 60 ns into amplify
 vinp vinp_src 0 dc 0.90625 pwl(0 1.1575 60n 1.1575 60.2n 0.6425 2160n 0.6425 2160.2n 0.90625 4260n 0.90625 4260.2n 0.89375)
