@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic layout stage tcltest signoff bench-times crossings model-sweep logic-bench flow layout-png schematic-png plots test clean
+.PHONY: all netlists logic layout stage tcltest signoff bench-times crossings model-sweep logic-bench flow layout-png schematic-png plots diagrams test clean
 
 all: netlists logic layout
 
@@ -51,17 +51,26 @@ layout-png: build/layout/mdac_core.gds
 schematic-png: netlists
 	tclsh scripts/schematic_png.tcl
 
-# datasheet plots from the runs of `signoff run signoff/armstage.toml` left in build/signoff
-RUN := build/signoff/armstage/spec
-RUN_NAME ?= run D of the datasheet
+# Datasheet plots from the bench folders of one `signoff run signoff/armstage.toml`, named
+# by RUN_NAME in their titles. The residue error overlays the function bench's corners.
+RUN ?= build/signoff/armstage/spec
+RUN_NAME ?= the run in $(RUN)
 LINEARITY_SAMPLE ?= tt_sample_1
-plots: schematic-png
+FUNCTION_CORNERS := tt ss_cold ss_hot ff_hot
+plots: diagrams
 	tclsh scripts/plot_residue.tcl -source "extracted MDAC core, function bench at tt, $(RUN_NAME)" \
 		$(RUN)/function/tt/conversions.txt doc/img/residue.png
+	tclsh scripts/plot_residue_error.tcl -source "extracted MDAC core, function bench, $(RUN_NAME)" \
+		$(foreach corner,$(FUNCTION_CORNERS),$(corner) $(RUN)/function/$(corner)/conversions.txt) \
+		doc/img/residue_error.png
 	tclsh scripts/plot_linearity.tcl -source "model, linearity bench at $(LINEARITY_SAMPLE), $(RUN_NAME)" \
 		$(RUN)/linearity/$(LINEARITY_SAMPLE)/linearity.txt doc/img/linearity.png
 	tclsh scripts/plot_spectrum.tcl -source "model with noise, spectrum bench at tt, $(RUN_NAME)" \
 		$(RUN)/spectrum/tt/spectrum.txt doc/img/spectrum.png
+
+# block and clock diagrams of the datasheet
+diagrams:
+	tclsh scripts/plot_diagrams.tcl doc/img/blocks.png doc/img/clocks.png
 
 logic: build/netlist/test_seq.spice
 

@@ -48,6 +48,81 @@ proc plot::residue_points {path first_judged} {
     return [list $points $vref_mv]
 }
 
+# Residue error points {x_mv error_mv k} of the judged conversions, the error being the
+# residue less 4x - k Vref for the code k that the stage put out, as the function bench
+# judges it
+proc plot::residue_errors {path first_judged} {
+    set records [stage::read_records $path $stage::record_fields]
+    set points {}
+    foreach record [lrange $records $first_judged end] {
+        dict with record {}
+        set k [expr {[stage::output_code $d2 $d1 $d0 $vdd] - 3}]
+        set error_mv [expr {$res_mv - [stage::ideal_residue $x_mv $k $vref_mv]}]
+        lappend points [list $x_mv $error_mv $k]
+    }
+    if {[llength $points] == 0} {
+        error "$path holds no judged conversion"
+    }
+    return $points
+}
+
+# Point {x y ...} of the largest |y|, the first of equals
+proc plot::worst_point {points} {
+    set worst {}
+    foreach point $points {
+        if {$worst eq "" || abs([lindex $point 1]) > abs([lindex $worst 1])} {
+            set worst $point
+        }
+    }
+    if {$worst eq ""} {
+        error "no point to choose from"
+    }
+    return $worst
+}
+
+# Rows {x y} with an empty row wherever the code changes, so that gnuplot draws each code's
+# points as a line of its own
+proc plot::split_by_code {points} {
+    set rows {}
+    set previous {}
+    foreach point $points {
+        lassign $point x y code
+        if {$previous ne "" && $code != $previous} {
+            lappend rows {}
+        }
+        lappend rows [list $x $y]
+        set previous $code
+    }
+    return $rows
+}
+
+# SNDR in dB of a spectrum given as dBFS levels of the bins above DC. The strongest bin is
+# the signal and every other bin noise and distortion, as the spectrum bench counts them.
+proc plot::sndr_from_levels {levels} {
+    if {[llength $levels] < 2} {
+        error "a spectrum needs at least two bins"
+    }
+    set signal [lindex $levels 0]
+    foreach level $levels {
+        if {$level > $signal} {
+            set signal $level
+        }
+    }
+    set rest 0.0
+    set skipped 0
+    foreach level $levels {
+        if {$level == $signal && !$skipped} {
+            set skipped 1
+            continue
+        }
+        set rest [expr {$rest + 10.0 ** (($level - $signal) / 10.0)}]
+    }
+    if {$rest <= 0.0} {
+        error "the spectrum holds no noise or distortion"
+    }
+    return [expr {-10.0 * log10($rest)}]
+}
+
 # Ideal residue segments {x1 y1 x2 y2}, one for each code k = -3 to 3, the outer two
 # reaching full scale
 proc plot::ideal_segments {vref_mv} {
@@ -77,12 +152,13 @@ proc plot::write_rows {path rows} {
 }
 
 # Run gnuplot on a script, with the terminal and output set for a small PNG
-proc plot::gnuplot {script png} {
+proc plot::gnuplot {script png {size 800,500}} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not installed (Debian package gnuplot-nox)"
     }
-    set header "set terminal pngcairo size 800,500 font 'DejaVu Sans,10'\nset output '$png'\nset grid\n"
-    exec gnuplot << "$header$script\nunset output\n"
+    set header "set terminal pngcairo size $size font 'DejaVu Sans,10'\nset output '$png'\nset grid\n"
+    # Pass gnuplot's warnings through, because only its exit status tells a failure.
+    exec gnuplot << "$header$script\nunset output\n" 2>@ stderr
     if {![file exists $png] || [file size $png] == 0} {
         error "gnuplot wrote no $png"
     }

@@ -21,6 +21,16 @@ plot::main plot_spectrum {
     } else {
         set xlabel "FFT bin"
     }
+    # take the SNDR over the bins above DC
+    set levels {}
+    foreach row $rows {
+        if {[lindex $row 0] > 0} {
+            lappend levels [lindex $row 1]
+        }
+    }
+    set sndr [format %.2f [plot::sndr_from_levels $levels]]
+    puts "plot_spectrum: SNDR $sndr dB over [llength $levels] bins"
+
     set work [file rootname $png].data
     file mkdir $work
     plot::write_rows $work/spectrum.txt $rows
@@ -28,6 +38,7 @@ plot::main plot_spectrum {
     # draw dBFS against frequency
     plot::gnuplot [subst {
         set title "[plot::title {Output spectrum} $source $spectrum]" noenhanced
+        set label 1 "SNDR $sndr dB" at graph 0.97, graph 0.93 right front font ',12'
         set xlabel "$xlabel"
         set ylabel "Power (dBFS)"
         set yrange \[*:5\]
