@@ -39,6 +39,8 @@ xdut vdd 0 vinp vinn refp refn resp resn testp testn ph1 ph1e ph2
 .control
 op
 let vbp_op = v(xdut.vbp)
+let vcmi_dc_mv = 1000*v(xdut.vcmi)
+echo "vcmi_dc_mv = $&vcmi_dc_mv"
 alterparam cmfb_start = $&vbp_op
 reset
 let tstop = (steps + 2) * 100e-9
@@ -57,7 +59,9 @@ echo "bias check: VCMI $&vcmi_start V, output CM $&cm_start V at the first resid
 let vin = v(vinp) - v(vinn)
 let vres = v(resp) - v(resn)
 let vref = v(refp) - v(refn)
+let vout_cm = (v(resp) + v(resn))/2
 echo "# n x_mv res_mv vref_mv d2 d1 d0 vdd vcmi cm" > conversions.txt
+echo "# n vcmi_mv cm_mv, VCMI at the fall of PH1E and output CM at 96 ns" > common_mode.txt
 let n = 0
 while n < steps + 2
   let tsample = n*100e-9 + 46e-9
@@ -68,10 +72,15 @@ while n < steps + 2
   meas tran bit2 find v(d2) at=$&tresidue
   meas tran bit1 find v(d1) at=$&tresidue
   meas tran bit0 find v(d0) at=$&tresidue
+  meas tran vcmi_sample find v(xdut.vcmi) at=$&tsample
+  meas tran cm_residue find vout_cm at=$&tresidue
   let x_mv = 1000*xs
   let res_mv = 1000*rs
   let vref_mv = 1000*vs
+  let vcmi_mv = 1000*vcmi_sample
+  let cm_mv = 1000*cm_residue
   echo "$&n $&x_mv $&res_mv $&vref_mv $&bit2 $&bit1 $&bit0 $&vdd_v $&vcmi_start $&cm_start" >> conversions.txt
+  echo "$&n $&vcmi_mv $&cm_mv" >> common_mode.txt
   let n = n + 1
 end
 .endc

@@ -35,11 +35,11 @@ T {Operating point at tt, 1.8 V, 27 C, EN=1 and TRIM=01, from the closing operat
 T {run of 2026-12-22 by scripts/leaf_op.tcl. The core carries 2.02 uA in M2 and 2.03 uA in M1, with PB at 0.946 V, NA at 0.686 V} -1960 1012 0 0 0.27 0.27 {}
 T {and 68 mV across R1. Start-up is off, with STB at 9 mV and 1.4 uA through M6. The VBN diode M23 carries 5.08 uA (M19 adds} -1960 1044 0 0 0.27 0.27 {}
 T {1.02 uA, M21 is off) and VBN is 0.671 V. The VBP replica carries 4.62 uA (TR 0.159 V, PY 1.477 V, VBP 0.610 V), the VCP branch} -1960 1076 0 0 0.27 0.27 {}
-T {5.14 uA (R3 drops 0.31 V, VCP 0.782 V) and the VCMI branch 5.08 uA (R4 drops 0.157 V, VCMI 0.737 V).} -1960 1108 0 0 0.27 0.27 {}
+T {5.14 uA (R3 drops 0.31 V, VCP 0.782 V) and the replica branch 5.08 uA (R4 drops 0.157 V, REPLICA 0.737 V).} -1960 1108 0 0 0.27 0.27 {}
 C {ipin.sym} -1960 -100 0 0 {name=p26 lab=EN}
 C {ipin.sym} -1960 -20 0 0 {name=p27 lab=TRIM1}
 C {ipin.sym} -1960 -60 0 0 {name=p28 lab=TRIM0}
-C {opin.sym} 1080 -100 0 0 {name=p15 lab=VCMI}
+C {opin.sym} 2880 -150 0 0 {name=p15 lab=VCMI}
 C {opin.sym} 100 0 0 0 {name=p7 lab=VBN}
 C {opin.sym} 1340 -40 0 0 {name=p18 lab=VCP}
 C {opin.sym} 1600 -40 0 0 {name=p23 lab=VBP}
@@ -196,3 +196,48 @@ C {lab_pin.sym} 1960 30 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {capa.sym} 2100 0 0 0 {name=Cw3 m=1 value=5f}
 C {lab_pin.sym} 2100 -30 0 0 {name=l33 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2100 30 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {VCMI buffer} 2300 -600 0 0 0.5 0.5 {}
+T {The summing nodes take VCMI every PH1E and return from amplify a few tens of mV off it, so a source of} 2300 -540 0 0 0.22 0.22 {}
+T {43 kohm (R4 and the replica's 1/gm) is pumped by their switched-capacitor current. The follower gives} 2300 -512 0 0 0.22 0.22 {}
+T {the replica's voltage at about 1/gm of M37, 5 kohm, and C1 holds it through each PH1E rise.} 2300 -484 0 0 0.22 0.22 {}
+T {M36, M37: wide low-Vt pair in weak inversion for gm, at a lower density than M30 so TAIL keeps 0.2 V} 2300 460 0 0 0.22 0.22 {}
+T {M38, M39: low-Vt load, so MIRROR stays above 0.85 V at 1.7 V and 0 C} 2300 488 0 0 0.22 0.22 {}
+T {M40: four copies of the VBN diode, so the buffer current follows TRIM as the OTA tail does} 2300 516 0 0 0.22 0.22 {}
+T {C1: 1 pF keeps the loop at 85 deg with the top-plate switches open, and holds the PH1E kick} 2300 544 0 0 0.22 0.22 {}
+T {Operating point at tt, 1.8 V, 27 C, TRIM=01: M40 18.9 uA, REPLICA 0.737 V, VCMI 0.742 V, TAIL 0.203 V, MIRROR 1.058 V.} 2300 600 0 0 0.22 0.22 {}
+T {9.4 uA} 2440 -60 0 0 0.22 0.22 {}
+T {9.4 uA} 2640 -60 0 0 0.22 0.22 {}
+T {18.9 uA} 2540 150 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2400 -320 0 0 {name=M38 L=1 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2600 -320 0 0 {name=M39 L=1 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2400 60 0 0 {name=M36 L=0.5 W=20 nf=4 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2600 60 0 0 {name=M37 L=0.5 W=20 nf=4 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2500 240 0 0 {name=M40 L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X body=VSS mult=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {capa.sym} 2240 0 0 0 {name=Cw4 m=1 value=5f}
+C {lab_pin.sym} 2240 -30 0 0 {name=l41 sig_type=std_logic lab=REPLICA}
+C {lab_pin.sym} 2240 30 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -350 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 -350 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 2420 -290 2420 30 {}
+N 2380 -320 2380 -240 {}
+N 2380 -240 2580 -240 {}
+N 2580 -240 2580 -320 {}
+N 2420 -240 2380 -240 {}
+C {lab_pin.sym} 2420 -200 0 1 {name=l45 sig_type=std_logic lab=MIRROR}
+N 2620 -290 2620 30 {}
+N 2580 60 2580 -100 {}
+N 2580 -100 2620 -100 {}
+N 2620 -150 2800 -150 {}
+N 2800 -150 2800 -30 {}
+N 2800 -150 2880 -150 {}
+C {lab_pin.sym} 2380 60 0 0 {name=l46 sig_type=std_logic lab=REPLICA}
+N 2420 90 2420 150 {}
+N 2420 150 2620 150 {}
+N 2620 150 2620 90 {}
+N 2520 150 2520 210 {}
+C {lab_pin.sym} 2620 150 0 1 {name=l47 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 2480 240 0 0 {name=l48 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2520 270 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2800 30 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 -100 2 0 {name=l40 sig_type=std_logic lab=REPLICA}
