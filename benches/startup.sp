@@ -29,8 +29,10 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.135 as=0.1975 pd=1
 * clock the CMFB through 50 ohm, from each supply
 vph1 ph1_src 0 pulse({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
 vph2 ph2_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
+vph1e ph1e_src 0 pulse({vdd} 0 46n 0.2n 0.2n 53.6n 100n)
 xrph1 ph1_src ph1_in sky130_fd_pr__res_generic_po w=2 l=2
 xrph2 ph2_src ph2_in sky130_fd_pr__res_generic_po w=2 l=2
+xrph1e ph1e_src ph1e_in sky130_fd_pr__res_generic_po w=2 l=2
 xi1 ph1_in ph1b vdd 0 drive_inv
 xi2 ph1b ph1 vdd 0 drive_inv
 xi3 ph2_in ph2b vdd 0 drive_inv
@@ -39,10 +41,22 @@ xi5 ph1_in ph1br vddr 0 drive_inv
 xi6 ph1br ph1r vddr 0 drive_inv
 xi7 ph2_in ph2br vddr 0 drive_inv
 xi8 ph2br ph2r vddr 0 drive_inv
+xi9 ph1e_in ph1eb vdd 0 drive_inv
+xi10 ph1eb ph1e vdd 0 drive_inv
+xi11 ph1e_in ph1ebr vddr 0 drive_inv
+xi12 ph1ebr ph1er vddr 0 drive_inv
+
+* Each copy's OTA inputs are summing nodes of the array's size (1.28 pF of half-units and
+* about 0.3 pF of wiring and gate a side), which the top-plate switches put on VCMI in every
+* PH1E as in the stage.
 
 * start one copy by EN
 xbias_en en low high vcmi_en vbn_en vcp_en vbp_en vdd 0 bias
-xota_en vcmi_en vcmi_en outp_en outn_en cmfb_en vbn_en vcp_en vbp_en vdd 0 ota
+xtopp_en vcmi_en sp_en ph1e 0 sw_top
+xtopn_en vcmi_en sn_en ph1e 0 sw_top
+xcsp_en sp_en 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xcsn_en sn_en 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xota_en sp_en sn_en outp_en outn_en cmfb_en vbn_en vcp_en vbp_en vdd 0 ota
 xcm_en outp_en outn_en vcm vbp_en cmfb_en ph1 ph1b ph2 ph2b vdd 0 cmfb
 xrst_en outp_en outn_en ph1 ph1b vdd 0 sw_reset
 xclp_en outp_en 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
@@ -50,7 +64,11 @@ xcln_en outn_en 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 
 * start one copy by the supply ramp
 xbias_ramp highr low high vcmi_ramp vbn_ramp vcp_ramp vbp_ramp vddr 0 bias
-xota_ramp vcmi_ramp vcmi_ramp outp_ramp outn_ramp cmfb_ramp vbn_ramp vcp_ramp vbp_ramp vddr 0 ota
+xtopp_ramp vcmi_ramp sp_ramp ph1er 0 sw_top
+xtopn_ramp vcmi_ramp sn_ramp ph1er 0 sw_top
+xcsp_ramp sp_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xcsn_ramp sn_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xota_ramp sp_ramp sn_ramp outp_ramp outn_ramp cmfb_ramp vbn_ramp vcp_ramp vbp_ramp vddr 0 ota
 xcm_ramp outp_ramp outn_ramp vcm vbp_ramp cmfb_ramp ph1r ph1br ph2r ph2br vddr 0 cmfb
 xrst_ramp outp_ramp outn_ramp ph1r ph1br vddr 0 sw_reset
 xclp_ramp outp_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
@@ -58,11 +76,26 @@ xcln_ramp outn_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 
 * run a reference copy from the operating point
 xbias_ref high low high vcmi_ref vbn_ref vcp_ref vbp_ref vdd 0 bias
-xota_ref vcmi_ref vcmi_ref outp_ref outn_ref cmfb_ref vbn_ref vcp_ref vbp_ref vdd 0 ota
+xtopp_ref vcmi_ref sp_ref ph1e 0 sw_top
+xtopn_ref vcmi_ref sn_ref ph1e 0 sw_top
+xcsp_ref sp_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xcsn_ref sn_ref 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xota_ref sp_ref sn_ref outp_ref outn_ref cmfb_ref vbn_ref vcp_ref vbp_ref vdd 0 ota
 xcm_ref outp_ref outn_ref vcm vbp_ref cmfb_ref ph1 ph1b ph2 ph2b vdd 0 cmfb
 xrst_ref outp_ref outn_ref ph1 ph1b vdd 0 sw_reset
 xclp_ref outp_ref 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 xcln_ref outn_ref 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
+
+* hold a copy's top-plate switches open for the buffer's loop
+xbias_open high low high vcmi_open vbn_open vcp_open vbp_open vdd 0 bias
+xtopp_open vcmi_open sp_open low 0 sw_top
+xtopn_open vcmi_open sn_open low 0 sw_top
+xcsp_open sp_open 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xcsn_open sn_open 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+
+* drive the replica nodes in the AC run alone
+iclosed 0 xbias_ref.replica dc 0 ac 1
+iopen 0 xbias_open.replica dc 0 ac 1
 
 * Each copy is sampled once a clock period, 45 ns into sampling, so switching
 * glitches are not taken for start-up. A stage whose bias never starts would read
@@ -71,6 +104,7 @@ xcln_ref outn_ref 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1
 .control
 set num_threads=1
 save @m.xota_en.xm0.msky130_fd_pr__nfet_01v8[id] @m.xota_ramp.xm0.msky130_fd_pr__nfet_01v8[id] @m.xota_ref.xm0.msky130_fd_pr__nfet_01v8[id]
+save vcmi_ref vcmi_open xbias_ref.replica xbias_open.replica
 tran 1n 4u 0 5n
 linearize
 let ien = @m.xota_en.xm0.msky130_fd_pr__nfet_01v8[id]
@@ -112,5 +146,28 @@ else
     echo "t_start_us = $&t_start_us"
   end
 end
+
+* The follower's whole output is its feedback, so its loop gain is H/(1 - H) from the
+* closed-loop gain H between the replica node and VCMI. The reference copy's switches are
+* closed at the operating point, the other copy's open.
+op
+ac dec 20 1k 10g
+let hclosed = v(vcmi_ref)/v(xbias_ref.replica)
+let hopen = v(vcmi_open)/v(xbias_open.replica)
+let tclosed = hclosed/(1 - hclosed)
+let topen = hopen/(1 - hopen)
+let tclosed_db = db(tclosed)
+let topen_db = db(topen)
+let tclosed_deg = 180/pi*cph(tclosed)
+let topen_deg = 180/pi*cph(topen)
+meas ac fc_closed when tclosed_db=0
+meas ac phase_closed find tclosed_deg when tclosed_db=0
+meas ac fc_open when topen_db=0
+meas ac phase_open find topen_deg when topen_db=0
+let pm_closed = 180 + phase_closed
+let pm_open = 180 + phase_open
+let pm_vcmi_deg = min(pm_closed, pm_open)
+echo "VCMI buffer: crossover $&fc_closed Hz and $&pm_closed deg with the switches closed, $&fc_open Hz and $&pm_open deg open"
+echo "pm_vcmi_deg = $&pm_vcmi_deg"
 .endc
 .end

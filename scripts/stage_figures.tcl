@@ -3,6 +3,7 @@
 namespace eval stage {
     variable thresholds_eighths {-5 -3 -1 1 3 5}
     variable record_fields {n x_mv res_mv vref_mv d2 d1 d0 vdd vcmi cm}
+    variable common_mode_fields {n vcmi_mv cm_mv}
 }
 
 # Read whitespace-separated numeric records, skipping comment lines
@@ -117,6 +118,45 @@ proc stage::function_figures {records first_judged {window_mv 20.0}} {
     }
     return [dict create residue_err_mv $worst_error wrong_decisions $wrong \
         span_mv [expr {$x_max - $x_min}] conversions $judged]
+}
+
+# VCMI at the sampling instants over every conversion, and the output CM error at the
+# residues from conversion first_judged on
+proc stage::common_mode_figures {records first_judged {cm_target_mv 900.0}} {
+    set vcmi_max {}
+    set cm_error 0.0
+    set judged 0
+    foreach record $records {
+        dict with record {}
+        if {$vcmi_max eq "" || $vcmi_mv > $vcmi_max} {
+            set vcmi_max $vcmi_mv
+        }
+        if {$n < $first_judged} {
+            continue
+        }
+        incr judged
+        set error_mv [expr {abs($cm_mv - $cm_target_mv)}]
+        if {$error_mv > $cm_error} {
+            set cm_error $error_mv
+        }
+    }
+    if {$judged == 0} {
+        error "no common-mode record from conversion $first_judged on"
+    }
+    return [dict create vcmi_mv $vcmi_max cm_err_mv $cm_error]
+}
+
+# Two record lists must hold the same conversions in the same order
+proc stage::check_same_conversions {records others} {
+    if {[llength $records] != [llength $others]} {
+        error "[llength $records] conversion records against [llength $others] common-mode records"
+    }
+    foreach record $records other $others {
+        if {[dict get $record n] != [dict get $other n]} {
+            error "conversion [dict get $record n] against common-mode record [dict get $other n]"
+        }
+    }
+    return ok
 }
 
 # Bias at the start of a run, against stated bounds

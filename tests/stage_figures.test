@@ -148,6 +148,62 @@ test bias-check {a summing-node bias off its range fails, a good one passes} -bo
     list [stage::check_bias $good] [catch {stage::check_bias $bad}]
 } -result {ok 1}
 
+# Common-mode records {n vcmi_mv cm_mv}, from a list of value pairs
+proc common_mode {pairs} {
+    set records {}
+    set n 0
+    foreach {vcmi cm} $pairs {
+        lappend records [dict create n $n vcmi_mv $vcmi cm_mv $cm]
+        incr n
+    }
+    return $records
+}
+
+test common-mode-known {VCMI is the largest sample and the CM error counts from the third residue} -body {
+    set figures [stage::common_mode_figures [common_mode {740.0 850.0 752.5 880.0 745.0 904.0 741.0 897.0}] 2]
+    list [format %.2f [dict get $figures vcmi_mv]] [format %.2f [dict get $figures cm_err_mv]]
+} -result {752.50 4.00}
+
+test common-mode-worst-either-order {the largest VCMI and CM error win in either order and sign} -body {
+    set first [stage::common_mode_figures [common_mode {0 900 0 900 760.0 893.0 755.0 908.0}] 2]
+    set second [stage::common_mode_figures [common_mode {0 900 0 900 755.0 908.0 760.0 893.0}] 2]
+    set third [stage::common_mode_figures [common_mode {0 900 0 900 760.0 907.0 755.0 892.0}] 2]
+    lmap figures [list $first $second $third] {
+        format "%.1f %.1f" [dict get $figures vcmi_mv] [dict get $figures cm_err_mv]
+    }
+} -result {{760.0 8.0} {760.0 8.0} {760.0 8.0}}
+
+test common-mode-in-millivolts {a CM given in volts misses by about 899 mV} -body {
+    set figures [stage::common_mode_figures [common_mode {0 0 0 0 750.0 0.9}] 2]
+    format %.1f [dict get $figures cm_err_mv]
+} -result {899.1}
+
+test common-mode-none-judged {a run with no residue to judge fails} -body {
+    stage::common_mode_figures [common_mode {750.0 900.0 751.0 900.0}] 2
+} -returnCodes error -match glob -result {no common-mode record*}
+
+test common-mode-read {a common-mode file reads back its values} -body {
+    set records [stage::read_records [file join $cases common_mode.txt] $stage::common_mode_fields]
+    set figures [stage::common_mode_figures $records 2]
+    list [llength $records] [format %.1f [dict get $figures vcmi_mv]] [format %.1f [dict get $figures cm_err_mv]]
+} -result {3 745.0 4.0}
+
+test common-mode-garbled {a common-mode field that is no number fails} -body {
+    stage::read_records [file join $cases common_mode_garbled.txt] $stage::common_mode_fields
+} -returnCodes error -match glob -result {*cm_mv is not a number*}
+
+test common-mode-short {a common-mode file with a conversion missing fails against the records} -body {
+    set records [stage::read_records [file join $cases three.txt] $stage::record_fields]
+    set common [stage::read_records [file join $cases common_mode_short.txt] $stage::common_mode_fields]
+    stage::check_same_conversions $records $common
+} -returnCodes error -result {3 conversion records against 2 common-mode records}
+
+test common-mode-same {records of the same conversions pass} -body {
+    set records [stage::read_records [file join $cases three.txt] $stage::record_fields]
+    set common [stage::read_records [file join $cases common_mode.txt] $stage::common_mode_fields]
+    stage::check_same_conversions $records $common
+} -result ok
+
 # Run a post script in a child tclsh and return its status and first error line
 proc run_post {script folder} {
     set path [file join [file dirname [file normalize [info script]]] .. scripts $script]
@@ -178,9 +234,28 @@ test post-known-record {a post script prints the figures of a good record} -body
         puts $channel [join [dict values $record]]
     }
     close $channel
+    set channel [open [file join $folder common_mode.txt] w]
+    puts $channel "# n vcmi_mv cm_mv"
+    foreach record [staircase] {
+        puts $channel "[dict get $record n] 748.0 [expr {[dict get $record n] == 1 ? 870.0 : 903.5}]"
+    }
+    close $channel
     set path [file join [file dirname [file normalize [info script]]] .. scripts function_post.tcl]
     set output [exec env SIGNOFF_DIR=$folder [info nameofexecutable] $path]
-    regexp -inline {residue_err_mv = \S+} $output
-} -result {{residue_err_mv = 0}}
+    list {*}[regexp -inline {residue_err_mv = \S+} $output] \
+        {*}[regexp -inline {vcmi_mv = \S+} $output] {*}[regexp -inline {cm_err_mv = \S+} $output]
+} -result {{residue_err_mv = 0} {vcmi_mv = 748} {cm_err_mv = 3.5}}
+
+test post-no-common-mode {a post script whose common-mode record is missing fails} -body {
+    set folder [makeDirectory no_common_run]
+    set channel [open [file join $folder conversions.txt] w]
+    puts $channel "# n x_mv res_mv vref_mv d2 d1 d0 vdd vcmi cm"
+    foreach record [staircase] {
+        puts $channel [join [dict values $record]]
+    }
+    close $channel
+    lassign [run_post function_post.tcl $folder] status message
+    list $status [string match "function: no record file*common_mode.txt" $message]
+} -result {1 1}
 
 cleanupTests
