@@ -7,7 +7,204 @@ a flip-around MDAC, resolves 2.5 bits with six StrongARM comparators and passes 
 amplified by four to the next stage. The amplifier is a gain-boosted telescopic cascode OTA with
 a switched-capacitor CMFB. The top plates of the sampling array are reset to VCMI, which a
 replica of the OTA input device and its tail makes, so the summing node follows the input pair's
-Vgs over process and temperature and the telescopic OTA keeps its headroom at 1.7 V and 0 C.
+Vgs over process and temperature and the telescopic OTA keeps its headroom at 1.7 V and 0 C. A
+follower of about 5 kohm with 1 pF drives VCMI from the replica, so the summing nodes, which
+return from amplify a few tens of millivolts off VCMI, can't pump it.
+
+.. figure:: img/blocks.png
+
+   Blocks of the stage. The MDAC core is drawn in Magic and simulated from its extracted
+   layout, every other block from its schematic. Made by ``make diagrams``
+   (``scripts/plot_diagrams.tcl``).
+
+.. figure:: img/clocks.png
+
+   Bench clocks of one conversion and the next. The comparators decide and the top plates
+   sample on the fall of PH1E, and the residue is judged at 96 ns. Made by ``make diagrams``.
+
+Key figures
+-----------
+
+Each figure is the worst over the corners that its row is judged at. The Run column names the
+run that made it, as listed in ``doc/design_notes.rst`` (Runs of the whole stage, and VCMI
+buffer for the runs named after a bench). "Stage" is the whole stage on transistors with the
+extracted MDAC core and every other block as its schematic, "core" the extracted core in its
+own bench, and "model" the stage model with parameters that its decks measured in the same run.
+tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and 85 C, with
+resistors and capacitors at their high corner for ss and low for ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+     - From
+     - Run
+   * - residue error against 4 x - k Vref, 128-step full-scale ramp (mV)
+     - 1.5 at tt
+     - 0.641
+     - tt
+     - stage
+     - K
+   * - residue error at every corner (mV)
+     - 2.0
+     - 1.469
+     - ss_hot
+     - stage
+     - K
+   * - wrong sub-ADC decisions more than 20 mV from a threshold
+     - 0
+     - 0
+     - every corner
+     - stage
+     - K
+   * - judged span (mV) and conversions
+     - 1000, 128
+     - 1004, 128
+     - every corner
+     - stage
+     - K
+   * - VCMI at the sampling instant, worst conversion (mV)
+     - 800
+     - 756.3 (755.8 at DC)
+     - ss_hot
+     - stage, bias buffered
+     - buf_ss_hot
+   * - output common mode against 0.9 V at the judged residues (mV)
+     - 10
+     - 15.26, not met
+     - ss_hot
+     - stage, bias buffered
+     - buf_ss_hot
+   * - input-referred noise at 85 C, estimate (uV)
+     - 150
+     - 133.5
+     - ff_hot
+     - ``.noise`` in amplify plus sampled kT/C, core
+     - K
+   * - differential loop phase margin, next-stage and test-mode load (deg)
+     - 60
+     - 88.1
+     - ff_hot
+     - core
+     - K
+   * - common-mode loop phase margin, next-stage and test-mode load (deg)
+     - 60
+     - 92.5
+     - ff_hot
+     - core
+     - K
+   * - VCMI buffer loop phase margin, top-plate switches open and closed (deg)
+     - 60
+     - 84.6
+     - ff_hot
+     - schematic
+     - startup_ff_hot
+   * - bias start-up from enable or supply (us)
+     - 2.0
+     - 0.745
+     - ss_cold, ff_hot
+     - schematic
+     - K
+   * - core supply power, references excluded (uW)
+     - 500 at tt
+     - 343.9
+     - tt
+     - stage
+     - K
+   * - test pin against internal residue, seven forced codes (mV)
+     - 0.5 at tt
+     - 0.00065
+     - tt
+     - stage with test_seq as kit cells
+     - K
+   * - forced codes held and judged
+     - 7 at tt
+     - 7
+     - tt
+     - stage with test_seq as kit cells
+     - K
+   * - internal residue against the model, seven forced codes (mV)
+     - 0.5 at tt
+     - 0.158
+     - tt
+     - stage against the model
+     - K
+   * - model against transistors, 32-step ramp (mV)
+     - 0.5
+     - 0.226
+     - ff_hot
+     - stage against the model
+     - K
+   * - converter DNL and INL, 8 mismatch samples, no trim (LSB)
+     - 0.5 and 1.0 at tt
+     - 0.250 and 0.226
+     - tt
+     - model with each sample's parameters
+     - K
+   * - model SNDR near 1 MHz with thermal noise (dB)
+     - 59 at tt (stretch)
+     - 60.71
+     - tt
+     - model, 111.8 uV rms input noise from the noise deck
+     - K
+   * - OTA secant gain over +-0.28 V a side (dB)
+     - 68, and 72 at ss_cold (stretch)
+     - 75.5 (79.4 at ss_cold)
+     - ss_hot
+     - schematic
+     - K
+   * - OTA input gm (mS)
+     - 0.85
+     - 0.98
+     - ss_hot
+     - schematic
+     - K
+   * - largest comparator threshold error, ladder and kickback (mV)
+     - 10
+     - 3.71
+     - ss_cold
+     - schematic
+     - K
+   * - comparator threshold error with offset, 8 samples (mV)
+     - 40
+     - 17.2
+     - tt
+     - schematic
+     - K
+   * - half-unit capacitance, sigma over mean, 32 samples
+     - 0.2 %
+     - 0.059 %
+     - tt
+     - kit capacitor model
+     - K
+   * - MDAC core alone, residue error (mV)
+     - 1.5
+     - 1.160
+     - ss_hot
+     - core
+     - K
+   * - DAC step error at the residue, 8 samples (mV)
+     - 1.5
+     - 0.887
+     - tt
+     - core
+     - K
+
+Limits without "at" hold at every corner. The rows of VCMI, the output common mode, the
+buffer's margin, the OTA, the thresholds, the half-unit and the core alone are the project's
+own, from the plan's budgets, and the others are the specification's. The stage offset is not a row,
+because the converter corrects it as an offset: in run K it was -4.05 to +3.87 mV over the
+linearity bench's 8 samples in the model, and -7.5 to +8.3 mV (standard deviation 6.0 mV) at the
+residue of the core alone. The logic rows are met as well in run K: the self-checking test-mode
+bench around the model gives 0 failures, the reset test 0 unknown outputs, and test_seq through
+the kit's OpenROAD flow on sky130hd gives 0 routing and antenna violations, 42.26 ns of setup
+slack and 0.141 ns of hold slack at the slow and fast corners with a 5 % derate. Its outputs
+are constrained to settle 44.17 ns after the PH2 rise, inside the PH2 window less clkgen's
+smallest non-overlap gap.
+
 
 Operation
 ---------
@@ -93,211 +290,14 @@ Clocks and operating conditions
    * - input
      - 1 Vpp differential full scale, through 100 ohm in the benches
 
-Results
--------
-
-Every figure below comes from run K: the clean-clone CI run of commit bea1c55 on 2026-12-23
-(``.ci/run``, which calls ``make test``) with an empty HOME, with ``signoff run
-signoff/armstage.toml`` and ``signoff run signoff/mdac_core.toml`` side by side on 8 cores.
-Both configurations ended ``SIGNOFF PASS``, with every planted fault caught. The MDAC core is
-the extracted layout (capacitance only) in every stage, noise and stability bench and in the
-parameter decks of the model; every other block is its schematic. The model rows (agreement,
-DNL, INL, SNDR and the model side of test mode) come from the stage model with parameters that
-its own decks measured in the same run. Earlier runs are listed in ``doc/design_notes.rst``
-(Runs of the whole stage).
-
-Corners: tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and
-85 C, with resistors and capacitors at their high corner for ss and low for ff.
-
-.. list-table:: Rows at the corners, run K
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - From
-   * - residue error against 4 x - k Vref, 128-step full-scale ramp (mV)
-     - 1.5 at tt, 2.0
-     - 0.641
-     - 1.120
-     - 1.469
-     - 0.490
-     - whole stage, extracted core
-   * - wrong sub-ADC decisions more than 20 mV from a threshold
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - whole stage, extracted core
-   * - judged span (mV) and conversions
-     - 1000, 128
-     - 1004, 128
-     - 1004, 128
-     - 1004, 128
-     - 1004, 128
-     - whole stage, extracted core
-   * - input-referred noise at 85 C, estimate (uV)
-     - 150
-     - 123.9
-     - 115.9
-     - 115.9
-     - 133.5
-     - ``.noise`` in amplify plus sampled kT/C, extracted core
-   * - summing-node Cp in the noise estimate (fF)
-     - 
-     - 325
-     - 322
-     - 322
-     - 328
-     - extracted core
-   * - differential loop phase margin, next-stage and test-mode load (deg)
-     - 60
-     - 88.6, 95.5
-     - 88.5, 103.7
-     - 88.7, 100.1
-     - 88.1, 94.0
-     - extracted core
-   * - common-mode loop phase margin, next-stage and test-mode load (deg)
-     - 60
-     - 98.5, 92.7
-     - 98.4, 94.2
-     - 97.6, 93.5
-     - 98.7, 92.5
-     - extracted core
-   * - bias start-up from enable or supply (us)
-     - 2.0
-     - 0.645
-     - 0.745
-     - 0.645
-     - 0.745
-     - schematic
-   * - core supply power, references excluded (uW)
-     - 500 at tt
-     - 343.9
-     -
-     -
-     -
-     - whole stage, extracted core
-   * - test pin against internal residue, seven forced codes (mV)
-     - 0.5 at tt
-     - 0.00065
-     -
-     -
-     -
-     - whole stage with test_seq as kit cells, extracted core
-   * - forced codes held and judged
-     - 7 at tt
-     - 7
-     -
-     -
-     -
-     - same run
-   * - internal residue against the model, seven forced codes (mV)
-     - 0.5 at tt
-     - 0.158
-     -
-     -
-     -
-     - same run against the model
-   * - model against transistors, 32-step ramp (mV)
-     - 0.5
-     - 0.168
-     - 0.086
-     - 0.174
-     - 0.226
-     - model against the whole stage, extracted core
-   * - model SNDR near 1 MHz with thermal noise (dB)
-     - 59 at tt (stretch)
-     - 60.71
-     -
-     -
-     -
-     - model, 111.8 uV rms input noise from the noise deck at tt
-   * - OTA secant gain over +-0.28 V a side (dB)
-     - 72 at ss_cold (stretch), 68 (plan)
-     - 81.1
-     - 79.4
-     - 75.5
-     - 80.9
-     - schematic
-   * - OTA input gm (mS)
-     - 0.85 (plan)
-     - 1.11
-     - 0.99
-     - 0.98
-     - 1.28
-     - schematic
-   * - VCMI (mV)
-     - 800 (plan)
-     - 737
-     - 747
-     - 752
-     - 738
-     - schematic
-   * - largest comparator threshold error, ladder and kickback (mV)
-     - 10 (plan)
-     - 1.52
-     - 3.71
-     - 3.43
-     - 1.89
-     - schematic
-   * - MDAC core alone, residue error (mV)
-     - 1.5 (plan)
-     - 0.533
-     - 0.852
-     - 1.160
-     - 0.439
-     - extracted core
-
-.. list-table:: Rows with fixed-seed mismatch at tt, run K
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Result
-     - From
-   * - converter DNL, 8 samples, no trim (LSB)
-     - 0.5
-     - 0.156 to 0.250
-     - model with each sample's parameters
-   * - converter INL, 8 samples, no trim (LSB)
-     - 1.0
-     - 0.127 to 0.226
-     - model with each sample's parameters
-   * - stage offset in the model, 8 samples (mV)
-     - none, a converter offset
-     - -4.05 to +3.87
-     - held operating point of the extracted core
-   * - half-unit capacitance, sigma over mean, 32 samples
-     - 0.2 %
-     - 0.059 %
-     - kit capacitor model
-   * - comparator threshold error with offset, worst of 8 samples (mV)
-     - 40
-     - 17.2
-     - schematic
-   * - DAC step error at the residue, worst of 8 samples (mV)
-     - 1.5 (plan)
-     - 0.887
-     - extracted core alone
-   * - stage offset at the residue, 8 samples (mV)
-     - none, a converter offset
-     - -7.5 to +8.3, standard deviation 6.0
-     - extracted core alone
-
-The logic rows are met as well (run K): the self-checking test-mode bench around the model
-gives 0 failures, the reset test 0 unknown outputs, and test_seq through the kit's OpenROAD flow
-on sky130hd gives 0 routing and antenna violations, 42.26 ns of setup slack and 0.141 ns of
-hold slack at the slow and fast corners with a 5 % derate. Its outputs are constrained to settle
-44.17 ns after the PH2 rise, inside the PH2 window less clkgen's smallest non-overlap gap.
-
 Not met or not shown
 --------------------
 
+- The output common mode misses its row at ss_hot: 15.26 mV from 0.9 V at the worst judged
+  residue, against 10 mV (runs buf_tt to buf_ff_hot, with 6.56, 8.99 and 8.93 mV at tt,
+  ss_cold and ff_hot). The switched-capacitor CMFB's sense capacitors are about a twentieth of
+  the gates that they drive, so the common-mode loop is weak. The row stands in
+  ``signoff/pending``.
 - At the crossing of fast process, 1.9 V and 85 C with passives high (``doc/crossings.rst``), the
   stability bench gives no test-mode margin, because the output common mode of the
   switched-capacitor CMFB drifts during the 2 us hold (held 832.3 mV against 854.3 mV at its
@@ -371,6 +371,12 @@ Plots
 
    Residue against sampled input on the extracted core at tt, from the function bench of
    run K. Made by ``make plots`` (``scripts/plot_residue.tcl``).
+
+.. figure:: img/residue_error.png
+
+   Residue error against 4 x - k Vref over the ramp at the four corners, extracted core with
+   the VCMI buffer, from the function bench's runs buf_tt to buf_ff_hot. Made by ``make plots``
+   (``scripts/plot_residue_error.tcl``).
 
 .. figure:: img/linearity.png
 

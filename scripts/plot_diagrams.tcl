@@ -87,7 +87,7 @@ proc diagram::blocks {png} {
         86 44 100 54 "testmux\\n(TEST)"
         4 14 24 28 "6 StrongARM\\ncomparators,\\ndecide on PH1E fall"
         30 14 52 28 "dac_logic\\ncode mux,\\nthermometer to binary"
-        58 14 76 28 "bias\\nconstant gm, start-up,\\nVCMI replica"
+        58 14 76 28 "bias\\nconstant gm, start-up,\\nVCMI replica, buffer"
         86 14 100 28 "clkgen\\nHOLD gating,\\nnon-overlap"
         4 -8 24 4 "ladder,\\n16 units"
         86 -8 100 4 "test_seq"

@@ -18,7 +18,7 @@ in turn and brings the residue out to a test pin.
              |                bottom plates to VREFP/N (PH2, code)       |
              +-> subadc: 16-unit ladder, 6 dual-pair StrongARMs -> C[6:1] -> dac_logic -> D[2:0]
  PH1 PH1E PH2 -> clkgen (HOLD gating, non-overlap, drivers)                  ^ F[6:1], HOLD
- EN TRIM[1:0] -> bias (constant gm, start-up, VCMI replica)     TEST -> test_seq (SystemVerilog)
+ EN TRIM[1:0] -> bias (constant gm, start-up, VCMI replica and buffer)  TEST -> test_seq (SystemVerilog)
 ```
 
 ## Results
@@ -70,9 +70,11 @@ Open items, in `signoff/pending` (project keys, which the sign-off verdict does 
 - At the crossing of fast process, 1.9 V and 85 C with passives high, the stability bench gives
   no test-mode margin, because the output common mode drifts by 2.6 % during the 2 us hold (its
   check is 2 %). The crossings are run by `make crossings` (`doc/crossings.rst`).
+- The output common mode misses its 10 mV row at ss_hot by 5.3 mV (15.26 mV from 0.9 V in
+  the function bench, with the VCMI buffer in place), because the common-mode loop is weak. It
+  meets the row at the other three corners.
 - Repairs of the last design review not made yet (`doc/design_review.rst`): a stronger
-  common-mode loop, a buffered VCMI judged at the sampling instant, the array by columns with
-  separated residue buses, fill blockage and equal dummy spacing in a smaller core, VDD through
+  common-mode loop, the array by columns with separated residue buses, fill blockage and equal dummy spacing in a smaller core, VDD through
   a package model, and a settling time constant within the plan's 5.5 ns.
 - The comparator, ladder and bias are not drawn yet, and there is no power-down mode.
 
@@ -101,6 +103,42 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 failure is on the list in `signoff/pending`, which CI prints. Each output line is tagged with
 its configuration's name, and each bench's run time and their sum are printed at the end, with
 the wall time of the whole run.
+
+### One bench at one corner
+
+While you design, run one bench at one corner rather than a whole configuration:
+
+    signoff sim signoff/armstage.toml BENCH --corner CORNER --samples 0 --out build/signoff/NAME
+
+BENCH is a bench name of `signoff/armstage.toml` (for example `function` or `startup`, or
+`mdac_step` with `signoff/mdac_core.toml`) and CORNER one of tt, ss_cold, ss_hot and ff_hot.
+`--samples 0` leaves out the mismatch samples that a bench with a mismatch row would add, and
+`--schematic` simulates the MDAC core's schematic in place of its extracted layout. Give each
+run its own NAME, because a run empties its folder first. Two runs side by side need distinct
+folders, and each takes one core.
+
+The run folder is `build/signoff/NAME/spec/BENCH/CORNER/`. It contains the deck as it was run
+with the corner's models and parameters (`run.sp`), the ngspice output with every printed figure
+(`run.log`), the post script's output (`post.log`) and the records that the bench writes. The
+function bench writes `conversions.txt` (input, residue, reference and code of each conversion)
+and `common_mode.txt` (VCMI at each sampling instant and the output common mode at each
+residue). The ngspice settings of the run are in `build/signoff/NAME/spice/.spiceinit`, so you
+can rerun a copy of the deck by hand from its folder:
+
+    SPICE_USERINIT_DIR=$PWD/../../../spice ngspice -b run.sp
+
+The benches save only the vectors that they measure and write no waveform file. To look at a
+waveform, add the node to the `.save` line of your copy and a `write` command after the
+analysis. Inner nets of a schematic block are reached by their instance path, for example
+`xdut.vcmi`. The MDAC core is simulated from its extracted layout, where only its ports can be
+reached by name (SP, SN and CMFB are probe ports for that reason).
+
+| bench | nodes to look at |
+|---|---|
+| function | `resp`, `resn` at 96 ns of each period (residue), `vinp`, `vinn` at 46 ns (sampled input, fall of PH1E), `d2`, `d1`, `d0` (code), `xdut.vcmi` (summing-node reset level), `xdut.vbp` (load replica) |
+| startup | the OTA tail currents `@m.xota_en.xm0.msky130_fd_pr__nfet_01v8[id]` (and `_ramp`, `_ref`), `vcmi_en`, `vcmi_ramp` and the summing nodes `sp_en`, `sn_en` |
+| switches | `vcmi` at the operating point, and the on-resistance of each switch over the DC sweep of `a` |
+| power | `vdd` and the current of the `vdd` source |
 
 The configurations share the cores that `nproc` reports. On 8 cores or more they run side by
 side, the drawn core's with a quarter of the cores and the stage's with the rest. On fewer they
