@@ -105,14 +105,14 @@ iopen 0 xbias_open.replica dc 0 ac 1
 set num_threads=1
 save @m.xota_en.xm0.msky130_fd_pr__nfet_01v8[id] @m.xota_ramp.xm0.msky130_fd_pr__nfet_01v8[id] @m.xota_ref.xm0.msky130_fd_pr__nfet_01v8[id]
 save vcmi_ref vcmi_open xbias_ref.replica xbias_open.replica
-tran 1n 4u 0 5n
+tran 1n 3u 0 5n
 linearize
 let ien = @m.xota_en.xm0.msky130_fd_pr__nfet_01v8[id]
 let iramp = @m.xota_ramp.xm0.msky130_fd_pr__nfet_01v8[id]
 let iref = @m.xota_ref.xm0.msky130_fd_pr__nfet_01v8[id]
 
 * check the reference at the last sample
-let ref_a = iref[3945]
+let ref_a = iref[2945]
 let ref_ua = ref_a * 1e6
 echo "tail_ref_ua = $&ref_ua"
 
@@ -120,7 +120,7 @@ echo "tail_ref_ua = $&ref_ua"
 let last_en = 0
 let last_ramp = 0
 let n = 0
-while n < 40
+while n < 30
   let k = n * 100 + 45
   if abs(ien[k] / ref_a - 1) gt 0.01
     let last_en = k
@@ -140,8 +140,8 @@ echo "start_ramp_us = $&start_ramp_us"
 if (ref_ua lt 60) or (ref_ua gt 180)
   echo "reference tail current out of range, no start-up figure"
 else
-  if (last_en eq 3945) or (last_ramp eq 3945)
-    echo "tail current still outside the band at 4 us, no start-up figure"
+  if (last_en eq 2945) or (last_ramp eq 2945)
+    echo "tail current still outside the band at 3 us, no start-up figure"
   else
     echo "t_start_us = $&t_start_us"
   end

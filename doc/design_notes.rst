@@ -898,6 +898,117 @@ Held point rounded to six digits
    0.0858 at ss_cold and 0.2261 at ff_hot. Each linearity sample took 67 to 97 s and each
    agreement corner 245 to 248 s, with up to seven runs side by side.
 
+VCMI buffer
+-----------
+
+The runs named in this section are single-bench runs of ``signoff sim`` on this machine, with
+the extracted MDAC core and every other block as its schematic, named after their
+``--out`` folders (``build/signoff/NAME``). Runs buf_* and startup_* are of commit b232ab2 and
+its successors on the stage ramp and start-up bench, meas_tt and the old_* runs of commit
+3201d96 (meas_tt with the ramp's new records alone).
+
+VCMI pumped by the summing nodes
+   VCMI came from the replica's drain through R4 and the replica's 1/gm, about 43 kohm, with
+   5 fF of wiring on it. The summing nodes return from amplify a few tens of millivolts off
+   VCMI and are switched onto it in every PH1E, so their 3.2 pF act as a switched-capacitor
+   resistor into that source. In run meas_tt VCMI read 736.86 mV at DC and up to 750.04 mV at
+   the fall of PH1E. The vcmi row was judged at DC on the switches bench, where this can't
+   show. A decoupling capacitor alone would remove the ripple but not the shift of the average.
+   The fix is a follower between the replica node (REPLICA) and VCMI, and the vcmi row is now
+   judged on the function bench at every sampling instant of the ramp.
+
+Follower load
+   The first follower was a five-transistor amplifier with an NMOS low-Vt input pair (W 20,
+   L 0.5, nf 4), a standard-Vt PMOS mirror (W 4, L 1) and a tail of four copies of the VBN diode.
+   Run by hand on the bias alone at tt, its mirror node sat at 0.55 V, because the standard PMOS
+   needed 1.25 V of Vsg at 9.4 uA, which left the input device 0.35 V of Vds and less at 1.7 V.
+   A low-Vt mirror of the same size put the node at 1.06 V at tt and 0.87 V at ss_cold.
+
+Loop gain and offset
+   The follower's loop gain is only 35 dB, so VCMI sits above REPLICA by the mirror's Vds
+   mismatch: 5.4 mV at tt, 2.1 mV at ss_cold and 8.7 mV at ff_hot. Longer devices were tried on
+   the bias alone at tt: an L 1 input pair changed nothing, loads of L 2 and W 8 gave 4.2 mV and
+   77 deg, and loads of L 4 gave 2.1 mV and 68 deg, while the gain stayed below 37 dB. The offset
+   is a fixed shift of a few millivolts of the reset level, far inside the row, so the first
+   sizes were kept for their margin.
+
+Decoupling capacitor size
+   The follower's output is its only pole when the top-plate switches are open, and its mirror
+   pole lies near 160 MHz. On the bias alone at tt the loop had 67.9 deg at a 237 MHz crossover
+   with 50 fF of MIM, 76.0 deg with 0.24 pF and 86.0 deg at 31.5 MHz with 1 pF (22 x 22 um),
+   which was kept. The summing nodes add 3.2 pF while PH1E is high and lower the crossover to
+   about 7 MHz.
+
+Figures with the buffer
+   The function bench gave the following figures (runs buf_tt, buf_ss_cold, buf_ss_hot and
+   buf_ff_hot). VCMI at the sampling instant now stays within 0.5 mV of its DC value, and the
+   residue errors moved by at most 0.05 mV from run K.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - VCMI at the sampling instant, worst conversion (mV)
+        - 742.6
+        - 749.6
+        - 756.3
+        - 746.6
+      * - VCMI at DC (mV)
+        - 742.24
+        - 749.11
+        - 755.82
+        - 746.39
+      * - output common mode against 0.9 V, worst judged residue (mV)
+        - 6.559
+        - 8.989
+        - 15.26
+        - 8.93
+      * - residue error (mV)
+        - 0.651
+        - 1.138
+        - 1.518
+        - 0.506
+
+   The output common mode misses its 10 mV row at ss_hot. Its repair belongs to the CMFB
+   (``cmfb_sense_ratio``), so the row stands in ``signoff/pending``. Unbuffered at tt (run
+   meas_tt) it was 6.07 mV, and the buffer does not move it by more than 0.5 mV there.
+
+Start-up with switched summing nodes
+   The start-up bench tied each copy's OTA inputs to VCMI with no array, so it could not see the
+   load that the summing nodes put on VCMI. Each copy's inputs are now summing nodes of 1.6 pF
+   a side (a 27 x 27 um MIM and the OTA's gate), put on VCMI by the stage's own top-plate
+   switch in every PH1E. Start-up is 0.745 us at every corner (runs startup_tt to
+   startup_ff_hot) against 0.645 us at tt before (run old_startup_tt), set by the supply ramp.
+   The same bench now measures the follower's loop in an AC run, as H/(1 - H) from its
+   closed-loop gain H, on the reference copy with its switches closed and on a fourth copy with
+   them open. The worst margin is 84.6 deg at ff_hot (86.0 at tt, 87.1 at ss_cold and 86.8 at
+   ss_hot), always with the switches open. The start-up fault still applies to the bias
+   schematic and still leaves no start-up figure (runs fault_tt and fault3_tt).
+
+Power and bench time of the buffer
+   The follower takes 18.9 uA at tt and TRIM=01 (M40, four copies of the VBN diode), and the
+   power bench gave 377.63 uW at tt (run power_tt) against 343.91 uW without it (run
+   old_power_tt). Its current follows TRIM, as the OTA's tail does, and reaches 26.4 uA at
+   ff_hot on the bias alone.
+
+   Each change was timed on a copy, side by side with the old deck at tt. The function bench
+   took 287 s against 297 s (runs buf_tt2 and old_tt2), so the new records and the buffer add
+   no time, because the new figures are measured from the vectors that the deck already saved.
+   The power bench took 52 s against 43 s (runs power_tt and old_power_tt). The start-up bench
+   took 11 s against 6 s (runs startup_tt and old_startup_tt), for the summing nodes, their
+   switches, the PH1E drivers, the fourth copy and the AC run. Its transient was cut from 4 us
+   to 3 us to pay for part of that (8 s against 10 s for 4 us, runs st3_tt and st4_tt, with the
+   same figures at every corner). A 3 us run still judges every sample up to 2.9 us, so a
+   start-up that misses the 2 us row still fails, and the start-up fault still gives no figure
+   (run fault3_tt). The remaining 2 s a start-up run (16 s over its four corners and four fault
+   reruns) and the power bench's 9 s are smaller than the function bench's 10 s at tt, but all
+   three are within the run-to-run spread of this machine, and the sum stays over the 130 min
+   budget (``ci_time``).
+
 Runs of the whole stage
 -----------------------
 

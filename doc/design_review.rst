@@ -270,9 +270,12 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - VCMI is undecoupled and pumped by the top-plate switches, and the vcmi row is judged at
        DC.
      - a row judged at the wrong time
-     - Planned with R36: judge VCMI at the sampling instant in a transient and lower its source
-       impedance.
-     - not made yet (``vcmi_pumping`` in ``signoff/pending``)
+     - The vcmi row is judged on the function bench at every corner: VCMI at the fall of PH1E
+       in every conversion of the ramp, with its DC value printed beside it. The buffer of R36
+       drives it.
+     - ``vcmi`` row (``function.vcmi_mv``) and the tests of ``stage::common_mode_figures`` in
+       ``tests/stage_figures.test``; runs buf_tt to buf_ff_hot: at most 756.3 mV (ss_hot),
+       0.5 mV over DC, against 750.0 mV, 13.2 mV over DC, unbuffered at tt (run meas_tt)
    * - R30
      - Two summing-node stripes per array column couple SP to SN by 48 fF, so Cp is 325 fF and
        beta 0.19.
@@ -307,9 +310,12 @@ not made yet says so, and its item stands in ``signoff/pending``.
    * - R36
      - A capacitor alone can't stop the summing nodes pumping VCMI through its 43 kohm source.
      - the R29 fix would not work
-     - Planned: a VCMI buffer of a few kohm or less, VCMI judged at the sampling instant and
-       loaded in the start-up bench.
-     - not made yet (``vcmi_pumping`` in ``signoff/pending``)
+     - A low-Vt follower in the bias (about 5 kohm, 34 uW at tt) with 1 pF drives VCMI from the
+       replica. The start-up bench puts each copy's OTA inputs on switched summing nodes of the
+       array's size and measures the follower's loop with its switches open and closed.
+     - ``vcmi`` and ``vcmi_buffer_pm`` rows and the ``startup`` row; runs startup_tt to
+       startup_ff_hot: start-up 0.745 us and margin at least 84.6 deg at every corner
+       (``doc/design_notes.rst``, VCMI buffer)
    * - R37
      - With EN low the clocks still run inside the stage, so its current can't reach
        microamps.
