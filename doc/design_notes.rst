@@ -941,8 +941,10 @@ Decoupling capacitor size
 
 Figures with the buffer
    The function bench gave the following figures (runs buf_tt, buf_ss_cold, buf_ss_hot and
-   buf_ff_hot). VCMI at the sampling instant now stays within 0.5 mV of its DC value, and the
-   residue errors moved by at most 0.05 mV from run K.
+   buf_ff_hot). VCMI at the sampling instant now stays within 0.5 mV of its DC value. Against
+   the unbuffered bias on the same deck, the residue error moved from 0.653 to 0.651 mV at tt
+   and from 1.476 to 1.518 mV at ss_hot (runs old_tt2 and old_ss_hot), where DC VCMI rose from
+   752.2 to 755.8 mV with the follower's offset.
 
    .. list-table::
       :header-rows: 1
@@ -993,7 +995,9 @@ Power and bench time of the buffer
    The follower takes 18.9 uA at tt and TRIM=01 (M40, four copies of the VBN diode), and the
    power bench gave 377.63 uW at tt (run power_tt) against 343.91 uW without it (run
    old_power_tt). Its current follows TRIM, as the OTA's tail does, and reaches 26.4 uA at
-   ff_hot on the bias alone.
+   ff_hot on the bias alone. The bias block as a whole then takes 79.7 uW at tt on its own
+   (ngspice by hand), over the plan's 60 uW for the bias with its buffer, while the stage stays
+   well inside the power row.
 
    Each change was timed on a copy, side by side with the old deck at tt. The function bench
    took 287 s against 297 s (runs buf_tt2 and old_tt2), so the new records and the buffer add
@@ -1004,7 +1008,7 @@ Power and bench time of the buffer
    to 3 us to pay for part of that (8 s against 10 s for 4 us, runs st3_tt and st4_tt, with the
    same figures at every corner). A 3 us run still judges every sample up to 2.9 us, so a
    start-up that misses the 2 us row still fails, and the start-up fault still gives no figure
-   (run fault3_tt). The remaining 2 s a start-up run (16 s over its four corners and four fault
+   (run fault3_tt). The remaining 2 s of each start-up run (16 s over its four corners and four fault
    reruns) and the power bench's 9 s are smaller than the function bench's 10 s at tt, but all
    three are within the run-to-run spread of this machine, and the sum stays over the 130 min
    budget (``ci_time``).

@@ -58,8 +58,8 @@ slack inside the PH2 window and 0.141 ns of hold slack.
 
 These figures come from run K, the clean-clone CI run of commit bea1c55 on 2026-12-23 with an
 empty HOME, in which both configurations ended `SIGNOFF PASS` with every planted fault caught.
-The datasheet, `doc/datasheet.rst`, gives every row of that run at each corner with its source,
-the block figures and the plots; the earlier runs are listed in `doc/design_notes.rst` (Runs of
+The datasheet, `doc/datasheet.rst`, gives every row's worst corner with its source and run, the
+block and clock diagrams and the plots; the earlier runs are listed in `doc/design_notes.rst` (Runs of
 the whole stage).
 
 Open items, in `signoff/pending` (project keys, which the sign-off verdict does not cover):
