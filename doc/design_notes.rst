@@ -901,11 +901,14 @@ Held point rounded to six digits
 VCMI buffer
 -----------
 
-The runs named in this section are single-bench runs of ``signoff sim`` on this machine, with
-the extracted MDAC core and every other block as its schematic, named after their
-``--out`` folders (``build/signoff/NAME``). Runs buf_* and startup_* are of commit b232ab2 and
-its successors on the stage ramp and start-up bench, meas_tt and the old_* runs of commit
-3201d96 (meas_tt with the ramp's new records alone).
+The runs named in this section are single-bench runs of ``signoff sim`` with ``--samples 0``
+on this machine, on 2026-12-23, with the extracted MDAC core and every other block as its
+schematic. Each is named after its ``--out`` folder (``build/signoff/NAME``). The old_* runs
+are of commit 3201d96, before the buffer, and meas_tt is that commit with the ramp's new
+records alone. The buf_*, startup_*, power_tt and st4_tt runs are of the buffered bias
+(commit b232ab2 with the benches of 406f72a), and st3_tt and startup3_* of the 3 us start-up
+transient. The fault_* runs are copies with the start-up fault applied. The bias-alone
+figures come from ngspice run by hand with the same kit models.
 
 VCMI pumped by the summing nodes
    VCMI came from the replica's drain through R4 and the replica's 1/gm, about 43 kohm, with
