@@ -978,6 +978,10 @@ Figures with the buffer
         - 1.518
         - 0.506
 
+   The agreement bench, whose parameter decks and ramp use the buffered bias as well, gave
+   0.1792 mV at tt and 0.1897 mV at ss_hot (runs agree_tt and agree_ss_hot), against 0.168 and
+   0.174 mV in run K. The test-mode, noise and stability benches were not run with the buffer.
+
    The output common mode misses its 10 mV row at ss_hot. Its repair belongs to the CMFB
    (``cmfb_sense_ratio``), so the row stands in ``signoff/pending``. Unbuffered at tt (run
    meas_tt) it was 6.07 mV, and the buffer does not move it by more than 0.5 mV there.
