@@ -982,8 +982,10 @@ Figures with the buffer
    0.1792 mV at tt and 0.1897 mV at ss_hot (runs agree_tt and agree_ss_hot), against 0.168 and
    0.174 mV in run K. At tt the stability bench gave 88.6 and 95.6 deg for the differential
    loop and 98.3 and 92.7 deg for the common-mode loop (run stability_tt), and the noise bench
-   124.26 uV (run noise_tt), against 88.6, 95.5, 98.5, 92.7 deg and 123.9 uV in run K. The
-   test-mode bench was not run with the buffer, nor were these benches at the other corners.
+   124.26 uV (run noise_tt), against 88.6, 95.5, 98.5, 92.7 deg and 123.9 uV in run K. The MDAC
+   core's own step bench, which takes the bias schematic, gave 0.54 mV at tt and 1.193 mV at
+   ss_hot (runs step_tt and step_ss_hot of ``signoff/mdac_core.toml``), against 0.533 and
+   1.160 mV in run K. These benches were not run at the other corners with the buffer.
 
    The output common mode misses its 10 mV row at ss_hot. Its repair belongs to the CMFB
    (``cmfb_sense_ratio``), so the row stands in ``signoff/pending``. Unbuffered at tt (run
