@@ -1020,10 +1020,10 @@ Power and bench time of the buffer
    to 3 us to pay for part of that (8 s against 10 s for 4 us, runs st3_tt and st4_tt, with the
    same figures at every corner). A 3 us run still judges every sample up to 2.9 us, so a
    start-up that misses the 2 us row still fails, and the start-up fault still gives no figure
-   (run fault3_tt). The remaining 2 s of each start-up run (16 s over its four corners and four fault
-   reruns) and the power bench's 9 s are smaller than the function bench's 10 s at tt, but all
-   three are within the run-to-run spread of this machine, and the sum stays over the 130 min
-   budget (``ci_time``).
+   (run fault3_tt). The remaining 2 s of each start-up run (16 s over its four corners and
+   four fault reruns) and the power bench's 9 s are about the function bench's 10 s at tt, but
+   all three are within the run-to-run spread of this machine, so the buffer's net cost is not
+   shown to be zero. The sum stays over the 130 min budget (``ci_time``).
 
 Runs of the whole stage
 -----------------------
