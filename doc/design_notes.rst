@@ -1021,9 +1021,9 @@ Power and bench time of the buffer
    same figures at every corner). A 3 us run still judges every sample up to 2.9 us, so a
    start-up that misses the 2 us row still fails, and the start-up fault still gives no figure
    (run fault3_tt). The remaining 2 s of each start-up run (16 s over its four corners and
-   four fault reruns) and the power bench's 9 s are about the function bench's 10 s at tt, but
-   all three are within the run-to-run spread of this machine, so the buffer's net cost is not
-   shown to be zero. The sum stays over the 130 min budget (``ci_time``).
+   four fault reruns) and the power bench's 9 s add 25 s, against 10 s that the function bench
+   took less at tt. All three differences are within the run-to-run spread of this machine, so
+   the net cost is not shown to be zero. The sum stays over the 130 min budget (``ci_time``).
 
 Runs of the whole stage
 -----------------------
