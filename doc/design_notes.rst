@@ -1003,6 +1003,12 @@ Start-up with switched summing nodes
    ss_hot), always with the switches open. The start-up fault still applies to the bias
    schematic and still leaves no start-up figure (runs fault_tt and fault3_tt).
 
+   At the hardest crossing for VCMI and start-up (slow, 0 C, 1.7 V, passives low, in
+   ``sweeps/crossings.toml``), the switches bench gave 782.03 mV of VCMI at DC against 781 mV
+   before, and the start-up bench 1.045 us, as before, with 85.3 deg of margin (runs
+   cross_switches and cross_startup). VCMI at the sampling instant is not judged at the
+   crossings, because the function bench does not run there. The other crossings were not run.
+
 Power and bench time of the buffer
    The follower takes 18.9 uA at tt and TRIM=01 (M40, four copies of the VBN diode), and the
    power bench gave 377.63 uW at tt (run power_tt) against 343.91 uW without it (run
