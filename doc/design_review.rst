@@ -254,7 +254,9 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - weak CM loop, crossing missed
      - Planned: most of each PMOS load on VBP and a fraction under CMFB control.
      - not made yet (``cmfb_sense_ratio`` and ``crossing_testmode_loop`` in
-       ``signoff/pending``)
+       ``signoff/pending``); the ``output_cm`` row of the function bench judges the output
+       common mode at every residue and corner, and misses at ss_hot (15.26 mV against 10 mV,
+       run buf_ss_hot)
    * - R28
      - The summed bench time broke a 2-core CI.
      - CI on a 2-core machine fails
