@@ -985,7 +985,9 @@ Figures with the buffer
    124.26 uV (run noise_tt), against 88.6, 95.5, 98.5, 92.7 deg and 123.9 uV in run K. The MDAC
    core's own step bench, which takes the bias schematic, gave 0.54 mV at tt and 1.193 mV at
    ss_hot (runs step_tt and step_ss_hot of ``signoff/mdac_core.toml``), against 0.533 and
-   1.160 mV in run K. These benches were not run at the other corners with the buffer.
+   1.160 mV in run K. The test-mode bench gave 0.0006167 mV at the test pin and 0.1442 mV
+   against the model for all 7 codes at tt (run testmode_tt), against 0.00065 and 0.158 mV in
+   run K. These benches were not run at the other corners with the buffer.
 
    The output common mode misses its 10 mV row at ss_hot. Its repair belongs to the CMFB
    (``cmfb_sense_ratio``), so the row stands in ``signoff/pending``. Unbuffered at tt (run
