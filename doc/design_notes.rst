@@ -903,8 +903,9 @@ VCMI buffer
 
 The runs named in this section are single-bench runs of ``signoff sim`` with ``--samples 0``
 on this machine, on 2026-12-23, with the extracted MDAC core and every other block as its
-schematic. Each is named after its ``--out`` folder (``build/signoff/NAME``). The old_* runs
-are of commit 3201d96, before the buffer, and meas_tt is that commit with the ramp's new
+schematic. Each is named after its ``--out`` folder (``build/signoff/NAME``), and the old_*,
+st3_tt and fault_* runs ran in copies of their commits. The old_* runs are of commit 3201d96,
+before the buffer, and meas_tt is that commit with the ramp's new
 records alone. The buf_*, startup_*, power_tt and st4_tt runs are of the buffered bias
 (commit b232ab2 with the benches of 406f72a), and st3_tt and startup3_* of the 3 us start-up
 transient. The fault_* runs are copies with the start-up fault applied. The bias-alone
