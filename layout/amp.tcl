@@ -339,10 +339,12 @@ proc amp::draw {} {
         rect m3 [expr {$xg - 0.2}] [expr {$y_casn + 1.6}] [expr {$xg + 0.2}] [expr {$y_casp1 + 0.1}]
     }
 
+    # Rows 0 to 2 hold the loads on VBP and row 3 the shorter CMFB-controlled devices.
+    set load_rows {M7Q0 M8Q0 2 6 M7Q1 M8Q1 2 6 M7Q2 M8Q2 2 4 M13Q M14Q 1 8}
     set index 0
-    foreach yl $y_load {
-        mos M7Q$index sky130_fd_pr__pfet_01v8 [expr {$xc - 7.765}] $yl 4 2 6
-        mos M8Q$index sky130_fd_pr__pfet_01v8 [expr {$xc + 7.765}] $yl 4 2 6
+    foreach yl $y_load {west east l nf} $load_rows {
+        mos $west sky130_fd_pr__pfet_01v8 [expr {$xc - 7.765}] $yl 4 $l $nf
+        mos $east sky130_fd_pr__pfet_01v8 [expr {$xc + 7.765}] $yl 4 $l $nf
         if {$index % 2 == 0} {
             set y_vdd [expr {$yl - 1.15}]
             set y_y [expr {$yl + 1.15}]
@@ -350,22 +352,25 @@ proc amp::draw {} {
             set y_vdd [expr {$yl + 1.15}]
             set y_y [expr {$yl - 1.15}]
         }
-        bar M7Q$index 0 [expr {$y_vdd - 0.6}] [expr {$y_vdd + 0.6}] [expr {[column M7Q$index 0] - 0.2}] [expr {[column M8Q$index 6] + 0.2}]
-        bar M8Q$index 0 [expr {$y_vdd - 0.6}] [expr {$y_vdd + 0.6}]
-        bar M7Q$index 1 [expr {$y_y - 0.6}] [expr {$y_y + 0.6}]
-        bar M8Q$index 1 [expr {$y_y - 0.6}] [expr {$y_y + 0.6}]
+        bar $west 0 [expr {$y_vdd - 0.6}] [expr {$y_vdd + 0.6}] [expr {min([column $west 0] - 0.2, $xc - 13.55)}] [expr {max([column $east $nf] + 0.2, $xc + 13.55)}]
+        bar $east 0 [expr {$y_vdd - 0.6}] [expr {$y_vdd + 0.6}]
+        bar $west 1 [expr {$y_y - 0.6}] [expr {$y_y + 0.6}] [expr {min([column $west 1] - 0.2, $xc - 10.6)}] [expr {max([column $west [expr {$nf - 1}]] + 0.2, $xc - 4.3)}]
+        bar $east 1 [expr {$y_y - 0.6}] [expr {$y_y + 0.6}] [expr {min([column $east 1] - 0.2, $xc + 4.3)}] [expr {max([column $east [expr {$nf - 1}]] + 0.2, $xc + 10.6)}]
         lappend vdd_bars $y_vdd
         lappend y_bars $y_y
         incr index
     }
     set band_x [expr {[gate M8Q0 5] + [param M8Q0 pad] - $xc}]
-    set bands {}
-    foreach {lower upper} $y_load {
-        set y1 [expr {$lower + 2.205}]
-        set y2 [expr {$upper - 2.205}]
-        rect m1 [expr {$xc - $band_x}] $y1 [expr {$xc + $band_x}] $y2
-        lappend bands [expr {($y1 + $y2) / 2.0}]
-    }
+
+    # strap the VBP gates of rows 0 and 1 in one band, and row 2 and the CMFB row apart
+    set y1 [expr {[lindex $y_load 0] + 2.205}]
+    set y2 [expr {[lindex $y_load 1] - 2.205}]
+    rect m1 [expr {$xc - $band_x}] $y1 [expr {$xc + $band_x}] $y2
+    set y_vbp_band [expr {($y1 + $y2) / 2.0}]
+    set strap [gate_strap M7Q2 top [expr {$xc - $band_x}] [expr {$xc + $band_x}]]
+    set y_vbp_strap [expr {[lindex $strap 0] + 0.2}]
+    set strap [gate_strap M13Q bottom [expr {$xc - $band_x}] [expr {$xc + $band_x}]]
+    set y_cmfb_strap [expr {[lindex $strap 1] - 0.2}]
 
     # ring the PMOS
     ring nsd [expr {$xc - $pring_x}] 28.6 [expr {$xc + $pring_x}] 63.4
@@ -538,10 +543,10 @@ proc amp::draw {} {
     set caps {C3 SA1 SB1 1 C1 RESP CMFB 5 C2 RESN CMFB 9 C4 SA2 SB2 13}
     foreach {name top bottom slot} $caps {
         set x [expr {$x_column0 + $column_pitch * $slot}]
-        generate $name $x $y_cap sky130_fd_pr__cap_mim_m3_1 w 5 l 5
+        generate $name $x $y_cap sky130_fd_pr__cap_mim_m3_1 w 6 l 6
         set xt [expr {$x - $column_pitch}]
         set xb [expr {$x + $column_pitch}]
-        set ytab [expr {$y_cap - 4.1}]
+        set ytab [expr {$y_cap - 4.6}]
         rect m4 [expr {$xt - 0.3}] [expr {$ytab - 0.21}] [expr {$xt + 0.3}] [expr {$y_cap - 2.0}]
         v34 $xt $ytab
         rect m3 [expr {$xt - 0.2}] $track($top) [expr {$xt + 0.2}] $ytab
@@ -600,13 +605,14 @@ proc amp::draw {} {
     v23 $x_vcm $track(VCM)
     east_port VCM $x_vcm 16.0 $x_edge
 
-    foreach yb $bands {
+    foreach {yb net xv} [list $y_vbp_band VBP $x_vbp $y_vbp_strap VBP $x_vbp $y_cmfb_strap CMFB $x_cmfb] {
         set xb [expr {$xc + $band_x - 0.3}]
         v12 $xb $yb
-        rect m2 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$x_cmfb + 0.2}] [expr {$yb + 0.2}]
-        v23 $x_cmfb $yb
+        rect m2 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xv + 0.2}] [expr {$yb + 0.2}]
+        v23 $xv $yb
     }
-    rect m3 [expr {$x_cmfb - 0.2}] 18.0 [expr {$x_cmfb + 0.2}] [lindex $bands end]
+    rect m3 [expr {$x_vbp - 0.2}] $track(VBP) [expr {$x_vbp + 0.2}] $y_vbp_strap
+    rect m3 [expr {$x_cmfb - 0.2}] 18.0 [expr {$x_cmfb + 0.2}] $y_cmfb_strap
     v23 $x_cmfb $track(CMFB)
     east_port CMFB $x_cmfb 18.0 $x_edge
 

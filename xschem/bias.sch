@@ -172,13 +172,18 @@ N 1260 270 1260 380 {}
 C {lab_pin.sym} 1220 240 0 0 {name=l17 sig_type=std_logic lab=VBN}
 N 1260 -40 1340 -40 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1500 -320 0 0 {name=M25 L=2 W=8 nf=2 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 -320 0 0 {name=M36 L=1 W=4 nf=1 model=pfet_01v8 spiceprefix=X body=VDD}
+C {lab_pin.sym} 1680 -320 0 0 {name=l35 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1720 -350 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 -290 0 1 {name=l37 sig_type=std_logic lab=PY}
+C {lab_pin.sym} 1520 -290 0 1 {name=l38 sig_type=std_logic lab=PY}
 N 1520 -460 1520 -350 {}
 C {lab_pin.sym} 1480 -320 0 0 {name=l19 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 -180 0 0 {name=M26 L=1 W=5 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 -180 0 0 {name=M26 L=1 W=7.5 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {lab_pin.sym} 1480 -180 0 0 {name=l20 sig_type=std_logic lab=VCP}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1500 60 0 0 {name=M35 L=0.5 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1500 60 0 0 {name=M35 L=0.5 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {lab_pin.sym} 1480 60 0 0 {name=l21 sig_type=std_logic lab=VCMI}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 240 0 0 {name=M24 L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 240 0 0 {name=M24 L=1 W=6 nf=1 model=nfet_01v8 spiceprefix=X body=VSS}
 N 1520 270 1520 380 {}
 C {lab_pin.sym} 1480 240 0 0 {name=l22 sig_type=std_logic lab=VBN}
 N 1520 -290 1520 -210 {}

@@ -26,7 +26,7 @@ C {ipin.sym} -1180 300 0 0 {name=p26 lab=PH2}
 C {ipin.sym} -1180 340 0 0 {name=p27 lab=PH2B}
 C {iopin.sym} -1180 380 0 1 {name=p28 lab=VDD}
 C {iopin.sym} -1180 420 0 1 {name=p29 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -100 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N -140 -130 -140 -300 {}
 N -140 -70 -140 120 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -670 -220 0 0 {name=M1 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -690 -220 0 0 {name=l1 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} -350 -220 0 1 {name=l2 sig_type=std_logic lab=PH1B}
 N -520 -300 -520 -250 {}
 N -520 -300 -140 -300 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -100 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -100 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N -520 -190 -520 -130 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -670 20 2 1 {name=M3 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -370 20 0 1 {name=M4 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
@@ -68,7 +68,7 @@ N -1000 50 -1000 80 {}
 N -520 -300 -1180 -300 {}
 N -1000 -280 -1180 -280 {}
 N -1000 80 -1180 80 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -100 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -100 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 140 -130 140 -300 {}
 N 140 -70 140 120 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 670 -220 0 1 {name=M5 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 690 -220 0 1 {name=l12 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 350 -220 0 0 {name=l13 sig_type=std_logic lab=PH1B}
 N 520 -300 520 -250 {}
 N 520 -300 140 -300 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -100 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -100 0 0 {name=C4 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 520 -190 520 -130 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 670 20 2 0 {name=M7 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 370 20 0 0 {name=M8 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}

@@ -41,10 +41,21 @@ C {ipin.sym} -40 -160 0 0 {name=p2 lab=VCP}
 C {ipin.sym} -480 -260 0 0 {name=p8 lab=VBP}
 C {iopin.sym} -560 -400 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -560 320 0 1 {name=p11 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -180 -320 0 1 {name=M7 L=2 W=96 nf=24 model=pfet_01v8 spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 180 -320 0 0 {name=M8 L=2 W=96 nf=24 model=pfet_01v8 spiceprefix=X body=VDD}
-N -160 -320 160 -320 {}
-N 0 -320 0 -280 {}
+C {sky130_fd_pr/pfet3_01v8.sym} -180 -320 0 1 {name=M7 L=2 W=64 nf=16 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 180 -320 0 0 {name=M8 L=2 W=64 nf=16 model=pfet_01v8 spiceprefix=X body=VDD}
+N -160 -320 0 -320 {}
+N 0 -320 160 -320 {}
+C {lab_pin.sym} 0 -320 0 0 {name=l20 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/pfet3_01v8.sym} -300 -320 0 1 {name=M13 L=1 W=32 nf=8 model=pfet_01v8 spiceprefix=X body=VDD}
+C {lab_pin.sym} -320 -350 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -320 -290 0 0 {name=l22 sig_type=std_logic lab=YN}
+C {lab_pin.sym} -280 -320 0 1 {name=l23 sig_type=std_logic lab=CMFB}
+C {lab_pin.sym} -200 -290 0 0 {name=l24 sig_type=std_logic lab=YN}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -320 0 0 {name=M14 L=1 W=32 nf=8 model=pfet_01v8 spiceprefix=X body=VDD}
+C {lab_pin.sym} 320 -350 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -290 0 1 {name=l26 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 280 -320 0 0 {name=l27 sig_type=std_logic lab=CMFB}
+C {lab_pin.sym} 200 -290 0 1 {name=l28 sig_type=std_logic lab=YP}
 N 0 -280 -40 -280 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -180 -200 0 1 {name=M5 L=1 W=60 nf=12 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 180 -200 0 0 {name=M6 L=1 W=60 nf=12 model=pfet_01v8_lvt spiceprefix=X body=VDD}
