@@ -73,12 +73,27 @@ xctestn 0 testn sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 m=5
 
 * Hold the floating nodes at DC only. The inductors are 1 MH because a 1 kH hold gathers
 * enough current in the long test-mode transient to move the held output common mode by 2 %.
-.param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6
+.param hold_sp=0.73 hold_sn=0.73 hold_cmfb=0.6 hold_ocm=0.9 hold_outputs=0
 vhsp hsp 0 {hold_sp}
 vhsn hsn 0 {hold_sn}
-vhcm hcm 0 {hold_cmfb}
 lhsp hsp sp 1meg
 lhsn hsn sn 1meg
+
+* Hold CMFB in the transient. In the operating point that is compared with it, the
+* outputs are held at the transient's common mode instead and CMFB servoes the current
+* of that hold to zero, because the output common mode moves by tens of millivolts for
+* a millivolt at CMFB and a held CMFB would judge it ill-conditioned. The servo moves
+* CMFB by at most 100 mV, so that the stepping of a failing first solution can't drive
+* the loads to absurd gate voltages, and it is switched off for the small-signal runs,
+* whose huge inductor impedances it would amplify into a singular matrix.
+.param servo=0
+vhocm hocm 0 {hold_ocm}
+vhsense hocm hcom 0
+rhop hcom hop {1 + (1 - hold_outputs) * 1e15}
+rhon hcom hon {1 + (1 - hold_outputs) * 1e15}
+lhop hop resp 1meg
+lhon hon resn 1meg
+bhcm hcm 0 v = {hold_cmfb} + 0.1 * tanh({servo} * i(vhsense) / 0.1)
 lhcm hcm cmfb 1meg
 
 * Start the residue at VCM, so the CMFB capacitors begin with their settled charge.
@@ -120,6 +135,8 @@ foreach test_level 0 1
   alterparam hold_sp = $vcmi_dc
   alterparam hold_sn = $vcmi_dc
   alterparam hold_cmfb = $vbp_dc
+  alterparam hold_outputs = 0
+  alterparam servo = 0
   reset
 
   * Run into amplify and read the settled nodes, at ngspice's default vntol and abstol,
@@ -141,27 +158,44 @@ foreach test_level 0 1
   let tr_ocm = (tr_resp + tr_resn) / 2
   set idd_tran = $&tr_idd
   set ocm_tran = $&tr_ocm
+  set cmfb_tran = $&tr_cmfb
 
-  * hold those nodes and compare the operating point
+  * hold the summing nodes and the output common mode, and compare the operating point
   alterparam hold_sp = $&tr_sp
   alterparam hold_sn = $&tr_sn
   alterparam hold_cmfb = $&tr_cmfb
+  alterparam hold_ocm = $&tr_ocm
+  alterparam hold_outputs = 1
+  alterparam servo = -1e6
   reset
   op
   let idd_core_ua = -i(vddcore) * 1e6
   let idd_core_tran_ua = -1e6 * $idd_tran
+  let cmfb_mv = v(cmfb) * 1000
+  let cmfb_tran_mv = $cmfb_tran * 1000
   let ocm_mv = (v(resp) + v(resn)) / 2 * 1000
   let ocm_tran_mv = $ocm_tran * 1000
   echo "idd_core_ua = $&idd_core_ua"
   echo "idd_core_tran_ua = $&idd_core_tran_ua"
+  echo "cmfb_mv = $&cmfb_mv"
+  echo "cmfb_tran_mv = $&cmfb_tran_mv"
   echo "ocm_mv = $&ocm_mv"
   echo "ocm_tran_mv = $&ocm_tran_mv"
-  let op_ok = (abs(idd_core_ua / idd_core_tran_ua - 1) lt 0.02) and (abs(ocm_mv / ocm_tran_mv - 1) lt 0.02)
+  if $test_level = 1
+    set ocm_hold = $&ocm_tran_mv
+  end
+  let op_ok = (abs(idd_core_ua / idd_core_tran_ua - 1) lt 0.02) and (abs(cmfb_mv / cmfb_tran_mv - 1) lt 0.02)
 
   if op_ok = 0
     echo "operating point differs from the transient by over 2 %, no phase margin"
     set cases_ok = 0
   else
+    * hold CMFB where the servo put it
+    let cmfb_op = cmfb_mv / 1000
+    alterparam hold_cmfb = $&cmfb_op
+    alterparam servo = 0
+    reset
+
     * inject differential voltage, then current
     alter @vprobep[acmag] = 0.5
     alter @vproben[acmag] = 0.5
@@ -209,6 +243,9 @@ foreach test_level 0 1
     let cm_low_db = cm_db[40]
     echo "loop_dm_10k_db = $&dm_low_db"
     echo "loop_cm_10k_db = $&cm_low_db"
+    if $test_level = 1
+      set cm_hold_db = $&cm_low_db
+    end
 
     * read the phase margin at 0 dB
     meas ac f_dm when dm_db=0 fall=last
@@ -245,6 +282,14 @@ foreach test_level 0 1
   end
 end
 
+* The output common mode at the end of the hold is judged from the transient alone, and
+* printed only with the loop gain of the common-mode loop under that load.
+if $cases_ok = 1
+  echo "test-mode hold: output common mode $ocm_hold mV, common-mode loop gain $cm_hold_db dB at 10 kHz"
+  echo "ocm_hold_mv = $ocm_hold"
+  echo "loop_cm_hold_db = $cm_hold_db"
+end
+
 * Print the margins only when both loads gave them, so a load without a figure fails the row.
 if $cases_ok = 1
   echo "next-stage load: pm_dm $dm_normal deg, pm_cm $cm_normal deg"
@@ -253,6 +298,10 @@ if $cases_ok = 1
   echo "pm_cm_deg = $cm_normal"
   echo "pm_dm_deg = $dm_test"
   echo "pm_cm_deg = $cm_test"
+  echo "pm_dm_next_deg = $dm_normal"
+  echo "pm_cm_next_deg = $cm_normal"
+  echo "pm_dm_test_deg = $dm_test"
+  echo "pm_cm_test_deg = $cm_test"
 else
   echo "a load gave no phase margin, so neither is printed"
 end
