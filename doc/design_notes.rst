@@ -898,6 +898,71 @@ Held point rounded to six digits
    0.0858 at ss_cold and 0.2261 at ff_hot. Each linearity sample took 67 to 97 s and each
    agreement corner 245 to 248 s, with up to seven runs side by side.
 
+Common-mode loop
+----------------
+
+The CMFB sense capacitors (5 x 5 um, about 54 fF) drove the whole gate of each PMOS load
+(96/2, about 0.94 pF by the model's Cgg at tt), so a change of the output common mode reached
+CMFB attenuated about twentyfold. On the extracted core at tt the CM loop had 34.6 dB
+(next-stage load) and 31.6 dB (test-mode load) at 10 kHz, and in the test-mode hold the
+output common mode relaxed to 860 to 880 mV. Each load is now a 64/2 device on VBP (rows 0 to 2
+of the drawn load) beside a 32/1 device on CMFB (row 3), and C1 to C4 are 6 x 6 um (about
+78 fF), 0.47 of the controlled gate (164 fF). The VBP replica has a copy of both devices. The
+figures below are from ``signoff sim`` of the stability bench, by hand on 2026-12-23, unless a
+note names another bench. The baseline is commit 3201d96 built in a copy and run the same way.
+
+Core netlist not rebuilt
+   ``make netlists`` rebuilds the leaf netlists but not ``build/netlist/mdac_core_lvs.spice``,
+   which ``--schematic`` simulates for the core. The first run of the split load simulated the
+   old OTA beside the new replica (output CM 788 mV). You must run ``make layout`` (or make that
+   file) after a leaf of the core changes.
+
+Replica at 1/12 with narrower fingers
+   The first split (72/2 on VBP, 24/1 on CMFB) kept the replica at 1/12 of a side, which gave
+   its copies 3 um and 2 um fingers against the OTA's 4 um. The output CM sat at 854.8 mV
+   (next-stage load) and 851.3 mV at the end of the hold (schematic, tt), with the CM loop at
+   53.6 and 42.2 dB and 80.5 dB of OTA gain.
+
+Tail replica on narrower fingers
+   A replica at 1/6 of a side with 4 um fingers throughout, and the 6 x 6 um capacitors, gave
+   889.2, 888.8, 883.8 and 882.2 mV at the end of the hold at tt, ss_cold, ss_hot and ff_hot
+   (schematic), with CMFB 7 to 12 mV below VBP. The sink M24 had 4 um fingers against the tail's
+   6 um, and the kit's model gives a 4 um finger 4.2 % less current per micron (an operating
+   point of single devices at the tail's bias), which the loop can only correct through the
+   controlled part of the load. The replica now runs at 1/8 of a side, with M24 one 6 um finger
+   (1/16 of the tail), M25 a 1/8 copy of the VBP device and M36 one finger of the CMFB device.
+   It draws 7.2 uA in place of 5.1 uA.
+
+Operating-point check that held CMFB
+   The stability deck held CMFB at its transient value and compared the output common mode,
+   which moves tens of millivolts for a millivolt of CMFB, so the comparison was ill-conditioned
+   and failed at ff_hot_highpass. The deck now holds the outputs at the transient's common mode
+   and lets a servo set CMFB so that the hold carries no current. A servo of 1 V/uA with no
+   bound failed in two ways: the AC runs, which it multiplied into the 1 MH holds, gave a
+   singular matrix at tt, and at ss_cold the operating point lost gmin and source stepping and
+   landed with the outputs at 54 mV. The servo now moves CMFB by at most 100 mV (a tanh) and is
+   switched off, with CMFB held where it put it, for the AC runs. The held CMFB agrees with the
+   transient within 0.03 mV at every corner.
+
+Result on the extracted core
+   With the drawn split load (DRC and LVS clean, outline unchanged), the output common mode at
+   the end of the 2 us hold is 897.9, 898.4, 897.9 and 893.1 mV at tt, ss_cold, ss_hot and
+   ff_hot, and 894.0, 898.1 and 893.7 mV at ff_hot_lowv, ss_cold_lowpass and ff_hot_highpass.
+   The CM loop has 40.7 and 38.8 dB at 10 kHz at tt (next-stage and test-mode load), 41.4 and
+   38.9 at ss_cold, 41.1 and 38.6 at ss_hot and 39.7 and 38.5 at ff_hot: 6.1 and 7.2 dB more
+   than the baseline at tt, short of the 10 dB that the plan asks. On the schematic the same
+   design gains 13.5 and 9.7 dB, so the drawn CMFB node or its wiring takes part of the gain.
+   That was not traced further. Every phase margin stays above 87 deg. The OTA's gain fell from
+   12893 to 11803 at the held operating point (the 32/1 device has a lower output resistance),
+   and the ``ota`` bench gives 79.8 dB at tt and 78.2 dB at ss_cold on the extracted core.
+
+Settling after the split
+   The parameter deck's step (run through a scratch command bench on the extracted core at tt)
+   gives tau 6.17 ns against 5.80 ns for the baseline, with 0.332 mV of error at the judging
+   time against 0.268 mV. ``mdac_step`` gives 0.623 mV of residue error at tt (run K 0.533 mV).
+   The plan's 5.5 ns is not met at any corner, and the tail current is unchanged, so the gm at
+   ss that R40 asks for is not there yet.
+
 Runs of the whole stage
 -----------------------
 

@@ -252,9 +252,14 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - The CMFB sense capacitors are a twentieth of the gate they drive, so the CM loop is weak
        and the test-mode crossing misses its check.
      - weak CM loop, crossing missed
-     - Planned: most of each PMOS load on VBP and a fraction under CMFB control.
-     - not made yet (``cmfb_sense_ratio`` and ``crossing_testmode_loop`` in
-       ``signoff/pending``)
+     - Each load is a 64/2 device on VBP beside a 32/1 device on CMFB, drawn in the core, with
+       6 x 6 um sense capacitors (0.47 of the controlled gate) and a VBP replica of both. The
+       stability deck holds the output common mode in its operating point and servoes CMFB,
+       and prints each load's margins. The CM loop gains 6.1 to 7.2 dB at 10 kHz at tt on the
+       extracted core, short of the plan's 10 dB (``cmfb_sense_ratio`` in ``signoff/pending``).
+     - ``ocm_hold`` row (stability bench, output common mode at the end of the 2 us hold within
+       10 mV of 0.9 V, every corner and crossing; 893.1 to 898.4 mV in the runs of 2026-12-23
+       in ``doc/design_notes.rst``, Common-mode loop); ff_hot_highpass in ``doc/crossings.rst``
    * - R28
      - The summed bench time broke a 2-core CI.
      - CI on a 2-core machine fails
@@ -337,6 +342,7 @@ not made yet says so, and its item stands in ``signoff/pending``.
        underrates the settling error.
      - settling error, agreement
      - The model takes its settling from a step of the core at the stage's own PH2 timing,
-       printed at every corner by the parameter deck. The repair to 5.5 ns is planned.
-     - ``agreement`` bench at every corner (tau and settling time printed); the repair is not
-       made yet (``tau_budget`` in ``signoff/pending``)
+       printed at every corner by the parameter deck. The repair to 5.5 ns (lower Cp, gm at ss)
+       is not made, and the split load of R27 raised tau at tt from 5.80 to 6.17 ns.
+     - ``settling_tau`` row on the ``agreement`` bench's tau_ns at every corner, not met
+       (``armstage:spec:settling_tau`` in ``signoff/pending``)

@@ -42,6 +42,10 @@ set fig(ota) [list \
     ota_m2_ua "[dev $ota.xm2 nfet_01v8_lvt id] * 1e6" \
     ota_m7_ua "[dev $ota.xm7 pfet_01v8 id] * 1e6" \
     ota_m8_ua "[dev $ota.xm8 pfet_01v8 id] * 1e6" \
+    ota_m13_ua "[dev $ota.xm13 pfet_01v8 id] * 1e6" \
+    ota_m14_ua "[dev $ota.xm14 pfet_01v8 id] * 1e6" \
+    ota_m13_gm_ms "[dev $ota.xm13 pfet_01v8 gm] * 1e3" \
+    ota_m13_cgg_ff "[dev $ota.xm13 pfet_01v8 cgg] * 1e15" \
     ota_boost_ua "[dev $ota.xm9 nfet_01v8_lvt id] * 1e6" \
     ota_m1_gm_ms "[dev $ota.xm1 nfet_01v8_lvt gm] * 1e3" \
     ota_tail "[dev $ota.xm0 nfet_01v8 vds]" \
@@ -50,12 +54,15 @@ set fig(ota) [list \
     ota_y1 "v(vdd_core) - [dev $ota.xm7 pfet_01v8 vds]" \
     ota_m0_vdsat "abs([dev $ota.xm0 nfet_01v8 vdsat])" \
     ota_m7_vdsat "abs([dev $ota.xm7 pfet_01v8 vdsat])" \
+    ota_m13_vdsat "abs([dev $ota.xm13 pfet_01v8 vdsat])" \
     bias_core_ua "[dev xbias.xm2 pfet_01v8_lvt id] * 1e6" \
     bias_na_ua "[dev xbias.xm1 pfet_01v8_lvt id] * 1e6" \
     bias_vbn_ua "[dev xbias.xm23 nfet_01v8 id] * 1e6" \
     bias_trim0_ua "[dev xbias.xm19 pfet_01v8_lvt id] * 1e6" \
     bias_trim1_ua "[dev xbias.xm21 pfet_01v8_lvt id] * 1e6" \
     bias_replica_ua "[dev xbias.xm24 nfet_01v8 id] * 1e6" \
+    bias_load_ua "[dev xbias.xm25 pfet_01v8 id] * 1e6" \
+    bias_control_ua "[dev xbias.xm36 pfet_01v8 id] * 1e6" \
     bias_vcp_ua "[dev xbias.xm27 nfet_01v8 id] * 1e6" \
     bias_vcmi_ua "[dev xbias.xm30 nfet_01v8_lvt id] * 1e6" \
     bias_startup_ua "[dev xbias.xm6 pfet_01v8 id] * 1e6" \

@@ -31,6 +31,7 @@ proc bench::parameters {folder} {
         [dict get $parameters a0] [dict get $parameters swing_mv] [beta $parameters]]
     puts [format "  settling: tau %.3f ns from the step's tail, %.2f ns to the judging time" \
         [dict get $parameters tau_ns] [dict get $parameters t_amp_ns]]
+    puts [format "tau_ns = %.4g" [dict get $parameters tau_ns]]
     puts [format "  stage offset %.3f mV; thresholds %s mV" \
         [dict get $parameters offset_mv] \
         [join [lmap unit $params::units {format %.1f [dict get $parameters thr${unit}_mv]}] " "]]
