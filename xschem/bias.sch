@@ -17,10 +17,10 @@ T {M18: trim base: 4 units, 80 %} -1960 656 0 0 0.22 0.22 {}
 T {M19: TRIM0 adds 1 unit} -1960 684 0 0 0.22 0.22 {}
 T {M21: TRIM1 adds 2 units} -1960 712 0 0 0.22 0.22 {}
 T {M23: tail diode, 1/24 of the OTA tail} -660 460 0 0 0.22 0.22 {}
-T {M24: tail replica at the tail's own Vds, so the load replica carries exactly the OTA current} -660 488 0 0 0.22 0.22 {}
-T {M35: input replica sets that Vds} -660 516 0 0 0.22 0.22 {}
-T {M25: load replica, 1/12 of the OTA load, reference for the CMFB} -660 544 0 0 0.22 0.22 {}
-T {M26: cascode replica sets the load Vds as in the OTA} -660 572 0 0 0.22 0.22 {}
+T {M24: tail replica, one finger of the tail's 6 um fingers (1/16), at the tail's own Vds} -660 488 0 0 0.22 0.22 {}
+T {M35: input replica sets that Vds, 1/8 of M1} -660 516 0 0 0.22 0.22 {}
+T {M25: VBP load replica, 1/8 of M7; M36: CMFB load replica, 1/8 of M13, gated by VBP} -660 544 0 0 0.22 0.22 {}
+T {M26: cascode replica, 1/8, sets the load Vds as in the OTA} -660 572 0 0 0.22 0.22 {}
 T {R3: drop sets the OTA load Vds near 0.35 V} -660 600 0 0 0.22 0.22 {}
 T {M28: cascode replica, 1/12} -660 628 0 0 0.22 0.22 {}
 T {M29: 5 units from the core mirror, so VCMI never waits on VBP} -660 656 0 0 0.22 0.22 {}

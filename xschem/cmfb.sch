@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Switched-capacitor CMFB} -1180 -440 0 0 0.5 0.5 {}
-T {sense capacitors, about 50 fF each,} -20 -200 0 0 0.2 0.2 {}
+T {sense capacitors, about 78 fF each, 0.47 of the controlled load gate (164 fF),} -20 -200 0 0 0.2 0.2 {}
 T {so the outputs see under 0.1 pF in amplify} -20 -180 0 0 0.2 0.2 {}
 T {refresh capacitors, as large as C1} -1000 -120 0 0 0.2 0.2 {}
 T {so an error halves every cycle} -1000 -100 0 0 0.2 0.2 {}

@@ -5,14 +5,15 @@ V {}
 S {}
 E {}
 T {Telescopic OTA} -560 -520 0 0 0.5 0.5 {}
-T {M7: load: regular Vt and L=2 for ro, W for 0.2 V Vdsat} -1060 -350 0 0 0.2 0.2 {}
+T {M7: load on VBP: regular Vt and L=2 for ro, W for 0.2 V Vdsat} -1060 -350 0 0 0.2 0.2 {}
+T {M13: CMFB part of the load: L=1 for a small gate, so the sense capacitors are 0.47 of it} -1060 -320 0 0 0.2 0.2 {}
 T {M10: booster load, a quarter of the replica, 1.4 uA at tt} -1060 -290 0 0 0.2 0.2 {}
 T {M5: PMOS cascode: low Vt keeps VCP above the bias sink at ss} -1060 -230 0 0 0.2 0.2 {}
 T {M3: boosted NMOS cascode: small gate for a fast booster} -1060 -90 0 0 0.2 0.2 {}
 T {M9: booster: wide so that X1 sits at its Vgs near 0.4 V} -1060 0 0 0 0.2 0.2 {}
 T {M1: input pair: low Vt keeps VCMI low, W/L for 1 mS at 60 uA with a small gate} -1060 120 0 0 0.2 0.2 {}
 T {M0: tail: 24 times the bias diode, 116 uA at TRIM=01 and tt, wide for a short Vdsat} 30 290 0 0 0.2 0.2 {}
-T {M8 matches M7, M6 matches M5} 520 -340 0 0 0.2 0.2 {}
+T {M8 matches M7, M14 matches M13, M6 matches M5} 520 -340 0 0 0.2 0.2 {}
 T {M12 and M11 match M10 and M9} 520 -300 0 0 0.2 0.2 {}
 T {M4 matches M3} 520 -80 0 0 0.2 0.2 {}
 T {M2 matches M1} 520 120 0 0 0.2 0.2 {}
