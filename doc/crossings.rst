@@ -33,7 +33,11 @@ only), and every other block is its schematic.
 
 You run them with ``make crossings``, which calls ``signoff run sweeps/crossings.toml --only
 spec``. The figures below come from that run on 2026-12-22, after the supply-current averaging of
-the noise, stability and ota benches.
+the noise, stability and ota benches, except the stability, ota, noise, start-up and MDAC-core
+rows. Those were rerun on 2026-12-23 after the load of the OTA was split for the common-mode
+loop, one bench at one crossing at a time through ``signoff sim sweeps/crossings.toml BENCH
+--corner CROSSING``, each in 6 to 38 s. The switch, comparator and logic-cell rows were not
+rerun, because none of their blocks changed.
 
 .. list-table::
    :header-rows: 1
@@ -45,34 +49,44 @@ the noise, stability and ota benches.
      - ff_hot_highpass
    * - differential loop phase margin, next-stage and test-mode load (deg)
      - at least 60
-     - 88.1, 96.2
-     - 88.1, 107.5
-     - 88.6, no figure
+     - 87.5, 96.9
+     - 87.8, 111.7
+     - 88.1, 93.4
    * - common-mode loop phase margin, next-stage and test-mode load (deg)
      - at least 60
-     - 99.2, 93.2
-     - 100.1, 94.8
-     - 97.2, no figure
+     - 93.8, 93.7
+     - 95.1, 99.5
+     - 92.4, 92.2
+   * - output common mode at the end of the 2 us test-mode hold (mV)
+     - 890 to 910
+     - 894.0
+     - 898.1
+     - 893.7
+   * - common-mode loop gain at 10 kHz, test-mode load (dB)
+     - printed
+     - 37.1
+     - 38.0
+     - 39.2
    * - bias start-up (us)
      - at most 2
-     - 0.845
-     - 1.045
+     - 0.445
+     - 0.445
      - 0.545
    * - input-referred noise, estimate (uV)
      - at most 150
-     - 133.5
-     - 115.7
-     - 115.2
+     - 134.1
+     - 115.9
+     - 115.6
    * - MDAC core alone, residue error (mV)
      - at most 1.5
-     - 0.956
-     - 0.596
-     - 0.982
+     - 1.195
+     - 0.646
+     - 1.164
    * - OTA secant gain over +-0.28 V a side (dB)
      - at least 68
-     - 71.2
-     - 76.9
-     - 83.2
+     - 68.2
+     - 75.4
+     - 81.5
    * - OTA input gm (mS)
      - at least 0.85
      - 1.26
@@ -124,14 +138,15 @@ the noise, stability and ota benches.
      - 0
      - 0
 
-Every block works at every crossing, and every figure meets its limit except one case, which is
-listed in ``signoff/pending`` as ``crossing_testmode_loop``. At ff_hot_highpass the stability
-bench gives no margin for the test-mode load. Its held operating point puts the output common
-mode at 832.3 mV, while the transient reads 854.3 mV at the end of the 2 us hold, 2.6 % apart
-against the bench's 2 % check. The common mode of a switched-capacitor CMFB drifts during a long
-amplify phase, so the end of the hold is not a DC state there. With the next-stage load the same
-crossing gives 88.6 and 97.2 degrees. The bench prints neither load's margins when one of them
-has none, so such a case fails its row in CI too.
+Every block works at every crossing, and every figure meets its limit. The test-mode load at
+ff_hot_highpass used to give no margin, because the stability bench held CMFB in its operating
+point and compared the output common mode, which a slow drift in the 2 us hold had moved by
+2.6 % (832.3 mV held against 854.3 mV in the transient). With the split load the common mode
+ends the hold at 893.7 mV there, and the bench now holds the output common mode and compares
+CMFB, so the case gives 93.4 and 92.2 degrees.
 
-The slow, cold crossing with low passives is the hardest for start-up (1.045 us) and for VCMI
-(781 mV against 800 mV). The fast, hot crossing at 1.7 V has the lowest OTA gain (71.2 dB).
+The split load costs OTA gain at the fast, hot crossing at 1.7 V, which has 68.2 dB against the
+68 dB floor (71.2 dB before), and it raises the residue error of the MDAC core alone at both
+fast crossings by about 0.2 mV.
+
+The slow, cold crossing with low passives is the hardest for VCMI (781 mV against 800 mV).
