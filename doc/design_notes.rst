@@ -960,8 +960,11 @@ Settling after the split
    The parameter deck's step (run through a scratch command bench on the extracted core at tt)
    gives tau 6.17 ns against 5.80 ns for the baseline, with 0.332 mV of error at the judging
    time against 0.268 mV. ``mdac_step`` gives 0.623 mV of residue error at tt (run K 0.533 mV).
-   The plan's 5.5 ns is not met at any corner, and the tail current is unchanged, so the gm at
-   ss that R40 asks for is not there yet.
+   The same bench gives 7.02 ns at ss_cold, 7.26 ns at ss_hot and 5.71 ns at ff_hot (run K's
+   design 6.72 and 7.00 ns at ss), and the ``agreement`` bench at tt printed 6.167 ns with a
+   model agreement of 0.148 mV. The plan's 5.5 ns is met at no corner. The tail current is
+   unchanged, so the gm at ss that R40 asks for is not there yet, and the lower Cp of the
+   redrawn array is not in this design.
 
 Runs of the whole stage
 -----------------------
