@@ -298,15 +298,12 @@ hold slack at the slow and fast corners with a 5 % derate. Its outputs are const
 Not met or not shown
 --------------------
 
-- At the crossing of fast process, 1.9 V and 85 C with passives high (``doc/crossings.rst``), the
-  stability bench gives no test-mode margin, because the output common mode of the
-  switched-capacitor CMFB drifts during the 2 us hold (held 832.3 mV against 854.3 mV at its
-  end, 2.6 % against the bench's 2 % check). It stands in ``signoff/pending``. The next-stage
-  load there gives 88.6 and 97.2 deg.
-- The settling time constant that the parameter deck takes from a step of the core is
-  5.804 ns at tt, 6.721 ns at ss_cold, 7.003 ns at ss_hot and 5.210 ns at ff_hot (run K), over
-  the plan's 5.5 ns at tt and at the slow corners. The residue rows are met with it, and its
-  repair stands in ``signoff/pending``.
+- The settling time constant that the parameter deck takes from a step of the core was
+  5.804 ns at tt, 6.721 ns at ss_cold, 7.003 ns at ss_hot and 5.210 ns at ff_hot in run K.
+  With the split load of the common-mode loop it is 6.17, 7.02, 7.26 and 5.71 ns (single-bench
+  runs of 2026-12-23 on the extracted core, ``doc/design_notes.rst``, Common-mode loop), over
+  the plan's 5.5 ns at every corner. The residue rows were met with run K's figures, and the
+  row ``settling_tau`` stands in ``signoff/pending``.
 - Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
   simulated as schematics, with no wiring capacitance. VDD comes from an ideal source, and
   there is no power-down mode.

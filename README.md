@@ -62,18 +62,19 @@ The datasheet, `doc/datasheet.rst`, gives every row of that run at each corner w
 the block figures and the plots; the earlier runs are listed in `doc/design_notes.rst` (Runs of
 the whole stage).
 
-Open items, in `signoff/pending` (project keys, which the sign-off verdict does not cover):
+Open items, in `signoff/pending`:
 
+- The settling time constant from the parameter deck's step of the core is 6.17 ns at tt and
+  up to 7.26 ns at ss_hot against the plan's 5.5 ns. Its row, `settling_tau`, is pending, so
+  the stage's configuration ends `SIGNOFF OPEN` until it is met. The other items below are
+  project keys, which the sign-off verdict does not cover.
 - CI is over its bench-time budget: run K's bench runs add up to 181.7 minutes against 130
   (31 min 26 s of wall time on 8 cores, against 30). The function bench's four corners and the
   test-mode bench are the longest runs.
-- At the crossing of fast process, 1.9 V and 85 C with passives high, the stability bench gives
-  no test-mode margin, because the output common mode drifts by 2.6 % during the 2 us hold (its
-  check is 2 %). The crossings are run by `make crossings` (`doc/crossings.rst`).
-- Repairs of the last design review not made yet (`doc/design_review.rst`): a stronger
-  common-mode loop, a buffered VCMI judged at the sampling instant, the array by columns with
+- Repairs of the last design review not made yet (`doc/design_review.rst`): the last 3 dB of the
+  common-mode loop's gain, a buffered VCMI judged at the sampling instant, the array by columns with
   separated residue buses, fill blockage and equal dummy spacing in a smaller core, VDD through
-  a package model, and a settling time constant within the plan's 5.5 ns.
+  a package model, and the lower Cp and gm at ss that the settling time constant needs.
 - The comparator, ladder and bias are not drawn yet, and there is no power-down mode.
 
 A picture of the drawn core, made from the built GDS by `make layout-png`, is in
