@@ -605,7 +605,7 @@ proc amp::draw {} {
     v23 $x_vcm $track(VCM)
     east_port VCM $x_vcm 16.0 $x_edge
 
-    foreach {yb net xv} [list $y_vbp_band VBP $x_vbp $y_vbp_strap VBP $x_vbp $y_cmfb_strap CMFB $x_cmfb] {
+    foreach {yb xv} [list $y_vbp_band $x_vbp $y_vbp_strap $x_vbp $y_cmfb_strap $x_cmfb] {
         set xb [expr {$xc + $band_x - 0.3}]
         v12 $xb $yb
         rect m2 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xv + 0.2}] [expr {$yb + 0.2}]
