@@ -32,9 +32,9 @@ T {VCMI therefore follows the input pair's Vgs over process and temperature, so 
 T {its tail headroom and swing at 1.7 V and 0 C. The flip-around returns the summing node to VCMI in amplify.} -1960 888 0 0 0.3 0.3 {}
 T {VCMI is never raised to buy headroom, because the top-plate switch would lose its overdrive.} -1960 924 0 0 0.3 0.3 {}
 T {Operating point at tt, 1.8 V, 27 C, EN=1 and TRIM=01, from the closing operating point of benches/ota.sp on the schematic,} -1960 980 0 0 0.27 0.27 {}
-T {run of 2026-12-22 by scripts/leaf_op.tcl. The core carries 2.02 uA in M2 and 2.03 uA in M1, with PB at 0.946 V, NA at 0.686 V} -1960 1012 0 0 0.27 0.27 {}
+T {run of 2026-12-23 by scripts/leaf_op.tcl. The core carries 2.02 uA in M2 and 2.03 uA in M1, with PB at 0.946 V, NA at 0.686 V} -1960 1012 0 0 0.27 0.27 {}
 T {and 68 mV across R1. Start-up is off, with STB at 9 mV and 1.4 uA through M6. The VBN diode M23 carries 5.08 uA (M19 adds} -1960 1044 0 0 0.27 0.27 {}
-T {1.02 uA, M21 is off) and VBN is 0.671 V. The VBP replica carries 4.62 uA (TR 0.159 V, PY 1.477 V, VBP 0.610 V), the VCP branch} -1960 1076 0 0 0.27 0.27 {}
+T {1.02 uA, M21 is off) and VBN is 0.671 V. The VBP replica carries 7.25 uA, 3.25 uA in M25 and 4.00 uA in M36 (TR 0.162 V, PY 1.490 V, VBP 0.643 V), the VCP branch} -1960 1076 0 0 0.27 0.27 {}
 T {5.14 uA (R3 drops 0.31 V, VCP 0.782 V) and the VCMI branch 5.08 uA (R4 drops 0.157 V, VCMI 0.737 V).} -1960 1108 0 0 0.27 0.27 {}
 C {ipin.sym} -1960 -100 0 0 {name=p26 lab=EN}
 C {ipin.sym} -1960 -20 0 0 {name=p27 lab=TRIM1}

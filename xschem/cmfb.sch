@@ -12,8 +12,8 @@ T {so an error halves every cycle} -1000 -100 0 0 0.2 0.2 {}
 T {Switches: small low-Vt gates, because the nodes sit at mid-rail and injection only moves the common mode.} -1180 -400 0 0 0.25 0.25 {}
 T {PH1 puts C3 and C4 across C1 and C2 in amplify. PH2 charges them to VCM - VBP.} -1180 -370 0 0 0.25 0.25 {}
 T {Operating point at tt, 1.8 V, 27 C, from the closing operating point of benches/ota.sp on the schematic,} -600 260 0 0 0.25 0.25 {}
-T {run of 2026-12-22 by scripts/leaf_op.tcl. The outputs sit at 0.924 and 0.886 V (common mode 0.905 V,} -600 290 0 0 0.25 0.25 {}
-T {VCM 0.900 V), CMFB at 0.606 V and VBP at 0.610 V. No branch carries DC current, because every path} -600 320 0 0 0.25 0.25 {}
+T {run of 2026-12-23 by scripts/leaf_op.tcl. The outputs sit at 0.918 and 0.870 V (common mode 0.894 V,} -600 290 0 0 0.25 0.25 {}
+T {VCM 0.900 V), CMFB at 0.644 V and VBP at 0.643 V. No branch carries DC current, because every path} -600 320 0 0 0.25 0.25 {}
 T {runs through a switch into a capacitor.} -600 350 0 0 0.25 0.25 {}
 C {ipin.sym} -1180 -300 0 0 {name=p9 lab=OUTP}
 C {ipin.sym} 1180 -300 0 1 {name=p20 lab=OUTN}

@@ -7,7 +7,7 @@ E {}
 T {Telescopic OTA} -560 -520 0 0 0.5 0.5 {}
 T {M7: load on VBP: regular Vt and L=2 for ro, W for 0.2 V Vdsat} -1060 -350 0 0 0.2 0.2 {}
 T {M13: CMFB part of the load: L=1 for a small gate, so the sense capacitors are 0.47 of it} -1060 -320 0 0 0.2 0.2 {}
-T {M10: booster load, a quarter of the replica, 1.4 uA at tt} -1060 -290 0 0 0.2 0.2 {}
+T {M10: booster load, a quarter of the VBP load replica M25, 1.0 uA at tt} -1060 -290 0 0 0.2 0.2 {}
 T {M5: PMOS cascode: low Vt keeps VCP above the bias sink at ss} -1060 -230 0 0 0.2 0.2 {}
 T {M3: boosted NMOS cascode: small gate for a fast booster} -1060 -90 0 0 0.2 0.2 {}
 T {M9: booster: wide so that X1 sits at its Vgs near 0.4 V} -1060 0 0 0 0.2 0.2 {}
@@ -18,20 +18,28 @@ T {M12 and M11 match M10 and M9} 520 -300 0 0 0.2 0.2 {}
 T {M4 matches M3} 520 -80 0 0 0.2 0.2 {}
 T {M2 matches M1} 520 120 0 0 0.2 0.2 {}
 T {The NMOS cascodes are gain-boosted because plain sizing gave 72 dB of secant gain against 74 dB.} -560 380 0 0 0.3 0.3 {}
-T {0.16 V} 10 150 0 0 0.2 0.2 {}
-T {0.44 V} -350 0 0 0 0.2 0.2 {}
-T {0.44 V} 270 0 0 0 0.2 0.2 {}
-T {1.11 V} -370 -80 0 0 0.2 0.2 {}
-T {1.11 V} 290 -80 0 0 0.2 0.2 {}
-T {1.49 V} -270 -270 0 0 0.2 0.2 {}
-T {1.49 V} 210 -270 0 0 0.2 0.2 {}
-T {0.89 V} -190 -145 0 0 0.2 0.2 {}
+T {0.15 V} 10 150 0 0 0.2 0.2 {}
+T {115 uA} 10 200 0 0 0.2 0.2 {}
+T {0.43 V} -350 0 0 0 0.2 0.2 {}
+T {0.43 V} 270 0 0 0 0.2 0.2 {}
+T {1.10 V} -370 -80 0 0 0.2 0.2 {}
+T {1.10 V} 290 -80 0 0 0.2 0.2 {}
+T {1.48 V} -270 -270 0 0 0.2 0.2 {}
+T {26.0 uA} -260 -390 0 0 0.2 0.2 {}
+T {31.7 uA} -380 -390 0 0 0.2 0.2 {}
+T {57.7 uA} -270 -170 0 0 0.2 0.2 {}
+T {1.48 V} 210 -270 0 0 0.2 0.2 {}
+T {26.0 uA} 210 -390 0 0 0.2 0.2 {}
+T {31.7 uA} 330 -390 0 0 0.2 0.2 {}
+T {57.7 uA} 210 -170 0 0 0.2 0.2 {}
+T {0.87 V} -190 -145 0 0 0.2 0.2 {}
 T {0.92 V} 120 -145 0 0 0.2 0.2 {}
 T {Operating point at tt, 1.8 V, 27 C, from the closing operating point of benches/ota.sp on the schematic,} -560 440 0 0 0.25 0.25 {}
-T {run of 2026-12-22 by scripts/leaf_op.tcl (core held in amplify at the levels of its own transient).} -560 470 0 0 0.25 0.25 {}
-T {The tail carries 116 uA, 57.8 uA a side, and each booster 1.4 uA. The input gm is 1.11 mS.} -560 500 0 0 0.25 0.25 {}
-T {The inputs sit at 0.738 V with VBN at 0.671 V, VCP at 0.782 V, VBP at 0.610 V and CMFB at 0.606 V.} -560 530 0 0 0.25 0.25 {}
-T {The Vdsat of M0 is 0.10 V and that of M7 is 0.18 V. Node voltages are written beside their wires.} -560 560 0 0 0.25 0.25 {}
+T {run of 2026-12-23 by scripts/leaf_op.tcl (core held in amplify at the levels of its own transient).} -560 470 0 0 0.25 0.25 {}
+T {The tail carries 115 uA, 57.7 uA a side (26.0 uA in M7, 31.7 uA in M13), and each booster 1.0 uA. The input gm is 1.11 mS.} -560 500 0 0 0.25 0.25 {}
+T {The inputs sit at 0.737 V with VBN at 0.671 V, VCP at 0.782 V, VBP at 0.643 V and CMFB at 0.644 V.} -560 530 0 0 0.25 0.25 {}
+T {The Vdsat of M0 is 0.10 V, of M7 0.15 V and of M13 0.17 V, and M13 has 0.33 mS of gm and 164 fF of gate.} -560 560 0 0 0.25 0.25 {}
+T {Node voltages and branch currents are written beside their wires.} -560 590 0 0 0.25 0.25 {}
 C {ipin.sym} -300 100 0 0 {name=p5 lab=INP}
 C {ipin.sym} 300 100 0 1 {name=p6 lab=INN}
 C {opin.sym} 100 -120 0 1 {name=p4 lab=OUTP}
