@@ -952,19 +952,33 @@ Result on the extracted core
    38.9 at ss_cold, 41.1 and 38.6 at ss_hot and 39.7 and 38.5 at ff_hot: 6.1 and 7.2 dB more
    than the baseline at tt, short of the 10 dB that the plan asks. On the schematic the same
    design gains 13.5 and 9.7 dB, so the drawn CMFB node or its wiring takes part of the gain.
-   That was not traced further. Every phase margin stays above 87 deg. The OTA's gain fell from
+   The extracted CMFB node carries about 67 fF of wiring (RESP 7.0 fF, RESN 4.7 fF), which
+   accounts for a fraction of a decibel, and the crossover of the CM loop moves only from 16.3
+   to 13.8 MHz, so the loss is at low frequency. It was not traced further. Every phase margin
+   stays above 87 deg. The OTA's gain fell from
    12893 to 11803 at the held operating point (the 32/1 device has a lower output resistance),
-   and the ``ota`` bench gives 79.8 dB at tt and 78.2 dB at ss_cold on the extracted core.
+   and the ``ota`` bench gives 79.8, 78.2 and 72.6 dB at tt, ss_cold and ss_hot (81.1, 79.4 and
+   75.5 dB in run K) and 68.2 dB at ff_hot_lowv against the 68 dB floor. The VBP replica's
+   current raises the bias power, and the ``power`` bench gives 347.1 uW at tt (run K 343.9 uW).
+   The start-up fault of the bias still leaves the tail off (no figure at tt, on a patched
+   copy).
 
 Settling after the split
    The parameter deck's step (run through a scratch command bench on the extracted core at tt)
    gives tau 6.17 ns against 5.80 ns for the baseline, with 0.332 mV of error at the judging
-   time against 0.268 mV. ``mdac_step`` gives 0.623 mV of residue error at tt (run K 0.533 mV).
+   time against 0.268 mV. ``mdac_step`` gives 0.623 mV of residue error at tt and 1.347 mV at
+   ss_hot (run K 0.533 and 1.160 mV).
    The same bench gives 7.02 ns at ss_cold, 7.26 ns at ss_hot and 5.71 ns at ff_hot (run K's
    design 6.72 and 7.00 ns at ss), and the ``agreement`` bench at tt printed 6.167 ns with a
    model agreement of 0.148 mV. The plan's 5.5 ns is met at no corner. The tail current is
    unchanged, so the gm at ss that R40 asks for is not there yet, and the lower Cp of the
    redrawn array is not in this design.
+
+Booster current after the split
+   The booster loads M10 and M12 share VBP, which the new replica puts 33 mV higher (0.643 V
+   against 0.610 V at tt), so each booster runs at 1.0 uA in place of 1.4 uA. Widening them from
+   2 to 2.7 um restored the current, but the parameter deck's tau on the extracted core at tt
+   moved only from 6.167 to 6.166 ns, so the change was not kept.
 
 Runs of the whole stage
 -----------------------
