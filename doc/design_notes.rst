@@ -967,12 +967,18 @@ Settling after the split
    The parameter deck's step (run through a scratch command bench on the extracted core at tt)
    gives tau 6.17 ns against 5.80 ns for the baseline, with 0.332 mV of error at the judging
    time against 0.268 mV. ``mdac_step`` gives 0.623 mV of residue error at tt and 1.347 mV at
-   ss_hot (run K 0.533 and 1.160 mV).
+   ss_hot (run K 0.533 and 1.160 mV), and the ``function`` bench gives 1.68 mV at ss_hot (run K
+   1.469 mV) against 2.0 mV, with no wrong decision, in 310 s.
    The same bench gives 7.02 ns at ss_cold, 7.26 ns at ss_hot and 5.71 ns at ff_hot (run K's
    design 6.72 and 7.00 ns at ss), and the ``agreement`` bench at tt printed 6.167 ns with a
    model agreement of 0.148 mV. The plan's 5.5 ns is met at no corner. The tail current is
    unchanged, so the gm at ss that R40 asks for is not there yet, and the lower Cp of the
    redrawn array is not in this design.
+
+Bench time of the stability deck
+   Run side by side at tt on the extracted core, the stability deck took 38 s against 36 s for
+   the baseline (each from its log's creation). The servo's two operating points add about 8 s
+   over the four corners of CI. No cut pays for them yet, so ``ci_time`` stays as it was.
 
 Booster current after the split
    The booster loads M10 and M12 share VBP, which the new replica puts 33 mV higher (0.643 V
