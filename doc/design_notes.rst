@@ -970,8 +970,8 @@ Settling after the split
    ss_hot (run K 0.533 and 1.160 mV), and the ``function`` bench gives 1.68 mV at ss_hot (run K
    1.469 mV) against 2.0 mV, with no wrong decision, in 310 s.
    The same bench gives 7.02 ns at ss_cold, 7.26 ns at ss_hot and 5.71 ns at ff_hot (run K's
-   design 6.72 and 7.00 ns at ss), and the ``agreement`` bench at tt printed 6.167 ns with a
-   model agreement of 0.148 mV. The plan's 5.5 ns is met at no corner. The tail current is
+   design 6.72 and 7.00 ns at ss), and the ``agreement`` bench printed 6.167 ns at tt and 7.264 ns at
+   ss_hot, with a model agreement of 0.148 and 0.228 mV (run K 0.168 and 0.174 mV). The plan's 5.5 ns is met at no corner. The tail current is
    unchanged, so the gm at ss that R40 asks for is not there yet, and the lower Cp of the
    redrawn array is not in this design.
 
