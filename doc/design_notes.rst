@@ -973,7 +973,9 @@ Settling after the split
    design 6.72 and 7.00 ns at ss), and the ``agreement`` bench printed 6.167 ns at tt and 7.264 ns at
    ss_hot, with a model agreement of 0.148 and 0.228 mV (run K 0.168 and 0.174 mV). The plan's 5.5 ns is met at no corner. The tail current is
    unchanged, so the gm at ss that R40 asks for is not there yet, and the lower Cp of the
-   redrawn array is not in this design.
+   redrawn array is not in this design. A higher tail current was not tried. The OTA gain at
+   ff_hot_lowv is 0.2 dB above its floor, and more current through the same loads would lower
+   their output resistance further, so that step needs wider loads and a redrawn tail.
 
 Bench time of the stability deck
    Run side by side at tt on the extracted core, the stability deck took 38 s against 36 s for
