@@ -961,7 +961,9 @@ Result on the extracted core
    75.5 dB in run K) and 68.2 dB at ff_hot_lowv against the 68 dB floor. The VBP replica's
    current raises the bias power, and the ``power`` bench gives 347.1 uW at tt (run K 343.9 uW).
    The start-up fault of the bias still leaves the tail off (no figure at tt, on a patched
-   copy).
+   copy). The ``testmode`` bench at tt gives 0.00016 mV at the test pins and 0.165 mV against the
+   model for the seven codes (run K 0.00065 and 0.158 mV), and the ``startup`` bench 0.445 us
+   at tt and ss_cold (run K 0.645 and 0.745 us).
 
 Settling after the split
    The parameter deck's step (run through a scratch command bench on the extracted core at tt)
