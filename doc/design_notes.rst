@@ -969,8 +969,9 @@ Settling after the split
    The parameter deck's step (run through a scratch command bench on the extracted core at tt)
    gives tau 6.17 ns against 5.80 ns for the baseline, with 0.332 mV of error at the judging
    time against 0.268 mV. ``mdac_step`` gives 0.623 mV of residue error at tt and 1.347 mV at
-   ss_hot (run K 0.533 and 1.160 mV), and the ``function`` bench gives 1.68 mV at ss_hot (run K
-   1.469 mV) against 2.0 mV, with no wrong decision, in 310 s.
+   ss_hot (run K 0.533 and 1.160 mV), and the ``function`` bench gives 0.707, 1.68 and 0.563 mV at tt, ss_hot and ff_hot
+   (run K 0.641, 1.469 and 0.490 mV) against 1.5 mV at tt and 2.0 mV, with no wrong decision,
+   in 290 to 310 s a corner. ss_cold was not run.
    The same bench gives 7.02 ns at ss_cold, 7.26 ns at ss_hot and 5.71 ns at ff_hot (run K's
    design 6.72 and 7.00 ns at ss), and the ``agreement`` bench printed 6.167 ns at tt and 7.264 ns at
    ss_hot, with a model agreement of 0.148 and 0.228 mV (run K 0.168 and 0.174 mV). The plan's 5.5 ns is met at no corner. The tail current is
