@@ -17,10 +17,10 @@ T {M18: trim base: 4 units, 80 %} -1960 656 0 0 0.22 0.22 {}
 T {M19: TRIM0 adds 1 unit} -1960 684 0 0 0.22 0.22 {}
 T {M21: TRIM1 adds 2 units} -1960 712 0 0 0.22 0.22 {}
 T {M23: tail diode, 1/24 of the OTA tail} -660 460 0 0 0.22 0.22 {}
-T {M24: tail replica at the tail's own Vds, so the load replica carries exactly the OTA current} -660 488 0 0 0.22 0.22 {}
-T {M35: input replica sets that Vds} -660 516 0 0 0.22 0.22 {}
-T {M25: load replica, 1/12 of the OTA load, reference for the CMFB} -660 544 0 0 0.22 0.22 {}
-T {M26: cascode replica sets the load Vds as in the OTA} -660 572 0 0 0.22 0.22 {}
+T {M24: tail replica, one finger of the tail's 6 um fingers (1/16), at the tail's own Vds} -660 488 0 0 0.22 0.22 {}
+T {M35: input replica sets that Vds, 1/8 of M1} -660 516 0 0 0.22 0.22 {}
+T {M25: VBP load replica, 1/8 of M7; M41: CMFB load replica, 1/8 of M13, gated by VBP} -660 544 0 0 0.22 0.22 {}
+T {M26: cascode replica, 1/8, sets the load Vds as in the OTA} -660 572 0 0 0.22 0.22 {}
 T {R3: drop sets the OTA load Vds near 0.35 V} -660 600 0 0 0.22 0.22 {}
 T {M28: cascode replica, 1/12} -660 628 0 0 0.22 0.22 {}
 T {M29: 5 units from the core mirror, so VCMI never waits on VBP} -660 656 0 0 0.22 0.22 {}
@@ -32,9 +32,9 @@ T {VCMI therefore follows the input pair's Vgs over process and temperature, so 
 T {its tail headroom and swing at 1.7 V and 0 C. The flip-around returns the summing node to VCMI in amplify.} -1960 888 0 0 0.3 0.3 {}
 T {VCMI is never raised to buy headroom, because the top-plate switch would lose its overdrive.} -1960 924 0 0 0.3 0.3 {}
 T {Operating point at tt, 1.8 V, 27 C, EN=1 and TRIM=01, from the closing operating point of benches/ota.sp on the schematic,} -1960 980 0 0 0.27 0.27 {}
-T {run of 2026-12-22 by scripts/leaf_op.tcl. The core carries 2.02 uA in M2 and 2.03 uA in M1, with PB at 0.946 V, NA at 0.686 V} -1960 1012 0 0 0.27 0.27 {}
+T {run of 2026-12-23 by scripts/leaf_op.tcl. The core carries 2.02 uA in M2 and 2.03 uA in M1, with PB at 0.946 V, NA at 0.686 V} -1960 1012 0 0 0.27 0.27 {}
 T {and 68 mV across R1. Start-up is off, with STB at 9 mV and 1.4 uA through M6. The VBN diode M23 carries 5.08 uA (M19 adds} -1960 1044 0 0 0.27 0.27 {}
-T {1.02 uA, M21 is off) and VBN is 0.671 V. The VBP replica carries 4.62 uA (TR 0.159 V, PY 1.477 V, VBP 0.610 V), the VCP branch} -1960 1076 0 0 0.27 0.27 {}
+T {1.02 uA, M21 is off) and VBN is 0.671 V. The VBP replica carries 7.25 uA, 3.25 uA in M25 and 4.00 uA in M41 (TR 0.162 V, PY 1.490 V, VBP 0.643 V), the VCP branch} -1960 1076 0 0 0.27 0.27 {}
 T {5.14 uA (R3 drops 0.31 V, VCP 0.782 V) and the replica branch 5.08 uA (R4 drops 0.157 V, REPLICA 0.737 V).} -1960 1108 0 0 0.27 0.27 {}
 C {ipin.sym} -1960 -100 0 0 {name=p26 lab=EN}
 C {ipin.sym} -1960 -20 0 0 {name=p27 lab=TRIM1}
@@ -172,13 +172,18 @@ N 1260 270 1260 380 {}
 C {lab_pin.sym} 1220 240 0 0 {name=l17 sig_type=std_logic lab=VBN}
 N 1260 -40 1340 -40 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1500 -320 0 0 {name=M25 L=2 W=8 nf=2 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 -320 0 0 {name=M41 L=1 W=4 nf=1 model=pfet_01v8 spiceprefix=X body=VDD}
+C {lab_pin.sym} 1680 -320 0 0 {name=l35 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1720 -350 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 -290 0 1 {name=l37 sig_type=std_logic lab=PY}
+C {lab_pin.sym} 1520 -290 0 1 {name=l38 sig_type=std_logic lab=PY}
 N 1520 -460 1520 -350 {}
 C {lab_pin.sym} 1480 -320 0 0 {name=l19 sig_type=std_logic lab=VBP}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 -180 0 0 {name=M26 L=1 W=5 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 -180 0 0 {name=M26 L=1 W=7.5 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {lab_pin.sym} 1480 -180 0 0 {name=l20 sig_type=std_logic lab=VCP}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1500 60 0 0 {name=M35 L=0.5 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1500 60 0 0 {name=M35 L=0.5 W=6 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {lab_pin.sym} 1480 60 0 0 {name=l21 sig_type=std_logic lab=VCMI}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 240 0 0 {name=M24 L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1500 240 0 0 {name=M24 L=1 W=6 nf=1 model=nfet_01v8 spiceprefix=X body=VSS}
 N 1520 270 1520 380 {}
 C {lab_pin.sym} 1480 240 0 0 {name=l22 sig_type=std_logic lab=VBN}
 N 1520 -290 1520 -210 {}

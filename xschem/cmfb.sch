@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {Switched-capacitor CMFB} -1180 -440 0 0 0.5 0.5 {}
-T {sense capacitors, about 50 fF each,} -20 -200 0 0 0.2 0.2 {}
+T {sense capacitors, about 78 fF each, 0.47 of the controlled load gate (164 fF),} -20 -200 0 0 0.2 0.2 {}
 T {so the outputs see under 0.1 pF in amplify} -20 -180 0 0 0.2 0.2 {}
 T {refresh capacitors, as large as C1} -1000 -120 0 0 0.2 0.2 {}
 T {so an error halves every cycle} -1000 -100 0 0 0.2 0.2 {}
 T {Switches: small low-Vt gates, because the nodes sit at mid-rail and injection only moves the common mode.} -1180 -400 0 0 0.25 0.25 {}
 T {PH1 puts C3 and C4 across C1 and C2 in amplify. PH2 charges them to VCM - VBP.} -1180 -370 0 0 0.25 0.25 {}
 T {Operating point at tt, 1.8 V, 27 C, from the closing operating point of benches/ota.sp on the schematic,} -600 260 0 0 0.25 0.25 {}
-T {run of 2026-12-22 by scripts/leaf_op.tcl. The outputs sit at 0.924 and 0.886 V (common mode 0.905 V,} -600 290 0 0 0.25 0.25 {}
-T {VCM 0.900 V), CMFB at 0.606 V and VBP at 0.610 V. No branch carries DC current, because every path} -600 320 0 0 0.25 0.25 {}
+T {run of 2026-12-23 by scripts/leaf_op.tcl. The outputs sit at 0.918 and 0.870 V (common mode 0.894 V,} -600 290 0 0 0.25 0.25 {}
+T {VCM 0.900 V), CMFB at 0.644 V and VBP at 0.643 V. No branch carries DC current, because every path} -600 320 0 0 0.25 0.25 {}
 T {runs through a switch into a capacitor.} -600 350 0 0 0.25 0.25 {}
 C {ipin.sym} -1180 -300 0 0 {name=p9 lab=OUTP}
 C {ipin.sym} 1180 -300 0 1 {name=p20 lab=OUTN}
@@ -26,7 +26,7 @@ C {ipin.sym} -1180 300 0 0 {name=p26 lab=PH2}
 C {ipin.sym} -1180 340 0 0 {name=p27 lab=PH2B}
 C {iopin.sym} -1180 380 0 1 {name=p28 lab=VDD}
 C {iopin.sym} -1180 420 0 1 {name=p29 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -100 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N -140 -130 -140 -300 {}
 N -140 -70 -140 120 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -670 -220 0 0 {name=M1 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -690 -220 0 0 {name=l1 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} -350 -220 0 1 {name=l2 sig_type=std_logic lab=PH1B}
 N -520 -300 -520 -250 {}
 N -520 -300 -140 -300 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -100 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -520 -100 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N -520 -190 -520 -130 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -670 20 2 1 {name=M3 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -370 20 0 1 {name=M4 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
@@ -68,7 +68,7 @@ N -1000 50 -1000 80 {}
 N -520 -300 -1180 -300 {}
 N -1000 -280 -1180 -280 {}
 N -1000 80 -1180 80 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -100 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -100 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 140 -130 140 -300 {}
 N 140 -70 140 120 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 670 -220 0 1 {name=M5 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 690 -220 0 1 {name=l12 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 350 -220 0 0 {name=l13 sig_type=std_logic lab=PH1B}
 N 520 -300 520 -250 {}
 N 520 -300 140 -300 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -100 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -100 0 0 {name=C4 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 520 -190 520 -130 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 670 20 2 0 {name=M7 L=0.15 W=0.5 nf=1 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 370 20 0 0 {name=M8 L=0.35 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X body=VDD}
