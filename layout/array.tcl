@@ -140,7 +140,7 @@ namespace eval mdac_array {
     # List the names that the drawing steps share
     variable shared {
         units unit_width unit_height channel row_pitch bank_x slice_pitch array_x
-        vdd_strap vss_strap row_refn row_refp row_fbp row_inp row_inn buses
+        vdd_strap vss_strap row_refn row_refp row_fbp row_inp row_inn buses bus_shields
         clock_lines slice_count bank_right riser_x wires feedback_slices
         switch_gates array_y array_right array_top centre_y east_edge north_edge
         sp_bar sn_bar descent
@@ -156,20 +156,22 @@ namespace eval mdac_array {
     variable channel 4.6
     variable row_pitch 10.5
 
-    # Place the units by name, side, column and row. Each side's units 7
-    # and 8 sit on a diagonal through the centre, each pair of DAC units
-    # is point-symmetric about it, and the N side mirrors the P side.
+    # Place the units by name, side, column and row. The P units fill the outer
+    # columns and the N units the inner ones, so that every column carries one
+    # summing node. Each side's units 7 and 8 sit on a diagonal through the
+    # centre, each pair of DAC units is point-symmetric about it, and each N unit
+    # sits one column inward of the P unit of its number.
     variable units {
-        P1 P 1 1  N4 N 1 2  P3 P 1 3  N2 N 1 4
-        N6 N 2 1  P7 P 2 2  N8 N 2 3  P5 P 2 4
-        P6 P 3 1  N7 N 3 2  P8 P 3 3  N5 N 3 4
-        N1 N 4 1  P4 P 4 2  N3 N 4 3  P2 P 4 4
+        P1 P 1 1  P7 P 1 2  P3 P 1 3  P5 P 1 4
+        N1 N 2 1  N7 N 2 2  N3 N 2 3  N5 N 2 4
+        N6 N 3 1  N4 N 3 2  N8 N 3 3  N2 N 3 4
+        P6 P 4 1  P4 P 4 2  P8 P 4 3  P2 P 4 4
     }
 
     # Plan the floor
     variable bank_x 8.0
     variable slice_pitch 6.0
-    variable array_x [expr {$bank_x + 9.3}]
+    variable array_x [expr {$bank_x + 6.0}]
     variable vdd_strap {2.0 4.0}
     variable vss_strap {4.8 6.8}
 
@@ -178,8 +180,7 @@ namespace eval mdac_array {
         variable array_x
         variable unit_width
         variable channel
-        if {$i == 0} {return $array_x}
-        return [expr {$array_x + $unit_width + 1.3 + ($i - 1) * ($unit_width + $channel)}]
+        return [expr {$array_x + $i * ($unit_width + $channel)}]
     }
 
     # Find the centre of track k in the channel right of column i
@@ -195,12 +196,9 @@ namespace eval mdac_array {
         return [expr {$array_y + $j * $row_pitch}]
     }
 
-    # Each column carries an SP and an SN stripe in metal5, placed alike about the
-    # plate centre and 1.6 um inside the top-plate metal4, so that neither reaches
-    # over a bottom plate and every unit sees both.
-    proc stripe_x {side i} {
-        set offset [expr {$side eq "P" ? 2.8 : 6.4}]
-        return [expr {[column_x $i] + $offset}]
+    # Find the summing stripe of column i, in metal5 over the plate centre
+    proc stripe_x {i} {
+        return [expr {[column_x $i] + 4.6}]
     }
 
     # Connect one unit's top plate to its stripe with one via4
@@ -209,7 +207,7 @@ namespace eval mdac_array {
         set name [string range $instance 2 end]
         set index [lsearch -exact $units $name]
         lassign [lrange $units $index [expr {$index + 3}]] name side i j
-        via 4 [stripe_x $side $i] [expr {[row_y $j] + 4.6}]
+        via 4 [stripe_x $i] [expr {[row_y $j] + 4.6}]
     }
 }
 
@@ -223,12 +221,15 @@ proc mdac_array::bank {} {
     set row_inp 19.41
     set row_inn 24.22
 
-    # Run metal4 buses across the bank
+    # Run metal4 buses across the bank. RESN and RESP lie 1.5 um apart between
+    # two VSS shields 1.5 um off, so that both buses have the same neighbours and
+    # neither sees an input.
     set buses {
-        VREFN {5.6 6.6}  VREFP {11.3 12.3}
-        RESP {16.2 17.2} RESN {17.6 18.6}
-        VINP {21.0 22.0} VINN {22.6 23.6}
+        VREFN {5.6 6.6}  VREFP {10.9 11.9}
+        RESN {14.4 15.4} RESP {16.9 17.9}
+        VINP {21.4 22.4} VINN {23.4 24.4}
     }
+    set bus_shields {{12.4 12.9} {19.4 19.9}}
 
     # Keep metal3 lines below the bank for the feedback clocks
     set clock_lines {PH2 {1.0 1.5} PH2B {2.0 2.5}}
@@ -275,7 +276,7 @@ proc mdac_array::bank {} {
             set y_low [outer_y fb_n $cy_fn]
             set y_high [outer_y fb_p $cy_fp_high]
             set y_bus [expr {[lindex [dict get $buses $feedback] 0] + 0.5}]
-            rect m3 [expr {$x_side - 0.2}] [expr {$y_low - 0.2}] [expr {$x_side + 0.2}] [expr {$y_bus + 0.2}]
+            rect m3 [expr {$x_side - 0.2}] [expr {$y_low - 0.2}] [expr {$x_side + 0.2}] [expr {max($y_bus, $y_high) + 0.2}]
             via 2 $x_side $y_low
             via 2 $x_side [outer_y fb_p $cy_fp_low]
             via 2 $x_side $y_high
@@ -429,7 +430,10 @@ proc mdac_array::array {} {
     # Put the array centre at 66.45 um, level with the amplifier's SP and SN pins
     # in the core, so that the summing lines are mirror images out to the amplifier.
     set jog_base 28.4
-    set array_y [expr {$jog_base + 0.8 * $levels + 0.8}]
+    set array_y 35.6
+    if {$jog_base + 0.8 * $levels + 0.8 > $array_y} {
+        error "$levels bottom-plate jog levels do not fit below the array"
+    }
 
     set index 0
     foreach wire $wires span $spans {
@@ -516,18 +520,20 @@ proc mdac_array::summing {} {
     # halves are mirror images about the array centre.
     set sp_bar [expr {[row_y 5] + 3.8}]
     set sn_bar [expr {[row_y 0] + 3.8}]
-    set west [expr {[stripe_x P 1] - 0.8}]
+    set west [expr {[stripe_x 1] - 0.8}]
     set descent [expr {$array_right + 1.6}]
     foreach bar [list $sp_bar $sn_bar] {
         rect m5 $west $bar [expr {$descent + 2.0}] [expr {$bar + 1.6}]
     }
 
-    # Run both stripes of a column over every row between the bars
-    for {set i 1} {$i <= 4} {incr i} {
-        set x [stripe_x P $i]
-        rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
-        set x [stripe_x N $i]
-        rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
+    # Run each column's stripe from its own bar to 1.6 um short of the other
+    foreach i {1 2 3 4} side {P N N P} {
+        set x [stripe_x $i]
+        if {$side eq "P"} {
+            rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
+        } else {
+            rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
+        }
     }
 
     rect m5 $descent [expr {$centre_y + 1.2}] [expr {$descent + 2.0}] [expr {$sp_bar + 1.6}]
@@ -615,12 +621,14 @@ proc mdac_array::edges {} {
     pin VCMI m3 W 0 [expr {$centre_y - 0.5}] 7.6 [expr {$centre_y + 0.5}]
 
     # Take the input and reference buses to the west edge
+    set x_resp [expr {$array_right + 11.5}]
+    set resn_east [expr {$array_right + 10.15}]
     dict for {net span} $buses {
         lassign $span y1 y2
         set y [expr {($y1 + $y2) / 2.0}]
         switch $net {
-            RESP {set east [expr {$array_right + 12.0}]}
-            RESN {set east [expr {$array_right + 10.15}]}
+            RESP {set east [expr {$x_resp + 0.5}]}
+            RESN {set east $resn_east}
             default {set east [expr {$bank_right - 0.1}]}
         }
         if {$net in {RESP RESN}} {
@@ -632,23 +640,33 @@ proc mdac_array::edges {} {
         }
     }
 
-    # Take the feedback outputs to the east edge
-    via 3 [expr {$array_right + 9.9}] 18.1
-    pin RESN m3 E [expr {$array_right + 9.6}] 17.6 $east_edge 18.6
-    set y_resp [expr {[row_y 4] + 9.2}]
-    set x_resp [expr {$array_right + 11.5}]
-    rect m4 [expr {$x_resp - 0.5}] 16.2 [expr {$x_resp + 0.5}] [expr {$centre_y - 6.0}]
-    rect m4 [expr {$x_resp - 0.5}] [expr {$centre_y + 6.0}] [expr {$x_resp + 0.5}] [expr {$y_resp + 0.75}]
-    via 3 $x_resp $y_resp
+    # Shield the residue buses, the upper shield stopping 1.5 um short of the RESP riser
+    set shield_east [list $resn_east [expr {$x_resp - 2.0}]]
+    foreach span $bus_shields east $shield_east {
+        lassign $span y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        set x [expr {[lindex $vss_strap 0] + 1.0}]
+        rect m4 [lindex $vss_strap 0] $y1 $east $y2
+        rect m3 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$x + 0.4}] [expr {$y + 0.25}]
+        via 3 $x $y
+        via 2 $x $y
+    }
+
+    # Take RESN out at its bus height and RESP up to the level of the amplifier's pin
+    lassign [dict get $buses RESN] y1 y2
+    via 3 [expr {$array_right + 9.9}] [expr {($y1 + $y2) / 2.0}]
+    pin RESN m3 E [expr {$array_right + 9.6}] $y1 $east_edge $y2
+    rect m4 [expr {$x_resp - 0.5}] [lindex [dict get $buses RESP] 0] [expr {$x_resp + 0.5}] [expr {$centre_y - 6.0}]
+    via 3 $x_resp [expr {$centre_y + 9.0}]
 
     # Lift RESP into metal5 where it passes SP and SN, over a VSS plate that
     # shields both lines alike
-    rect m5 [expr {$x_resp - 0.8}] [expr {$centre_y - 6.8}] [expr {$x_resp + 0.8}] [expr {$centre_y + 6.8}]
+    rect m5 [expr {$x_resp - 0.8}] [expr {$centre_y - 6.8}] [expr {$x_resp + 0.8}] [expr {$centre_y + 9.8}]
     via 4 $x_resp [expr {$centre_y - 6.0}]
-    via 4 $x_resp [expr {$centre_y + 6.0}]
+    via 4 $x_resp [expr {$centre_y + 9.0}]
     rect m4 [expr {$x_resp - 1.1}] [expr {$centre_y - 5.0}] [expr {$x_resp + 1.1}] [expr {$centre_y + 5.0}]
     rect m4 [expr {$array_right + 0.5}] [expr {$centre_y - 0.5}] [expr {$x_resp - 1.0}] [expr {$centre_y + 0.5}]
-    pin RESP m3 E [expr {$array_right + 11.1}] [expr {$y_resp - 0.75}] $east_edge [expr {$y_resp + 0.75}]
+    pin RESP m3 E [expr {$x_resp - 0.4}] [expr {$centre_y + 8.25}] $east_edge [expr {$centre_y + 9.75}]
 
     # Run the supply straps up the west side to the north edge
     foreach {net strap bottom} [list VDD $vdd_strap [expr {$row_refp - 0.3}] VSS $vss_strap [expr {$row_refn - 0.3}]] {
