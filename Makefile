@@ -42,6 +42,7 @@ build/layout/mdac_core.gds: $(LAYOUT_SOURCES)
 	@rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/mdac_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no GDS for mdac_core"; tail -20 $(@D)/magic.log; exit 1; }
+	$${PYTHON_EXE:-python3} scripts/fill_block_check.py $@ || { rm -f $@; exit 1; }
 
 # picture of the drawn core for the documents
 layout-png: build/layout/mdac_core.gds

@@ -32,6 +32,17 @@ namespace eval mdac_array {
         box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
             [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
         sky130::via${level}_draw
+
+        # Pad every via1 by 0.03 um on all four sides. Magic reads the fill
+        # blockage as obstruction on metal1 and metal2 and then refuses a
+        # surround that is met in one direction only.
+        if {$level == 1} {
+            foreach layer {m1 m2} {
+                box [format %.3fum [expr {$x - 0.16}]] [format %.3fum [expr {$y - 0.16}]] \
+                    [format %.3fum [expr {$x + 0.16}]] [format %.3fum [expr {$y + 0.16}]]
+                paint $layer
+            }
+        }
     }
 
     # Label a port on its stub and record it for the caller
@@ -473,6 +484,13 @@ proc mdac_array::array {} {
 
     set array_right [expr {[column_x 5] + $unit_width}]
     set array_top [expr {[row_y 5] + $unit_height}]
+
+    # Block diffusion and poly fill under the units. The kit locks obsactive,
+    # and paint skips a locked type without an error, so it is unlocked here
+    # alone. It must stay off device diffusion, which it would replace.
+    tech unlock obsactive
+    rect obsactive [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
+    tech lock obsactive
 
     # Shield the gaps between plates with VSS metal4, cleared 0.8 um around every
     # top plate and 0.4 um around every bottom-plate contact. The shield stops the
