@@ -32,17 +32,6 @@ namespace eval mdac_array {
         box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
             [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
         sky130::via${level}_draw
-
-        # Pad every via1 by 0.03 um on all four sides. Magic reads the fill
-        # blockage as obstruction on metal1 and metal2 and then refuses a
-        # surround that is met in one direction only.
-        if {$level == 1} {
-            foreach layer {m1 m2} {
-                box [format %.3fum [expr {$x - 0.16}]] [format %.3fum [expr {$y - 0.16}]] \
-                    [format %.3fum [expr {$x + 0.16}]] [format %.3fum [expr {$y + 0.16}]]
-                paint $layer
-            }
-        }
     }
 
     # Label a port on its stub and record it for the caller

@@ -145,16 +145,6 @@ namespace eval mdac_core {
             set x2 [tcl::mathfunc::max {*}$left]
             core_port $net metal4 $x1 $r1 $x2 $r2
         }
-
-        # Block metal fill over the whole core. Chip fill on its own grid would
-        # land unevenly on the array, the input pair and the summing and residue
-        # lines. The kit locks fillblock, and paint skips a locked type without
-        # an error, so it is unlocked for this step alone.
-        select top cell
-        tech unlock fillblock
-        paint fillblock
-        tech lock fillblock
-        select clear
     }
 }
 
