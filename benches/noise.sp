@@ -122,7 +122,7 @@ rtemp tk 0 1k
 * phase by .noise, plus the sampled 2 kT (C_side + Cp) / C_side^2.
 .control
 set num_threads=1
-save vcmi vbp tk sp sn cmfb resp resn vddcore#branch lhsp#branch vinp#branch
+save vcmi vbp tk sp sn cmfb resp resn vddcore#branch lhsp#branch vinp#branch lhsn#branch vinn#branch
 
 * start the holds at VCMI and VBP from a first operating point
 op
@@ -206,6 +206,20 @@ else
   echo "c_par_ff = $&c_par_ff"
   set cs = $&c_side
   set cp = $&c_par
+
+  * Cp and beta of both sides, Cf taken as two of the eight equal half-units
+  let c_node_n = imag(i(lhsn) / v(sn)) / w
+  let c_side_n = imag(i(vinn) / v(sn)) / w
+  let cp_p_ff = c_par_ff
+  let cp_n_ff = (c_node_n - c_side_n) * 1e15
+  let beta_p = c_side / 4 / c_node
+  let beta_n = c_side_n / 4 / c_node_n
+  echo "side P: cp $&cp_p_ff fF, beta $&beta_p"
+  echo "side N: cp $&cp_n_ff fF, beta $&beta_n"
+  echo "cp_ff = $&cp_p_ff"
+  echo "cp_ff = $&cp_n_ff"
+  echo "beta = $&beta_p"
+  echo "beta = $&beta_n"
 
   * refer to the input and add the sampled noise
   let sampled = 2 * 1.380649e-23 * $tkel * ($cs + $cp) / ($cs * $cs)
