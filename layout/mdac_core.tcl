@@ -16,13 +16,11 @@ snap internal
 
 namespace eval mdac_core {
 
-    # The amplifier sits right of a 12 um channel, raised so that its SP and SN pins
-    # face the array's. The bottom edge carries the clock and control ports.
-    variable amp_x 126.0
-    variable amp_y 50.55
-    variable bottom -14.0
-    variable vdd_rail {120.0 122.0}
-    variable vss_rail {123.0 125.0}
+    # channel between the blocks, clock line levels below them
+    variable channel 4.0
+    variable clock_levels {-3.0 -5.0 -7.0 -9.0}
+    variable amp_x
+    variable amp_y
 
     proc um {value} {
         return [format %.3fum $value]
@@ -71,12 +69,46 @@ namespace eval mdac_core {
         select clear
     }
 
+    # find a cell's outline in um
+    proc outline {cell} {
+        load $cell
+        select top cell
+        set scale [cif scale out]
+        set result {}
+        foreach value [box values] {
+            lappend result [expr {$value * $scale}]
+        }
+        load mdac_core
+        return $result
+    }
+
+    # find the middle of a pin's span in y
+    proc pin_y {cell name} {
+        lassign [pin $cell $name] layer x1 y1 x2 y2
+        return [expr {($y1 + $y2) / 2.0}]
+    }
+
     proc draw {} {
+        variable channel
+        variable clock_levels
         variable amp_x
         variable amp_y
-        variable bottom
-        variable vdd_rail
-        variable vss_rail
+
+        # Put the amplifier right of the channel, its SP and SN pins level with the
+        # array's on average, so that both summing lines run straight.
+        lassign [outline mdac_array] array_x1 array_y1 array_x2 array_y2
+        lassign [outline mdac_amp] amp_x1 amp_y1 amp_x2 amp_y2
+        set amp_x [expr {$array_x2 + $channel - $amp_x1}]
+        set amp_y 0.0
+        set offset 0.0
+        foreach net {SP SN} {
+            set offset [expr {$offset + ([pin_y mdac_array $net] - [pin_y mdac_amp $net]) / 2.0}]
+        }
+        set amp_y [expr {round($offset / 0.005) * 0.005}]
+        set bottom [expr {[tcl::mathfunc::min {*}$clock_levels] - 1.5}]
+        set top [expr {max($array_y2, $amp_y + $amp_y2) + 1.0}]
+        set vdd_rail [list $top [expr {$top + 2.0}]]
+        set vss_rail [list [expr {$top + 3.0}] [expr {$top + 5.0}]]
 
         place mdac_array array 0 0
         place mdac_amp amp $amp_x $amp_y
@@ -84,19 +116,19 @@ namespace eval mdac_core {
         # join the summing nodes straight across the channel
         foreach net {SP SN} {
             lassign [pin mdac_amp $net] layer x1 y1 x2 y2
-            rect metal3 [expr {$amp_x - 12.5}] $y1 [expr {$amp_x + 0.5}] $y2
-            core_port $net metal3 [expr {$amp_x - 8.0}] $y1 [expr {$amp_x - 6.0}] $y2
+            rect metal3 [expr {$array_x2 - 0.5}] $y1 [expr {$x1 + 0.5}] $y2
+            core_port $net metal3 $array_x2 $y1 [expr {$array_x2 + 1.0}] $y2
         }
 
         # jog the feedback side to the amplifier's RESP and RESN
+        set jog [expr {$array_x2 + 1.5}]
         foreach net {RESP RESN} {
             lassign [pin mdac_array $net] layer ax1 ay1 ax2 ay2
             lassign [pin mdac_amp $net] layer mx1 my1 mx2 my2
-            set jog [expr {$amp_x - 6.0}]
             rect metal3 [expr {$ax2 - 0.5}] $ay1 [expr {$jog + 1.0}] [expr {$ay1 + 1.0}]
             rect metal3 $jog [expr {min($ay1, $my1)}] [expr {$jog + 1.0}] [expr {max($ay1, $my1) + 1.0}]
             rect metal3 $jog $my1 [expr {$mx1 + 0.5}] $my2
-            core_port $net metal3 [expr {$amp_x - 3.0}] $my1 [expr {$amp_x - 1.0}] $my2
+            core_port $net metal3 [expr {$jog + 1.0}] $my1 $amp_x $my2
         }
 
         # bring every control and clock pin of the array to the bottom edge
@@ -109,15 +141,13 @@ namespace eval mdac_core {
         }
 
         # feed the amplifier's clocks from the array's, one metal3 line each
-        set level -3.0
-        foreach net {PH1 PH1B PH2 PH2B} {
+        foreach net {PH1 PH1B PH2 PH2B} level $clock_levels {
             lassign [pin mdac_array $net] layer ax1 ay1 ax2 ay2
             lassign [pin mdac_amp $net] layer mx1 my1 mx2 my2
             rect metal3 $ax1 [expr {$level - 0.3}] $mx2 [expr {$level + 0.3}]
             rect metal2 $mx1 [expr {$level - 0.3}] $mx2 [expr {$my1 + 0.5}]
             via 2 [expr {($ax1 + $ax2) / 2.0}] $level
             via 2 [expr {($mx1 + $mx2) / 2.0}] $level
-            set level [expr {$level - 2.0}]
         }
 
         # carry the analog pins of both blocks to the top cell
