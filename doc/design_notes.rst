@@ -531,6 +531,109 @@ Supply current read at one time point
    value. The noise, stability and ota benches now average it over the last 36 ns before the
    nodes are read, which gave 163.11 uA against 163.11 uA.
 
+Array by columns and compact core
+---------------------------------
+
+These notes come from the drawn MDAC core as redrawn on 2026-12-23 (design review R30 to R34).
+Wiring capacitances come from ``signoff run signoff/mdac_core.toml --only drc,lvs,pex``
+(extracted netlist, capacitance only), Cp and beta from ``signoff sim signoff/armstage.toml
+noise`` (extracted core, bias on its schematic, 85 C) and the residue figures from ``signoff sim
+signoff/mdac_core.toml mdac_step``, all with ``--samples 0``. "Before" is the checkerboard array
+of commit 0b35480, run on a copy beside the new one with the same benches.
+
+SP and SN coupled through the checkerboard
+   With P and N units alternating in every column, each column carried an SP and an SN stripe,
+   which coupled the summing nodes by 48.2 fF. The P units now fill columns 1 and 4 and the N
+   units columns 2 and 3, with one stripe a column, and each side keeps its Cf pair on a
+   diagonal. SP-SN fell to 3.1 fF and the wiring on SP from 179.6 to 127.3 fF. Cp in the noise
+   bench at tt fell from 325.3 to 232.6 fF on side P and from 355.9 to 251.5 fF on side N. Each
+   DAC unit's coupling to its own summing node now spans 7.620 to 7.637 fF (was 7.563 to
+   7.605 fF), and to the other one 0.003 to 0.023 fF (was 0.11 to 0.22 fF).
+
+Unequal dummy spacing
+   Column 1 sat 1.3 um from the west dummy column, every other gap being the 4.6 um channel. Every
+   column now sits at one pitch of 15.26 um, and the array starts 6.0 um right of the switch bank.
+
+Residue buses beside each other and beside VINP
+   RESP and RESN crossed the switch bank 0.4 um apart, and RESN ran beside VINP (3.08 fF). They
+   now lie 1.5 um apart between two VSS shields, with the reference buses outside the shields
+   and the input buses above. RESP-RESN fell from 25.3 to 19.8 fF, RESN-VINP to 0.02 fF and
+   RESP-VINP is 0.13 fF. Of the 19.8 fF, 14.6 fF lie inside the amplifier. RESP-CMFB stays at
+   6.0 fF against 3.6 fF for RESN, and a flat extraction of the amplifier alone gives the same
+   6.01 and 3.59 fF, so the imbalance comes from the amplifier's track order, where the CMFB
+   track lies beside RESP's. That part of R31 is not met.
+
+RESP path and the residue error
+   The first cut of the columns read a residue error of 0.578 mV and a step error of 0.507 mV at
+   tt, against 0.533 and 0.481 mV for the checkerboard beside it, although Cp had fallen. Its
+   RESP riser ended 9 um above the array centre and ran 12 um across to the amplifier beside the
+   SP line, which raised RESP-SP from 0.46 to 0.61 fF. That capacitance adds to side P's Cf
+   alone. With the amplifier pulled in (below), RESP-SP is 0.47 fF and ``mdac_step`` at tt gives
+   a residue error of 0.478 mV, a step error of 0.406 mV and a gain error of -0.084 % (was
+   -0.096 %). At ss_hot it gives 0.967 mV of residue error and 0.750 mV of step error.
+
+Fill blockage read back as obstruction
+   Painting the kit's fillblock and obsactive over the whole core failed Magic's DRC (via1 and
+   tap-contact surrounds, about 7,500 markers) and LVS, because obsactive sits on the active
+   plane and replaces device diffusion where the layout is flattened. With fillblock alone and
+   every via1 of the array padded, DRC and LVS were clean, but the extracted wiring on SP fell
+   from 127.3 to 63.6 fF, SP-VSS from 55.4 to 12.5 fF and RESP-RESN from 19.7 to 1.4 fF. Magic
+   reads the metal blockage layers back as obstruction types on each metal plane and extracts
+   no capacitance beside them, so that netlist would be optimistic. The metal blockage is
+   therefore left out, and R32 is not met for metal. The diffusion and poly blockage is drawn
+   under the 36 units of the array, where there is no device, and it leaves the extraction as
+   it was (30.52 fF on bottom plate BP1 with and without it). ``make layout`` checks it in the
+   GDS with ``scripts/fill_block_check.py``.
+
+Core area
+   The amplifier sat 12.5 um right of the array, the supply rails ran 3.5 um above it and the
+   bottom edge lay 4.7 um below the lowest clock line. The core script now places the amplifier
+   4 um right of the array's outline, at the height where its SP and SN pins face the array's on
+   average, puts the rails 1 um above the higher block and the bottom edge 1.2 um below the
+   clock lines. The core went from 211.0 x 139.0 um (29,329 um2) to 202.96 x 133.05 um
+   (27,004 um2, ``mdac_core.area_um2`` of the lvs check). The 85 x 61 um below the amplifier is
+   still empty: the amplifier is 85 x 66 um with its ports on its east edge, and its SP and SN
+   pins fix its height. The remaining cut is in the amplifier's floorplan, so R34 stays open.
+
+Cp and beta of both sides
+   The noise bench now prints Cp and beta (Cf taken as two of the eight half-units) for both
+   sides, from the AC point it already ran, and the rows ``cp_budget`` (at most 230 fF) and
+   ``beta_budget`` (at least 0.205) judge them at the noise row's 85 C, so they share its runs.
+   Side by side with the old bench at tt, the bench took 12.1 s against 12.7 s.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - Cp P (fF)
+        - Cp N (fF)
+        - beta P
+        - beta N
+      * - tt
+        - 232.0
+        - 250.2
+        - 0.2131
+        - 0.2107
+      * - ss_cold, ss_hot
+        - 225.6
+        - 238.7
+        - 0.2177
+        - 0.2161
+      * - ff_hot
+        - 237.0
+        - 260.0
+        - 0.2081
+        - 0.2048
+
+   The schematic gives 167.6 and 167.4 fF at tt, so the layout adds about 64 fF to P and 83 fF to
+   N. The extracted devices on SP and SN are alike, and the wiring on each node, weighted by the
+   AC voltage of the net at its other end, comes to 129.9 fF on SP and 130.3 fF on SN. The N
+   side's excess is not located yet. Both rows are listed in ``signoff/pending``.
+
+Bench time
+   ``mdac_step`` at tt took 37.6 s against 40.3 s for the checkerboard, both run side by side,
+   and the noise bench 12.1 against 12.7 s. The layout changes add no run.
+
 Stage model
 -----------
 

@@ -277,28 +277,37 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - Two summing-node stripes per array column couple SP to SN by 48 fF, so Cp is 325 fF and
        beta 0.19.
      - margin of noise and settling
-     - Planned: P units in columns 1 and 4 and N units in 2 and 3, one stripe per column.
-     - not made yet (``array_columns`` in ``signoff/pending``)
+     - P units in columns 1 and 4 and N units in 2 and 3, one stripe per column, each side's Cf
+       pair on a diagonal. SP-SN is 3.0 fF, and Cp is 232.0 fF (P) and 250.2 fF (N) at tt.
+     - ``lvs`` and ``pex`` in ``signoff/mdac_core.toml``; rows ``cp_budget`` and
+       ``beta_budget`` of the ``noise`` bench, not met (``signoff/pending``)
    * - R31
      - RESP and RESN run 0.4 um apart and load the CMFB unequally.
      - asymmetry, load
-     - Planned: 1.5 um between the buses and equal tracks beside the CMFB capacitors.
-     - not made yet (``residue_buses`` in ``signoff/pending``)
+     - RESP and RESN 1.5 um apart between VSS shields, away from VINP (RESN-VINP 0.02 fF).
+       The CMFB tracks inside the amplifier still load RESP by 6.0 fF and RESN by 3.6 fF.
+     - ``pex`` in ``signoff/mdac_core.toml``; the amplifier's part not made yet
+       (``residue_buses`` in ``signoff/pending``)
    * - R32
      - No fill blockage over the array, the input pair or the summing lines.
      - unit-dependent Cp after chip fill
-     - Planned: the kit's fill-blocking layers there.
-     - not made yet (``fill_blockage`` in ``signoff/pending``)
+     - Diffusion and poly blockage under the array. The metal blockage layers make Magic's
+       extraction drop the wiring beside them (SP 63.6 against 127.3 fF), so they are left out.
+     - ``scripts/fill_block_check.py`` in ``make layout``; metal not made
+       (``fill_blockage`` in ``signoff/pending``)
    * - R33
      - The west dummy column sits 1.3 um from the array, the others 4.6 um.
      - unequal unit surroundings
-     - Planned: one column pitch everywhere.
-     - not made yet (``dummy_spacing`` in ``signoff/pending``)
+     - One column pitch of 15.26 um everywhere, the dummy column included.
+     - ``drc`` and ``lvs`` in ``signoff/mdac_core.toml``
    * - R34
      - The core is 211 x 139 um with a third of it empty.
      - area
-     - Planned: the amplifier beside the array, the port edge pulled in.
-     - not made yet (``core_area`` in ``signoff/pending``)
+     - The amplifier placed by its outline and pins 4 um right of the array, rails and clock
+       lines close to the blocks: 202.96 x 133.05 um (27,004 um2). The space below the
+       amplifier needs the amplifier's own floorplan.
+     - ``mdac_core.area_um2`` of ``lvs`` in ``signoff/mdac_core.toml``; not met
+       (``core_area`` in ``signoff/pending``)
    * - R35
      - The benches feed VDD from an ideal source.
      - supply disturbance untested
