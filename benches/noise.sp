@@ -207,19 +207,17 @@ else
   set cs = $&c_side
   set cp = $&c_par
 
-  * Cp and beta of both sides, Cf taken as two of the eight equal half-units
-  let c_node_n = imag(i(lhsn) / v(sn)) / w
-  let c_side_n = imag(i(vinn) / v(sn)) / w
-  let cp_p_ff = c_par_ff
-  let cp_n_ff = (c_node_n - c_side_n) * 1e15
-  let beta_p = c_side / 4 / c_node
-  let beta_n = c_side_n / 4 / c_node_n
-  echo "side P: cp $&cp_p_ff fF, beta $&beta_p"
-  echo "side N: cp $&cp_n_ff fF, beta $&beta_n"
-  echo "cp_ff = $&cp_p_ff"
-  echo "cp_ff = $&cp_n_ff"
-  echo "beta = $&beta_p"
-  echo "beta = $&beta_n"
+  * Take Cp and beta from the differences of the two sides. The on top-plate switches join SP
+  * and SN through VCMI with about 100 times the nodes' susceptance, so the 1e-4 rad by which
+  * the sides of the extracted core differ in phase moves a one-sided figure by about 9 fF.
+  * Cf is taken as two of the eight equal half-units.
+  let v_dm = v(sp) - v(sn)
+  let c_node_dm = imag((i(lhsp) - i(lhsn)) / v_dm) / w
+  let c_side_dm = imag((i(vinp) - i(vinn)) / v_dm) / w
+  let cp_dm_ff = (c_node_dm - c_side_dm) * 1e15
+  let beta_dm = c_side_dm / 4 / c_node_dm
+  echo "cp_ff = $&cp_dm_ff"
+  echo "beta = $&beta_dm"
 
   * refer to the input and add the sampled noise
   let sampled = 2 * 1.380649e-23 * $tkel * ($cs + $cp) / ($cs * $cs)

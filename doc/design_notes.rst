@@ -546,7 +546,7 @@ SP and SN coupled through the checkerboard
    which coupled the summing nodes by 48.2 fF. The P units now fill columns 1 and 4 and the N
    units columns 2 and 3, with one stripe a column, and each side keeps its Cf pair on a
    diagonal. SP-SN fell to 3.1 fF and the wiring on SP from 179.6 to 127.3 fF. Cp in the noise
-   bench at tt fell from 325.3 to 232.6 fF on side P and from 355.9 to 251.5 fF on side N. Each
+   bench at tt fell from 340.6 to 241.1 fF (both sides, see below). Each
    DAC unit's coupling to its own summing node now spans 7.620 to 7.637 fF (was 7.563 to
    7.605 fF), and to the other one 0.003 to 0.023 fF (was 0.11 to 0.22 fF).
 
@@ -595,40 +595,42 @@ Core area
    still empty: the amplifier is 85 x 66 um with its ports on its east edge, and its SP and SN
    pins fix its height. The remaining cut is in the amplifier's floorplan, so R34 stays open.
 
-Cp and beta of both sides
-   The noise bench now prints Cp and beta (Cf taken as two of the eight half-units) for both
-   sides, from the AC point it already ran, and the rows ``cp_budget`` (at most 230 fF) and
-   ``beta_budget`` (at least 0.205) judge them at the noise row's 85 C, so they share its runs.
-   Side by side with the old bench at tt, the bench took 12.1 s against 12.7 s.
+Cp and beta one side at a time
+   The first Cp and beta rows read each side from its own port current, as the noise figure
+   does for side P. On the extracted core they gave 232.0 fF on side P and 250.2 fF on side N at
+   tt, against 167.6 and 167.4 fF on the schematic, although the devices on SP and SN are alike
+   and the wiring on each node, weighted by the AC voltage at its other end, comes to 129.9 and
+   130.3 fF. With the summing nodes' wiring removed from a copy of the netlist the sides agreed
+   (168.6 and 168.8 fF), and with only their 55 fF to VSS kept they split the other way (230.1
+   and 215.8 fF), so the split came from the measurement. The on top-plate switches join SP and
+   SN through VCMI with a conductance 107 times the nodes' susceptance at 1 MHz, and the two
+   sides of the extracted core differ in phase by 1.07e-4 rad, which moves each one-sided figure
+   by about 9 fF. The rows now take both from the difference of the two sides (ngspice run by
+   hand on a copy of the noise deck at tt).
+
+Cp and beta rows
+   The noise bench prints Cp and beta (Cf taken as two of the eight half-units) from the AC
+   point it already ran, and the rows ``cp_budget`` (at most 230 fF) and ``beta_budget`` (at
+   least 0.205) judge them at the noise row's 85 C, so they share its runs. Side by side with
+   the old bench at tt, the bench took 12.1 s against 12.7 s. The checkerboard gives 340.6 fF
+   and beta 0.1993 at tt with the same bench. The schematic gives 167.5 fF. Beta is met at
+   every corner, Cp nowhere, and ``cp_budget`` is listed in ``signoff/pending``.
 
    .. list-table::
       :header-rows: 1
 
       * - corner
-        - Cp P (fF)
-        - Cp N (fF)
-        - beta P
-        - beta N
+        - Cp (fF)
+        - beta
       * - tt
-        - 232.0
-        - 250.2
-        - 0.2131
-        - 0.2107
+        - 241.1
+        - 0.2119
       * - ss_cold, ss_hot
-        - 225.6
-        - 238.7
-        - 0.2177
-        - 0.2161
+        - 232.1
+        - 0.2169
       * - ff_hot
-        - 237.0
-        - 260.0
-        - 0.2081
-        - 0.2048
-
-   The schematic gives 167.6 and 167.4 fF at tt, so the layout adds about 64 fF to P and 83 fF to
-   N. The extracted devices on SP and SN are alike, and the wiring on each node, weighted by the
-   AC voltage of the net at its other end, comes to 129.9 fF on SP and 130.3 fF on SN. The N
-   side's excess is not located yet. Both rows are listed in ``signoff/pending``.
+        - 248.5
+        - 0.2064
 
 Bench time
    ``mdac_step`` at tt took 37.6 s against 40.3 s for the checkerboard, both run side by side,

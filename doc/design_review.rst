@@ -278,9 +278,9 @@ not made yet says so, and its item stands in ``signoff/pending``.
        beta 0.19.
      - margin of noise and settling
      - P units in columns 1 and 4 and N units in 2 and 3, one stripe per column, each side's Cf
-       pair on a diagonal. SP-SN is 3.0 fF, and Cp is 232.0 fF (P) and 250.2 fF (N) at tt.
-     - ``lvs`` and ``pex`` in ``signoff/mdac_core.toml``; rows ``cp_budget`` and
-       ``beta_budget`` of the ``noise`` bench, not met (``signoff/pending``)
+       pair on a diagonal. SP-SN is 3.0 fF, Cp 241.1 fF and beta 0.212 at tt.
+     - ``lvs`` and ``pex`` in ``signoff/mdac_core.toml``; rows ``beta_budget`` (met) and
+       ``cp_budget`` (not met, ``signoff/pending``) of the ``noise`` bench
    * - R31
      - RESP and RESN run 0.4 um apart and load the CMFB unequally.
      - asymmetry, load
