@@ -611,8 +611,9 @@ Cp and beta one side at a time
 Cp and beta rows
    The noise bench prints Cp and beta (Cf taken as two of the eight half-units) from the AC
    point it already ran, and the rows ``cp_budget`` (at most 230 fF) and ``beta_budget`` (at
-   least 0.205) judge them at the noise row's 85 C, so they share its runs. Side by side with
-   the old bench at tt, the bench took 12.1 s against 12.7 s. The checkerboard gives 340.6 fF
+   least 0.205) judge them at the noise row's 85 C, so they share its runs. Run side by side with
+   the old bench at tt, twice, the bench took 12.1 s against 12.7 s and 12.0 s against 11.4 s,
+   so it adds no measurable time. The checkerboard gives 340.6 fF
    and beta 0.1993 at tt with the same bench. The schematic gives 167.5 fF. Beta is met at
    every corner, Cp nowhere, and ``cp_budget`` is listed in ``signoff/pending``.
 
@@ -634,7 +635,7 @@ Cp and beta rows
 
 Bench time
    ``mdac_step`` at tt took 37.6 s against 40.3 s for the checkerboard, both run side by side,
-   and the noise bench 12.1 against 12.7 s. The layout changes add no run.
+   and the noise bench 12.0 against 11.4 s. No run was added.
 
 Stage model
 -----------
