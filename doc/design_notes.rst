@@ -633,6 +633,15 @@ Cp and beta rows
         - 248.5
         - 0.2064
 
+Shield strips between units of one column
+   Every unit of a column now sits on one summing node, so the 0.49 um VSS strips of the metal4
+   shield between rows 1 to 4 of a column were opened on a copy. SP-VSS fell from 55.0 to
+   47.2 fF and Cp at tt from 241.1 to 233.6 fF, but the coupling of the DAC units' bottom plates
+   to SP spread from 7.620 to 7.637 fF to 7.649 to 7.677 fF, because the inner rows then see a
+   neighbour on each side. ``mdac_step`` at tt gave a step error of 0.485 mV (was 0.406) and a
+   gain error of -0.091 % (was -0.084 %), the feedback units sitting in the inner rows. The
+   strips were kept, since the cut leaves Cp over its budget and costs linearity.
+
 Bench time
    ``mdac_step`` at tt took 37.6 s against 40.3 s for the checkerboard, both run side by side,
    and the noise bench 12.0 against 11.4 s. No run was added.
