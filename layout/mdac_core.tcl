@@ -106,9 +106,6 @@ namespace eval mdac_core {
         }
         set amp_y [expr {round($offset / 0.005) * 0.005}]
         set bottom [expr {[tcl::mathfunc::min {*}$clock_levels] - 1.5}]
-        set top [expr {max($array_y2, $amp_y + $amp_y2) + 1.0}]
-        set vdd_rail [list $top [expr {$top + 2.0}]]
-        set vss_rail [list [expr {$top + 3.0}] [expr {$top + 5.0}]]
 
         place mdac_array array 0 0
         place mdac_amp amp $amp_x $amp_y
@@ -160,13 +157,17 @@ namespace eval mdac_core {
             core_port $net metal3 $x1 $y1 $x2 $y2
         }
 
-        # join the supplies on two metal4 rails above both blocks
+        # Run the supply rails in metal4 along the amplifier's top edge, VDD on its
+        # supply pin and VSS just below, where the amplifier has no metal4.
+        lassign [pin mdac_amp VDD] layer x1 y1 x2 y2
+        set vdd_rail [list [expr {$y1 + 0.2}] $y2]
+        set vss_rail [list [expr {$y1 - 1.5}] [expr {$y1 - 0.3}]]
         foreach {net rail} [list VDD $vdd_rail VSS $vss_rail] {
             lassign $rail r1 r2
             set left {}
             foreach cell {mdac_array mdac_amp} {
                 lassign [pin $cell $net] layer x1 y1 x2 y2
-                rect metal3 $x1 $y1 $x2 $r2
+                rect metal3 $x1 [expr {min($y1, $r1)}] $x2 [expr {max($y2, $r2)}]
                 box [um $x1] [um [expr {$r1 + 0.2}]] [um $x2] [um [expr {$r2 - 0.2}]]
                 sky130::via3_draw
                 lappend left $x1 $x2
