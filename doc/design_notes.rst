@@ -586,14 +586,18 @@ Fill blockage read back as obstruction
    GDS with ``scripts/fill_block_check.py``.
 
 Core area
-   The amplifier sat 12.5 um right of the array, the supply rails ran 3.5 um above it and the
+   The amplifier sat 12.5 um right of the array, the supply rails ran above both blocks and the
    bottom edge lay 4.7 um below the lowest clock line. The core script now places the amplifier
    4 um right of the array's outline, at the height where its SP and SN pins face the array's on
-   average, puts the rails 1 um above the higher block and the bottom edge 1.2 um below the
-   clock lines. The core went from 211.0 x 139.0 um (29,329 um2) to 202.96 x 133.05 um
-   (27,004 um2, ``mdac_core.area_um2`` of the lvs check). The 85 x 61 um below the amplifier is
-   still empty: the amplifier is 85 x 66 um with its ports on its east edge, and its SP and SN
-   pins fix its height. The remaining cut is in the amplifier's floorplan, so R34 stays open.
+   average, and puts the bottom edge 1.2 um below the clock lines. That gave 202.96 x 133.05 um
+   (27,004 um2) with the rails 1 um above the amplifier. The rails now run in metal4 along the
+   amplifier's top edge, VDD over its supply pin and VSS 0.3 um below it, where the amplifier
+   has no metal4, and the core is 202.96 x 127.05 um (25,786 um2, ``mdac_core.area_um2`` of the
+   lvs check), against 211.0 x 139.0 um (29,329 um2) before. ``mdac_step`` and the noise bench
+   at tt gave the same figures with the rails above and along the amplifier, and the stability
+   bench at tt gave 88.7 and 92.7 deg. The 85 x 61 um below the amplifier is still empty: the
+   amplifier is 85 x 66 um with its ports on its east edge, and its SP and SN pins fix its
+   height. The remaining cut is in the amplifier's floorplan, so R34 stays open.
 
 Cp and beta one side at a time
    The first Cp and beta rows read each side from its own port current, as the noise figure

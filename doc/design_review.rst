@@ -304,7 +304,7 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - The core is 211 x 139 um with a third of it empty.
      - area
      - The amplifier placed by its outline and pins 4 um right of the array, rails and clock
-       lines close to the blocks: 202.96 x 133.05 um (27,004 um2). The space below the
+       lines along the blocks' edges: 202.96 x 127.05 um (25,786 um2). The space below the
        amplifier needs the amplifier's own floorplan.
      - ``mdac_core.area_um2`` of ``lvs`` in ``signoff/mdac_core.toml``; not met
        (``core_area`` in ``signoff/pending``)
