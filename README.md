@@ -71,9 +71,11 @@ Open items, in `signoff/pending` (project keys, which the sign-off verdict does 
   no test-mode margin, because the output common mode drifts by 2.6 % during the 2 us hold (its
   check is 2 %). The crossings are run by `make crossings` (`doc/crossings.rst`).
 - Repairs of the last design review not made yet (`doc/design_review.rst`): a stronger
-  common-mode loop, a buffered VCMI judged at the sampling instant, the array by columns with
-  separated residue buses, fill blockage and equal dummy spacing in a smaller core, VDD through
-  a package model, and a settling time constant within the plan's 5.5 ns.
+  common-mode loop, a buffered VCMI judged at the sampling instant, equal loads of the residue
+  buses beside the amplifier's CMFB capacitors, metal fill blockage that the extraction can
+  read, the space below the amplifier in the core, VDD through a package model, and a settling
+  time constant within the plan's 5.5 ns. The array is drawn by columns with equal dummy
+  spacing, and the summing-node Cp is 241 fF at tt against its budget of 230 fF.
 - The comparator, ladder and bias are not drawn yet, and there is no power-down mode.
 
 A picture of the drawn core, made from the built GDS by `make layout-png`, is in
