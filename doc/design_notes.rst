@@ -546,9 +546,9 @@ SP and SN coupled through the checkerboard
    which coupled the summing nodes by 48.2 fF. The P units now fill columns 1 and 4 and the N
    units columns 2 and 3, with one stripe a column, and each side keeps its Cf pair on a
    diagonal. SP-SN fell to 3.1 fF and the wiring on SP from 179.6 to 127.3 fF. Cp in the noise
-   bench at tt fell from 340.6 to 241.1 fF (both sides, see below). Each
-   DAC unit's coupling to its own summing node now spans 7.620 to 7.637 fF (was 7.563 to
-   7.605 fF), and to the other one 0.003 to 0.023 fF (was 0.11 to 0.22 fF).
+   bench at tt fell from 340.6 to 241.1 fF (both sides, see below). Each DAC unit's coupling
+   to its own summing node now spans 7.620 to 7.637 fF (was 7.563 to 7.605 fF), and to the
+   other one 0.003 to 0.023 fF (was 0.11 to 0.22 fF).
 
 Unequal dummy spacing
    Column 1 sat 1.3 um from the west dummy column, every other gap being the 4.6 um channel. Every
@@ -566,8 +566,8 @@ Residue buses beside each other and beside VINP
 RESP path and the residue error
    The first cut of the columns read a residue error of 0.578 mV and a step error of 0.507 mV at
    tt, against 0.533 and 0.481 mV for the checkerboard beside it, although Cp had fallen. Its
-   RESP riser ended 9 um above the array centre and ran 12 um across to the amplifier beside the
-   SP line, which raised RESP-SP from 0.46 to 0.61 fF. That capacitance adds to side P's Cf
+   RESP riser ended 9 um above the array centre and crossed the 12 um channel to the amplifier
+   above the SP line, which raised RESP-SP from 0.46 to 0.61 fF. That capacitance adds to side P's Cf
    alone. With the amplifier pulled in (below), RESP-SP is 0.47 fF and ``mdac_step`` at tt gives
    a residue error of 0.478 mV, a step error of 0.406 mV and a gain error of -0.084 % (was
    -0.096 %). At ss_hot it gives 0.967 mV of residue error and 0.750 mV of step error.
