@@ -16,7 +16,7 @@ snap internal
 
 namespace eval mdac_core {
 
-    # channel between the blocks, clock line levels below them
+    # set the channel between the blocks and the clock levels below them
     variable channel 4.0
     variable clock_levels {-3.0 -5.0 -7.0 -9.0}
     variable amp_x
