@@ -201,6 +201,13 @@ namespace eval mdac_array {
         return [expr {[column_x $i] + 4.6}]
     }
 
+    # Draw the plates of a dummy of the rows under the summing bars by hand, to
+    # the kit's 8.8 um unit. Its top plate is contacted later at the corners alone.
+    proc bar_dummy {x y} {
+        rect m3 $x $y [expr {$x + 10.66}] [expr {$y + 9.2}]
+        rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 9.0}] [expr {$y + 9.0}]
+    }
+
     # Connect one unit's top plate to its stripe with one via4
     proc top_tap {instance} {
         variable units
@@ -465,6 +472,8 @@ proc mdac_array::array {} {
             box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
             if {[info exists unit_at($i,$j)]} {
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$unit_at($i,$j) w 8.8 l 8.8
+            } elseif {$j == 0 || $j == 5} {
+                bar_dummy $x $y
             } else {
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XD$i$j w 8.8 l 8.8
             }
@@ -500,11 +509,33 @@ proc mdac_array::array {} {
 
     # Tie each dummy's plates to the shield
     for {set i 0} {$i <= 5} {incr i} {
-        for {set j 0} {$j <= 5} {incr j} {
+        for {set j 1} {$j <= 4} {incr j} {
             if {[info exists unit_at($i,$j)]} continue
             set x [column_x $i]
             set y [row_y $j]
             rect m4 [expr {$x + 8.6}] [expr {$y + 3.6}] [expr {$x + 11.2}] [expr {$y + 5.6}]
+        }
+    }
+
+    # Contact the dummies under the bars at their corners and tie them to the
+    # shield, so that no VSS metal4 lies under the bars or the stripes
+    foreach j {0 5} {
+        for {set i 0} {$i <= 5} {incr i} {
+            set x [column_x $i]
+            set y [row_y $j]
+            foreach {y1 y2} {0.4 2.6 6.6 8.8} {
+                rect m4 [expr {$x - 0.6}] [expr {$y + $y1}] [expr {$x + 2.6}] [expr {$y + $y2}]
+                rect m4 [expr {$x + 6.6}] [expr {$y + $y1}] [expr {$x + 11.2}] [expr {$y + $y2}]
+                foreach {x1 x2} {0.4 2.6 6.6 8.8} {
+                    rect mimcc [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+                }
+                via 3 [expr {$x + 10.4}] [expr {$y + ($y1 + $y2) / 2.0}]
+            }
+
+            # keep the shield over the edge of the tracks beside the dummy
+            if {$i >= 1 && $i <= 4} {
+                rect m4 [expr {$x + 10.16}] [expr {$y - 0.34}] [expr {$x + 11.2}] [expr {$y + 9.54}]
+            }
         }
     }
 
