@@ -150,11 +150,12 @@ namespace eval mdac_array {
         uplevel 1 {foreach shared_name $::mdac_array::shared {variable $shared_name}}
     }
 
-    # Size the array grid, whose columns and rows 0 and 5 are dummies
+    # Size the array grid, whose columns and rows 0 and 5 are dummies. The row
+    # pitch leaves room for a metal3 shield strip between the bottom plates.
     variable unit_width 10.66
     variable unit_height 9.2
     variable channel 4.6
-    variable row_pitch 10.5
+    variable row_pitch 11.8
 
     # Place the units by name, side, column and row. The P units fill the outer
     # columns and the N units the inner ones, so that every column carries one
@@ -490,10 +491,10 @@ proc mdac_array::array {} {
     rect obsactive [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
     tech lock obsactive
 
-    # Shield the gaps between plates with VSS metal4, cleared 0.8 um around every
-    # top plate and 0.4 um around every bottom-plate contact. The shield stops the
-    # fringe of each top plate at its own bottom plate and keeps the channels away
-    # from the stripes. The wider gap at the top plates keeps SP and SN lighter.
+    # Shield the channels with VSS metal4, cleared 0.8 um around every top plate
+    # and 0.4 um around every bottom-plate contact. The shield keeps the tracks in
+    # the channels away from the top plates and the stripes. The wider gap at the
+    # top plates keeps SP and SN lighter.
     rect m4 [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
     for {set i 0} {$i <= 5} {incr i} {
         for {set j 0} {$j <= 5} {incr j} {
@@ -504,6 +505,25 @@ proc mdac_array::array {} {
                     [format %.3fum [expr {$x + $x2}]] [format %.3fum [expr {$y + $y2}]]
                 erase m4
             }
+        }
+    }
+
+    # Move the shield between the rows of a column down to a metal3 strip between
+    # the bottom plates, 1.4 um from each top plate as the kit's MiM spacing to
+    # other metal3 needs, and tie it to the channel shield on its west. It stops
+    # the fringe of a top plate at its own bottom plate as the metal4 strip did,
+    # but lies farther from the top plates, so SP and SN are lighter.
+    for {set i 0} {$i <= 5} {incr i} {
+        for {set j 0} {$j <= 4} {incr j} {
+            set x [column_x $i]
+            set y [row_y $j]
+            rect m3 [expr {$x - 0.9}] [expr {$y + 10.35}] [expr {$x + 10.76}] [expr {$y + 10.65}]
+            box [format %.3fum [expr {$x - 0.405}]] [format %.3fum [expr {$y + 9.2}]] \
+                [format %.3fum [expr {$x + 9.76}]] [format %.3fum [expr {$y + 11.8}]]
+            erase m4
+            rect m3 [expr {$x - 0.96}] [expr {$y + 10.28}] [expr {$x - 0.52}] [expr {$y + 10.72}]
+            rect m4 [expr {$x - 1.0}] [expr {$y + 10.25}] [expr {$x - 0.48}] [expr {$y + 10.75}]
+            via 3 [expr {$x - 0.74}] [expr {$y + 10.5}]
         }
     }
 
