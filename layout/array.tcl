@@ -472,7 +472,10 @@ proc mdac_array::array {} {
             set y [row_y $j]
             box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
             if {[info exists unit_at($i,$j)]} {
-                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$unit_at($i,$j) w 8.8 l 8.8
+                # Contact the top plate over 70 % of its width alone. The narrower
+                # metal4 lies farther from the channel shield, and the capacitance
+                # is set by the MiM plates.
+                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$unit_at($i,$j) w 8.8 l 8.8 ccov 70
             } elseif {$j == 0 || $j == 5} {
                 bar_dummy $x $y
             } else {
