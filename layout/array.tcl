@@ -498,7 +498,7 @@ proc mdac_array::array {} {
     # and 0.4 um around every bottom-plate contact. The shield keeps the tracks in
     # the channels away from the top plates and the stripes. The wider gap at the
     # top plates keeps SP and SN lighter.
-    rect m4 [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
+    rect m4 [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 0.3}] [expr {$array_top + 0.8}]
     for {set i 0} {$i <= 5} {incr i} {
         for {set j 0} {$j <= 5} {incr j} {
             set x [column_x $i]
@@ -560,6 +560,14 @@ proc mdac_array::array {} {
                 rect m4 [expr {$x + 10.16}] [expr {$y - 0.34}] [expr {$x + 11.2}] [expr {$y + 9.54}]
             }
         }
+    }
+
+    # End the shield 0.3 um past the east dummies, clear of the SP and SN descents,
+    # and join its pieces there along the dummies' bottom-plate contacts
+    set x [column_x 5]
+    for {set j 0} {$j <= 5} {incr j} {
+        set y [row_y $j]
+        rect m4 [expr {$x + 10.16}] [expr {$y - 0.34}] [expr {$array_right + 0.3}] [expr {$y + 9.54}]
     }
 
     # Tie the shield to the VSS strap through the west dummies
@@ -726,7 +734,7 @@ proc mdac_array::edges {} {
     via 4 $x_resp [expr {$centre_y - 6.0}]
     via 4 $x_resp [expr {$centre_y + 9.0}]
     rect m4 [expr {$x_resp - 1.1}] [expr {$centre_y - 5.0}] [expr {$x_resp + 1.1}] [expr {$centre_y + 5.0}]
-    rect m4 [expr {$array_right + 0.5}] [expr {$centre_y - 0.5}] [expr {$x_resp - 1.0}] [expr {$centre_y + 0.5}]
+    rect m4 [expr {$array_right + 0.2}] [expr {$centre_y - 0.5}] [expr {$x_resp - 1.0}] [expr {$centre_y + 0.5}]
     pin RESP m3 E [expr {$x_resp - 0.4}] [expr {$centre_y + 8.25}] $east_edge [expr {$centre_y + 9.75}]
 
     # Run the supply straps up the west side to the north edge
