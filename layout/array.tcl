@@ -570,6 +570,24 @@ proc mdac_array::array {} {
         rect m4 [expr {$x + 10.16}] [expr {$y - 0.34}] [expr {$array_right + 0.3}] [expr {$y + 9.54}]
     }
 
+    # Clear the shield under the bars west of the tracks, which the SN bar crosses,
+    # and its mirror image under the SP bar
+    foreach j {0 5} {
+        set y [row_y $j]
+        for {set i 1} {$i <= 5} {incr i} {
+            set x [column_x $i]
+            set spans [list [expr {$x + 9.76}] [expr {$x + 10.76}]]
+            if {$i == 5} {
+                set spans [list [expr {$x + 9.76}] [expr {$array_right + 0.3}]]
+            }
+            foreach {x1 x2} $spans {
+                box [format %.3fum $x1] [format %.3fum [expr {$y + 2.6}]] \
+                    [format %.3fum $x2] [format %.3fum [expr {$y + 6.6}]]
+                erase m4
+            }
+        }
+    }
+
     # Tie the shield to the VSS strap through the west dummies
     foreach j {0 5} {
         set y [expr {[row_y $j] + 2.25}]
