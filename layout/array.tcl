@@ -613,13 +613,14 @@ proc mdac_array::summing {} {
         rect m5 $west $bar [expr {$descent + 2.0}] [expr {$bar + 1.6}]
     }
 
-    # Run each column's stripe from its own bar to 1.6 um short of the other
+    # Run each column's stripe from its own bar to the shield strip past its last
+    # unit, so that the end units see the same stripe as the inner ones
     foreach i {1 2 3 4} side {P N N P} {
         set x [stripe_x $i]
         if {$side eq "P"} {
-            rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
+            rect m5 [expr {$x - 0.8}] [expr {[row_y 1] - 1.45}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
         } else {
-            rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
+            rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {[row_y 4] + 10.65}]
         }
     }
 
