@@ -435,7 +435,7 @@ proc mdac_array::array {} {
     if {$changed} {error "bottom-plate jogs cannot be ordered"}
     set levels [expr {[tcl::mathfunc::max {*}$level] + 1}]
 
-    # Put the array centre at 66.45 um, level with the amplifier's SP and SN pins
+    # Put the array centre at 69.7 um, level with the amplifier's SP and SN pins
     # in the core, so that the summing lines are mirror images out to the amplifier.
     set jog_base 28.4
     set array_y 35.6
