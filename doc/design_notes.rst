@@ -619,7 +619,9 @@ Cp and beta rows
    the old bench at tt, twice, the bench took 12.1 s against 12.7 s and 12.0 s against 11.4 s,
    so it adds no measurable time. The checkerboard gives 340.6 fF
    and beta 0.1993 at tt with the same bench. The schematic gives 167.5 fF. Beta is met at
-   every corner, Cp nowhere, and ``cp_budget`` is listed in ``signoff/pending``.
+   every corner. Cp was first met nowhere (241.1 fF at tt, 232.1 fF at ss_cold and ss_hot,
+   248.5 fF at ff_hot). With the summing wiring redrawn (below) both rows are met at every
+   corner, with these figures of the extracted core.
 
    .. list-table::
       :header-rows: 1
@@ -628,14 +630,14 @@ Cp and beta rows
         - Cp (fF)
         - beta
       * - tt
-        - 241.1
-        - 0.2119
+        - 221.3
+        - 0.2143
       * - ss_cold, ss_hot
-        - 232.1
-        - 0.2169
+        - 212.4
+        - 0.2191
       * - ff_hot
-        - 248.5
-        - 0.2064
+        - 228.6
+        - 0.2089
 
 Shield strips between units of one column
    Every unit of a column now sits on one summing node, so the 0.49 um VSS strips of the metal4
@@ -646,9 +648,80 @@ Shield strips between units of one column
    gain error of -0.091 % (was -0.084 %), the feedback units sitting in the inner rows. The
    strips were kept, since the cut leaves Cp over its budget and costs linearity.
 
+Summing wiring to VSS
+   After the columns, each summing node still had 55.0 fF of wiring to VSS in the extracted
+   netlist, and Cp at ff_hot was 248.5 fF. Magic folds the coupling to the VSS net into the
+   node's capacitance to substrate. Taking parts out of copies of the layout located it. The SP
+   line inside the amplifier carries 4.7 fF. With the metal4 shield removed, SP-VSS fell to
+   19.2 fF, and with the bars and the stripes over the dummy rows removed, each column of four
+   units kept 4.7 fF, so the bars and the shield beside the top plates held most of it. The
+   changes below were kept in this order. SP-VSS is the extracted figure of side P (side N
+   agrees within 0.3 fF), and Cp comes from the noise bench at ff_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - SP-VSS (fF)
+        - Cp at ff_hot (fF)
+      * - columns, as before
+        - 55.0
+        - 248.5
+      * - dummies under the bars contacted at their corners alone
+        - 47.6
+        - 241.2
+      * - row shield in metal3 between the bottom plates, row pitch 11.8 um
+        - 40.5
+        -
+      * - top plates contacted over 70 % of their width
+        - 37.6
+        - 231.3
+      * - shield ended 0.3 um past the east dummies
+        - 36.9
+        -
+      * - shield cleared under the bars west of the channel tracks
+        - 36.3
+        - 230.1
+      * - stripes ended at the shield strip past their last unit
+        - 35.5
+        - 228.6
+
+   The dummies of rows 0 and 5 are drawn by hand to the kit's 8.8 um unit, with the top plate
+   contacted only at its four corners and the bottom plate tied at two points, so the bars and
+   stripes lie over no VSS metal4. The metal4 strips between the rows of a column sat 0.8 um
+   from the top plates. A metal3 strip between the bottom plates needs 1.34 um from every MiM
+   top plate (capm.11) and 1.2 um from every bottom plate (capm.2b_a), which a 10.5 um row
+   pitch does not leave, so the first attempt failed DRC. At 11.8 um the 0.3 um strip passes,
+   and the core grows to 202.96 x 130.3 um (26,446 um2). The narrower top contact leaves the
+   MiM plates as they were and moves the top plate's metal4 away from the channel shield. The
+   stripes used to run 1.6 um short of the other side's bar and now stop at the metal3 strip
+   past their last unit, which took SP-SN from 2.93 to 2.64 fF.
+
+   Each DAC unit's coupling to its own summing node now spans 6.005 to 6.017 fF on side P and
+   6.009 to 6.025 fF on side N (was 7.620 to 7.642 fF). The smaller figure is the narrower top
+   metal4 over the bottom plate, which the noise bench counts in C_side. The coupling of a unit
+   to the other node spans 0.003 to 0.027 fF (was 0.003 to 0.023 fF). ``mdac_step`` at tt gives
+   a residue error of 0.468 mV, a step error of 0.422 mV and a gain error of -0.084 %, against
+   0.478 mV, 0.406 mV and -0.084 % for the columns as before, both run side by side.
+
+Summing wiring attempts not kept
+   Several changes were tried on copies and left out. The figures are extracted (SP-VSS) and
+   compare with the row they were tried on.
+
+   * Contacting the top plates over 40 % or 55 % of their width took SP-VSS down by a further
+     1 to 4 fF, but the units' couplings to the other node rose to 0.032 fF and more.
+   * Clearing the channel shield 1.4 um from every top plate took 2.3 fF off SP-VSS, and the
+     track of unit P5 then coupled to SN by 0.028 fF (was 0.017 fF).
+   * Clearing the shield under the bars on both sides of the channel tracks took 1.1 fF off,
+     and the tracks nearest the next column then coupled to SN by up to 0.034 fF.
+   * Slotting the dummies' plates under the bars took 1.6 fF off, but the SN bar then reached
+     the tracks in row 0, which coupled to it by up to 0.050 fF.
+
 Bench time
    ``mdac_step`` at tt took 37.6 s against 40.3 s for the checkerboard, both run side by side,
-   and the noise bench 12.0 against 11.4 s. No run was added.
+   and the noise bench 12.0 against 11.4 s. No run was added. After the summing wiring was
+   redrawn, ``mdac_step`` at tt took 30 s against 29 s for the layout before it, and the noise
+   bench at ff_hot 9 s against 9 s, each pair run side by side.
 
 Stage model
 -----------

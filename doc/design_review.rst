@@ -278,9 +278,11 @@ not made yet says so, and its item stands in ``signoff/pending``.
        beta 0.19.
      - margin of noise and settling
      - P units in columns 1 and 4 and N units in 2 and 3, one stripe per column, each side's Cf
-       pair on a diagonal. SP-SN is 3.0 fF, Cp 241.1 fF and beta 0.212 at tt.
-     - ``lvs`` and ``pex`` in ``signoff/mdac_core.toml``; rows ``beta_budget`` (met) and
-       ``cp_budget`` (not met, ``signoff/pending``) of the ``noise`` bench
+       pair on a diagonal. No VSS metal4 under the summing bars, the row shield in metal3
+       between the bottom plates and narrower top contacts. SP-SN is 2.6 fF, Cp 221.3 fF and
+       beta 0.214 at tt, Cp 228.6 fF at ff_hot.
+     - ``lvs`` and ``pex`` in ``signoff/mdac_core.toml``; rows ``beta_budget`` and
+       ``cp_budget`` of the ``noise`` bench (both met)
    * - R31
      - RESP and RESN run 0.4 um apart and load the CMFB unequally.
      - asymmetry, load
@@ -304,7 +306,7 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - The core is 211 x 139 um with a third of it empty.
      - area
      - The amplifier placed by its outline and pins 4 um right of the array, rails and clock
-       lines along the blocks' edges: 202.96 x 127.05 um (25,786 um2). The space below the
+       lines along the blocks' edges: 202.96 x 130.3 um (26,446 um2). The space below the
        amplifier needs the amplifier's own floorplan.
      - ``mdac_core.area_um2`` of ``lvs`` in ``signoff/mdac_core.toml``; not met
        (``core_area`` in ``signoff/pending``)

@@ -75,7 +75,7 @@ Open items, in `signoff/pending` (project keys, which the sign-off verdict does 
   buses beside the amplifier's CMFB capacitors, metal fill blockage that the extraction can
   read, the space below the amplifier in the core, VDD through a package model, and a settling
   time constant within the plan's 5.5 ns. The array is drawn by columns with equal dummy
-  spacing, and the summing-node Cp is 241 fF at tt against its budget of 230 fF.
+  spacing, and the summing-node Cp is within its budget of 230 fF (228.6 fF at ff_hot).
 - The comparator, ladder and bias are not drawn yet, and there is no power-down mode.
 
 A picture of the drawn core, made from the built GDS by `make layout-png`, is in
