@@ -85,7 +85,7 @@ rtemp tk 0 1k
 * phase by .noise, plus the sampled 2 kT (C_side + Cp) / C_side^2.
 .control
 set num_threads=1
-save vcmi vbp tk sp sn cmfb resp resn vddcore#branch lhsp#branch vinp#branch
+save vcmi vbp tk sp sn cmfb resp resn vddcore#branch lhsp#branch vinp#branch lhsn#branch vinn#branch
 
 * start the holds at VCMI and VBP from a first operating point
 op
@@ -169,6 +169,18 @@ else
   echo "c_par_ff = $&c_par_ff"
   set cs = $&c_side
   set cp = $&c_par
+
+  * Take Cp and beta from the differences of the two sides. The on top-plate switches join SP
+  * and SN through VCMI with about 100 times the nodes' susceptance, so the 1e-4 rad by which
+  * the sides of the extracted core differ in phase moves a one-sided figure by about 9 fF.
+  * Cf is taken as two of the eight equal half-units.
+  let v_dm = v(sp) - v(sn)
+  let c_node_dm = imag((i(lhsp) - i(lhsn)) / v_dm) / w
+  let c_side_dm = imag((i(vinp) - i(vinn)) / v_dm) / w
+  let cp_dm_ff = (c_node_dm - c_side_dm) * 1e15
+  let beta_dm = c_side_dm / 4 / c_node_dm
+  echo "cp_ff = $&cp_dm_ff"
+  echo "beta = $&beta_dm"
 
   * refer to the input and add the sampled noise
   let sampled = 2 * 1.380649e-23 * $tkel * ($cs + $cp) / ($cs * $cs)

@@ -531,6 +531,198 @@ Supply current read at one time point
    value. The noise, stability and ota benches now average it over the last 36 ns before the
    nodes are read, which gave 163.11 uA against 163.11 uA.
 
+Array by columns and compact core
+---------------------------------
+
+These notes come from the drawn MDAC core as redrawn on 2026-12-23 (design review R30 to R34).
+Wiring capacitances come from ``signoff run signoff/mdac_core.toml --only drc,lvs,pex``
+(extracted netlist, capacitance only), Cp and beta from ``signoff sim signoff/armstage.toml
+noise`` (extracted core, bias on its schematic, 85 C) and the residue figures from ``signoff sim
+signoff/mdac_core.toml mdac_step``, all with ``--samples 0``. "Before" is the checkerboard array
+of commit 0b35480, run on a copy beside the new one with the same benches.
+
+SP and SN coupled through the checkerboard
+   With P and N units alternating in every column, each column carried an SP and an SN stripe,
+   which coupled the summing nodes by 48.2 fF. The P units now fill columns 1 and 4 and the N
+   units columns 2 and 3, with one stripe a column, and each side keeps its Cf pair on a
+   diagonal. SP-SN fell to 3.1 fF and the wiring on SP from 179.6 to 127.3 fF. Cp in the noise
+   bench at tt fell from 340.6 to 241.1 fF (both sides, see below). Each DAC unit's coupling
+   to its own summing node now spans 7.620 to 7.637 fF (was 7.563 to 7.605 fF), and to the
+   other one 0.003 to 0.023 fF (was 0.11 to 0.22 fF).
+
+Unequal dummy spacing
+   Column 1 sat 1.3 um from the west dummy column, every other gap being the 4.6 um channel. Every
+   column now sits at one pitch of 15.26 um, and the array starts 6.0 um right of the switch bank.
+
+Residue buses beside each other and beside VINP
+   RESP and RESN crossed the switch bank 0.4 um apart, and RESN ran beside VINP (3.08 fF). They
+   now lie 1.5 um apart between two VSS shields, with the reference buses outside the shields
+   and the input buses above. RESP-RESN fell from 25.3 to 19.8 fF, RESN-VINP to 0.02 fF and
+   RESP-VINP is 0.13 fF. Of the 19.8 fF, 14.6 fF lie inside the amplifier. RESP-CMFB stays at
+   6.0 fF against 3.6 fF for RESN, and a flat extraction of the amplifier alone gives the same
+   6.01 and 3.59 fF, so the imbalance comes from the amplifier's track order, where the CMFB
+   track lies beside RESP's. That part of R31 is not met.
+
+RESP path and the residue error
+   The first cut of the columns read a residue error of 0.578 mV and a step error of 0.507 mV at
+   tt, against 0.533 and 0.481 mV for the checkerboard beside it, although Cp had fallen. Its
+   RESP riser ended 9 um above the array centre and crossed the 12 um channel to the amplifier
+   above the SP line, which raised RESP-SP from 0.46 to 0.61 fF. That capacitance adds to side P's Cf
+   alone. With the amplifier pulled in (below), RESP-SP is 0.47 fF and ``mdac_step`` at tt gives
+   a residue error of 0.478 mV, a step error of 0.406 mV and a gain error of -0.084 % (was
+   -0.096 %). At ss_hot it gives 0.967 mV of residue error and 0.750 mV of step error.
+
+Fill blockage read back as obstruction
+   Painting the kit's fillblock and obsactive over the whole core failed Magic's DRC (via1 and
+   tap-contact surrounds, about 7,500 markers) and LVS, because obsactive sits on the active
+   plane and replaces device diffusion where the layout is flattened. With fillblock alone and
+   every via1 of the array padded, DRC and LVS were clean, but the extracted wiring on SP fell
+   from 127.3 to 63.6 fF, SP-VSS from 55.4 to 12.5 fF and RESP-RESN from 19.7 to 1.4 fF. Magic
+   reads the metal blockage layers back as obstruction types on each metal plane and extracts
+   no capacitance beside them, so that netlist would be optimistic. The metal blockage is
+   therefore left out, and R32 is not met for metal. The diffusion and poly blockage is drawn
+   under the 36 units of the array, where there is no device, and it leaves the extraction as
+   it was (30.52 fF on bottom plate BP1 with and without it). ``make layout`` checks it in the
+   GDS with ``scripts/fill_block_check.py``.
+
+Core area
+   The amplifier sat 12.5 um right of the array, the supply rails ran above both blocks and the
+   bottom edge lay 4.7 um below the lowest clock line. The core script now places the amplifier
+   4 um right of the array's outline, at the height where its SP and SN pins face the array's on
+   average, and puts the bottom edge 1.2 um below the clock lines. That gave 202.96 x 133.05 um
+   (27,004 um2) with the rails 1 um above the amplifier. The rails now run in metal4 along the
+   amplifier's top edge, VDD over its supply pin and VSS 0.3 um below it, where the amplifier
+   has no metal4, and the core is 202.96 x 127.05 um (25,786 um2, ``mdac_core.area_um2`` of the
+   lvs check), against 211.0 x 139.0 um (29,329 um2) before. ``mdac_step`` and the noise bench
+   at tt gave the same figures with the rails above and along the amplifier, and the stability
+   bench at tt gave 88.7 and 92.7 deg. The 85 x 61 um below the amplifier is still empty: the
+   amplifier is 85 x 66 um with its ports on its east edge, and its SP and SN pins fix its
+   height. The remaining cut is in the amplifier's floorplan, so R34 stays open.
+
+Cp and beta one side at a time
+   The first Cp and beta rows read each side from its own port current, as the noise figure
+   does for side P. On the extracted core they gave 232.0 fF on side P and 250.2 fF on side N at
+   tt, against 167.6 and 167.4 fF on the schematic, although the devices on SP and SN are alike
+   and the wiring on each node, weighted by the AC voltage at its other end, comes to 129.9 and
+   130.3 fF. With the summing nodes' wiring removed from a copy of the netlist the sides agreed
+   (168.6 and 168.8 fF), and with only their 55 fF to VSS kept they split the other way (230.1
+   and 215.8 fF), so the split came from the measurement. The on top-plate switches join SP and
+   SN through VCMI with a conductance 107 times the nodes' susceptance at 1 MHz, and the two
+   sides of the extracted core differ in phase by 1.07e-4 rad, which moves each one-sided figure
+   by about 9 fF. The rows now take both from the difference of the two sides (ngspice run by
+   hand on a copy of the noise deck at tt).
+
+Cp and beta rows
+   The noise bench prints Cp and beta (Cf taken as two of the eight half-units) from the AC
+   point it already ran, and the rows ``cp_budget`` (at most 230 fF) and ``beta_budget`` (at
+   least 0.205) judge them at the noise row's 85 C, so they share its runs. Run side by side with
+   the old bench at tt, twice, the bench took 12.1 s against 12.7 s and 12.0 s against 11.4 s,
+   so it adds no measurable time. The checkerboard gives 340.6 fF
+   and beta 0.1993 at tt with the same bench. The schematic gives 167.5 fF. Beta is met at
+   every corner. Cp was first met nowhere (241.1 fF at tt, 232.1 fF at ss_cold and ss_hot,
+   248.5 fF at ff_hot). With the summing wiring redrawn (below) both rows are met at every
+   corner, with these figures of the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - Cp (fF)
+        - beta
+      * - tt
+        - 221.3
+        - 0.2143
+      * - ss_cold, ss_hot
+        - 212.4
+        - 0.2191
+      * - ff_hot
+        - 228.6
+        - 0.2089
+
+Shield strips between units of one column
+   Every unit of a column now sits on one summing node, so the 0.49 um VSS strips of the metal4
+   shield between rows 1 to 4 of a column were opened on a copy. SP-VSS fell from 55.0 to
+   47.2 fF and Cp at tt from 241.1 to 233.6 fF, but the coupling of the DAC units' bottom plates
+   to SP spread from 7.620 to 7.637 fF to 7.649 to 7.677 fF, because the inner rows then see a
+   neighbour on each side. ``mdac_step`` at tt gave a step error of 0.485 mV (was 0.406) and a
+   gain error of -0.091 % (was -0.084 %), the feedback units sitting in the inner rows. The
+   strips were kept, since the cut leaves Cp over its budget and costs linearity.
+
+Summing wiring to VSS
+   After the columns, each summing node still had 55.0 fF of wiring to VSS in the extracted
+   netlist, and Cp at ff_hot was 248.5 fF. Magic folds the coupling to the VSS net into the
+   node's capacitance to substrate. Taking parts out of copies of the layout located it. The SP
+   line inside the amplifier carries 4.7 fF. With the metal4 shield removed, SP-VSS fell to
+   19.2 fF, and with the bars and the stripes over the dummy rows removed, each column of four
+   units kept 4.7 fF, so the bars and the shield beside the top plates held most of it. The
+   changes below were kept in this order. SP-VSS is the extracted figure of side P (side N
+   agrees within 0.3 fF), and Cp comes from the noise bench at ff_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - SP-VSS (fF)
+        - Cp at ff_hot (fF)
+      * - columns, as before
+        - 55.0
+        - 248.5
+      * - dummies under the bars contacted at their corners alone
+        - 47.6
+        - 241.2
+      * - row shield in metal3 between the bottom plates, row pitch 11.8 um
+        - 40.5
+        -
+      * - top plates contacted over 70 % of their width
+        - 37.6
+        - 231.3
+      * - shield ended 0.3 um past the east dummies
+        - 36.9
+        -
+      * - shield cleared under the bars west of the channel tracks
+        - 36.3
+        - 230.1
+      * - stripes ended at the shield strip past their last unit
+        - 35.5
+        - 228.6
+
+   The dummies of rows 0 and 5 are drawn by hand to the kit's 8.8 um unit, with the top plate
+   contacted only at its four corners and the bottom plate tied at two points, so the bars and
+   stripes lie over no VSS metal4. The metal4 strips between the rows of a column sat 0.8 um
+   from the top plates. A metal3 strip between the bottom plates needs 1.34 um from every MiM
+   top plate (capm.11) and 1.2 um from every bottom plate (capm.2b_a), which a 10.5 um row
+   pitch does not leave, so the first attempt failed DRC. At 11.8 um the 0.3 um strip passes,
+   and the core grows to 202.96 x 130.3 um (26,446 um2). The narrower top contact leaves the
+   MiM plates as they were and moves the top plate's metal4 away from the channel shield. The
+   stripes used to run 1.6 um short of the other side's bar and now stop at the metal3 strip
+   past their last unit, which took SP-SN from 2.93 to 2.64 fF.
+
+   Each DAC unit's coupling to its own summing node now spans 6.005 to 6.017 fF on side P and
+   6.009 to 6.025 fF on side N (was 7.620 to 7.642 fF). The smaller figure is the narrower top
+   metal4 over the bottom plate, which the noise bench counts in C_side. The coupling of a unit
+   to the other node spans 0.003 to 0.027 fF (was 0.003 to 0.023 fF). ``mdac_step`` at tt gives
+   a residue error of 0.468 mV, a step error of 0.422 mV and a gain error of -0.084 %, against
+   0.478 mV, 0.406 mV and -0.084 % for the columns as before, both run side by side.
+
+Summing wiring attempts not kept
+   Several changes were tried on copies and left out. The figures are extracted (SP-VSS) and
+   compare with the row they were tried on.
+
+   * Contacting the top plates over 40 % or 55 % of their width took SP-VSS down by a further
+     1 to 4 fF, but the units' couplings to the other node rose to 0.032 fF and more.
+   * Clearing the channel shield 1.4 um from every top plate took 2.3 fF off SP-VSS, and the
+     track of unit P5 then coupled to SN by 0.028 fF (was 0.017 fF).
+   * Clearing the shield under the bars on both sides of the channel tracks took 1.1 fF off,
+     and the tracks nearest the next column then coupled to SN by up to 0.034 fF.
+   * Slotting the dummies' plates under the bars took 1.6 fF off, but the SN bar then reached
+     the tracks in row 0, which coupled to it by up to 0.050 fF.
+
+Bench time
+   ``mdac_step`` at tt took 37.6 s against 40.3 s for the checkerboard, both run side by side,
+   and the noise bench 12.0 against 11.4 s. No run was added. After the summing wiring was
+   redrawn, ``mdac_step`` at tt took 30 s against 29 s for the layout before it, and the noise
+   bench at ff_hot 9 s against 9 s, each pair run side by side.
+
 Stage model
 -----------
 

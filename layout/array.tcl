@@ -140,7 +140,7 @@ namespace eval mdac_array {
     # List the names that the drawing steps share
     variable shared {
         units unit_width unit_height channel row_pitch bank_x slice_pitch array_x
-        vdd_strap vss_strap row_refn row_refp row_fbp row_inp row_inn buses
+        vdd_strap vss_strap row_refn row_refp row_fbp row_inp row_inn buses bus_shields
         clock_lines slice_count bank_right riser_x wires feedback_slices
         switch_gates array_y array_right array_top centre_y east_edge north_edge
         sp_bar sn_bar descent
@@ -150,26 +150,29 @@ namespace eval mdac_array {
         uplevel 1 {foreach shared_name $::mdac_array::shared {variable $shared_name}}
     }
 
-    # Size the array grid, whose columns and rows 0 and 5 are dummies
+    # Size the array grid, whose columns and rows 0 and 5 are dummies. The row
+    # pitch leaves room for a metal3 shield strip between the bottom plates.
     variable unit_width 10.66
     variable unit_height 9.2
     variable channel 4.6
-    variable row_pitch 10.5
+    variable row_pitch 11.8
 
-    # Place the units by name, side, column and row. Each side's units 7
-    # and 8 sit on a diagonal through the centre, each pair of DAC units
-    # is point-symmetric about it, and the N side mirrors the P side.
+    # Place the units by name, side, column and row. The P units fill the outer
+    # columns and the N units the inner ones, so that every column carries one
+    # summing node. Each side's units 7 and 8 sit on a diagonal through the
+    # centre, each pair of DAC units is point-symmetric about it, and each N unit
+    # sits one column inward of the P unit of its number.
     variable units {
-        P1 P 1 1  N4 N 1 2  P3 P 1 3  N2 N 1 4
-        N6 N 2 1  P7 P 2 2  N8 N 2 3  P5 P 2 4
-        P6 P 3 1  N7 N 3 2  P8 P 3 3  N5 N 3 4
-        N1 N 4 1  P4 P 4 2  N3 N 4 3  P2 P 4 4
+        P1 P 1 1  P7 P 1 2  P3 P 1 3  P5 P 1 4
+        N1 N 2 1  N7 N 2 2  N3 N 2 3  N5 N 2 4
+        N6 N 3 1  N4 N 3 2  N8 N 3 3  N2 N 3 4
+        P6 P 4 1  P4 P 4 2  P8 P 4 3  P2 P 4 4
     }
 
     # Plan the floor
     variable bank_x 8.0
     variable slice_pitch 6.0
-    variable array_x [expr {$bank_x + 9.3}]
+    variable array_x [expr {$bank_x + 6.0}]
     variable vdd_strap {2.0 4.0}
     variable vss_strap {4.8 6.8}
 
@@ -178,8 +181,7 @@ namespace eval mdac_array {
         variable array_x
         variable unit_width
         variable channel
-        if {$i == 0} {return $array_x}
-        return [expr {$array_x + $unit_width + 1.3 + ($i - 1) * ($unit_width + $channel)}]
+        return [expr {$array_x + $i * ($unit_width + $channel)}]
     }
 
     # Find the centre of track k in the channel right of column i
@@ -195,12 +197,16 @@ namespace eval mdac_array {
         return [expr {$array_y + $j * $row_pitch}]
     }
 
-    # Each column carries an SP and an SN stripe in metal5, placed alike about the
-    # plate centre and 1.6 um inside the top-plate metal4, so that neither reaches
-    # over a bottom plate and every unit sees both.
-    proc stripe_x {side i} {
-        set offset [expr {$side eq "P" ? 2.8 : 6.4}]
-        return [expr {[column_x $i] + $offset}]
+    # Find the summing stripe of column i, in metal5 over the plate centre
+    proc stripe_x {i} {
+        return [expr {[column_x $i] + 4.6}]
+    }
+
+    # Draw the plates of a dummy of the rows under the summing bars by hand, to
+    # the kit's 8.8 um unit. Its top plate is contacted later at the corners alone.
+    proc bar_dummy {x y} {
+        rect m3 $x $y [expr {$x + 10.66}] [expr {$y + 9.2}]
+        rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 9.0}] [expr {$y + 9.0}]
     }
 
     # Connect one unit's top plate to its stripe with one via4
@@ -209,7 +215,7 @@ namespace eval mdac_array {
         set name [string range $instance 2 end]
         set index [lsearch -exact $units $name]
         lassign [lrange $units $index [expr {$index + 3}]] name side i j
-        via 4 [stripe_x $side $i] [expr {[row_y $j] + 4.6}]
+        via 4 [stripe_x $i] [expr {[row_y $j] + 4.6}]
     }
 }
 
@@ -223,12 +229,15 @@ proc mdac_array::bank {} {
     set row_inp 19.41
     set row_inn 24.22
 
-    # Run metal4 buses across the bank
+    # Run metal4 buses across the bank. RESN and RESP lie 1.5 um apart between
+    # two VSS shields 1.5 um off, so that both buses have the same neighbours and
+    # neither sees an input.
     set buses {
-        VREFN {5.6 6.6}  VREFP {11.3 12.3}
-        RESP {16.2 17.2} RESN {17.6 18.6}
-        VINP {21.0 22.0} VINN {22.6 23.6}
+        VREFN {5.6 6.6}  VREFP {10.9 11.9}
+        RESN {14.4 15.4} RESP {16.9 17.9}
+        VINP {21.4 22.4} VINN {23.4 24.4}
     }
+    set bus_shields {{12.4 12.9} {19.4 19.9}}
 
     # Keep metal3 lines below the bank for the feedback clocks
     set clock_lines {PH2 {1.0 1.5} PH2B {2.0 2.5}}
@@ -275,7 +284,7 @@ proc mdac_array::bank {} {
             set y_low [outer_y fb_n $cy_fn]
             set y_high [outer_y fb_p $cy_fp_high]
             set y_bus [expr {[lindex [dict get $buses $feedback] 0] + 0.5}]
-            rect m3 [expr {$x_side - 0.2}] [expr {$y_low - 0.2}] [expr {$x_side + 0.2}] [expr {$y_bus + 0.2}]
+            rect m3 [expr {$x_side - 0.2}] [expr {$y_low - 0.2}] [expr {$x_side + 0.2}] [expr {max($y_bus, $y_high) + 0.2}]
             via 2 $x_side $y_low
             via 2 $x_side [outer_y fb_p $cy_fp_low]
             via 2 $x_side $y_high
@@ -426,10 +435,13 @@ proc mdac_array::array {} {
     if {$changed} {error "bottom-plate jogs cannot be ordered"}
     set levels [expr {[tcl::mathfunc::max {*}$level] + 1}]
 
-    # Put the array centre at 66.45 um, level with the amplifier's SP and SN pins
+    # Put the array centre at 69.7 um, level with the amplifier's SP and SN pins
     # in the core, so that the summing lines are mirror images out to the amplifier.
     set jog_base 28.4
-    set array_y [expr {$jog_base + 0.8 * $levels + 0.8}]
+    set array_y 35.6
+    if {$jog_base + 0.8 * $levels + 0.8 > $array_y} {
+        error "$levels bottom-plate jog levels do not fit below the array"
+    }
 
     set index 0
     foreach wire $wires span $spans {
@@ -460,7 +472,12 @@ proc mdac_array::array {} {
             set y [row_y $j]
             box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
             if {[info exists unit_at($i,$j)]} {
-                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$unit_at($i,$j) w 8.8 l 8.8
+                # Contact the top plate over 70 % of its width alone. The narrower
+                # metal4 lies farther from the channel shield, and the capacitance
+                # is set by the MiM plates.
+                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$unit_at($i,$j) w 8.8 l 8.8 ccov 70
+            } elseif {$j == 0 || $j == 5} {
+                bar_dummy $x $y
             } else {
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XD$i$j w 8.8 l 8.8
             }
@@ -470,11 +487,18 @@ proc mdac_array::array {} {
     set array_right [expr {[column_x 5] + $unit_width}]
     set array_top [expr {[row_y 5] + $unit_height}]
 
-    # Shield the gaps between plates with VSS metal4, cleared 0.8 um around every
-    # top plate and 0.4 um around every bottom-plate contact. The shield stops the
-    # fringe of each top plate at its own bottom plate and keeps the channels away
-    # from the stripes. The wider gap at the top plates keeps SP and SN lighter.
-    rect m4 [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
+    # Block diffusion and poly fill under the units. The kit locks obsactive,
+    # and paint skips a locked type without an error, so it is unlocked here
+    # alone. It must stay off device diffusion, which it would replace.
+    tech unlock obsactive
+    rect obsactive [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 1.0}] [expr {$array_top + 0.8}]
+    tech lock obsactive
+
+    # Shield the channels with VSS metal4, cleared 0.8 um around every top plate
+    # and 0.4 um around every bottom-plate contact. The shield keeps the tracks in
+    # the channels away from the top plates and the stripes. The wider gap at the
+    # top plates keeps SP and SN lighter.
+    rect m4 [expr {$array_x - 0.8}] [expr {[row_y 0] - 0.8}] [expr {$array_right + 0.3}] [expr {$array_top + 0.8}]
     for {set i 0} {$i <= 5} {incr i} {
         for {set j 0} {$j <= 5} {incr j} {
             set x [column_x $i]
@@ -487,13 +511,80 @@ proc mdac_array::array {} {
         }
     }
 
+    # Move the shield between the rows of a column down to a metal3 strip between
+    # the bottom plates, 1.4 um from each top plate as the kit's MiM spacing to
+    # other metal3 needs, and tie it to the channel shield on its west. It stops
+    # the fringe of a top plate at its own bottom plate as the metal4 strip did,
+    # but lies farther from the top plates, so SP and SN are lighter.
+    for {set i 0} {$i <= 5} {incr i} {
+        for {set j 0} {$j <= 4} {incr j} {
+            set x [column_x $i]
+            set y [row_y $j]
+            rect m3 [expr {$x - 0.9}] [expr {$y + 10.35}] [expr {$x + 10.76}] [expr {$y + 10.65}]
+            box [format %.3fum [expr {$x - 0.405}]] [format %.3fum [expr {$y + 9.2}]] \
+                [format %.3fum [expr {$x + 9.76}]] [format %.3fum [expr {$y + 11.8}]]
+            erase m4
+            rect m3 [expr {$x - 0.96}] [expr {$y + 10.28}] [expr {$x - 0.52}] [expr {$y + 10.72}]
+            rect m4 [expr {$x - 1.0}] [expr {$y + 10.25}] [expr {$x - 0.48}] [expr {$y + 10.75}]
+            via 3 [expr {$x - 0.74}] [expr {$y + 10.5}]
+        }
+    }
+
     # Tie each dummy's plates to the shield
     for {set i 0} {$i <= 5} {incr i} {
-        for {set j 0} {$j <= 5} {incr j} {
+        for {set j 1} {$j <= 4} {incr j} {
             if {[info exists unit_at($i,$j)]} continue
             set x [column_x $i]
             set y [row_y $j]
             rect m4 [expr {$x + 8.6}] [expr {$y + 3.6}] [expr {$x + 11.2}] [expr {$y + 5.6}]
+        }
+    }
+
+    # Contact the dummies under the bars at their corners and tie them to the
+    # shield, so that no VSS metal4 lies under the bars or the stripes
+    foreach j {0 5} {
+        for {set i 0} {$i <= 5} {incr i} {
+            set x [column_x $i]
+            set y [row_y $j]
+            foreach {y1 y2} {0.4 2.6 6.6 8.8} {
+                rect m4 [expr {$x - 0.6}] [expr {$y + $y1}] [expr {$x + 2.6}] [expr {$y + $y2}]
+                rect m4 [expr {$x + 6.6}] [expr {$y + $y1}] [expr {$x + 11.2}] [expr {$y + $y2}]
+                foreach {x1 x2} {0.4 2.6 6.6 8.8} {
+                    rect mimcc [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+                }
+                via 3 [expr {$x + 10.4}] [expr {$y + ($y1 + $y2) / 2.0}]
+            }
+
+            # keep the shield over the edge of the tracks beside the dummy
+            if {$i >= 1 && $i <= 4} {
+                rect m4 [expr {$x + 10.16}] [expr {$y - 0.34}] [expr {$x + 11.2}] [expr {$y + 9.54}]
+            }
+        }
+    }
+
+    # End the shield 0.3 um past the east dummies, clear of the SP and SN descents,
+    # and join its pieces there along the dummies' bottom-plate contacts
+    set x [column_x 5]
+    for {set j 0} {$j <= 5} {incr j} {
+        set y [row_y $j]
+        rect m4 [expr {$x + 10.16}] [expr {$y - 0.34}] [expr {$array_right + 0.3}] [expr {$y + 9.54}]
+    }
+
+    # Clear the shield under the bars west of the tracks, which the SN bar crosses,
+    # and its mirror image under the SP bar
+    foreach j {0 5} {
+        set y [row_y $j]
+        for {set i 1} {$i <= 5} {incr i} {
+            set x [column_x $i]
+            set spans [list [expr {$x + 9.76}] [expr {$x + 10.76}]]
+            if {$i == 5} {
+                set spans [list [expr {$x + 9.76}] [expr {$array_right + 0.3}]]
+            }
+            foreach {x1 x2} $spans {
+                box [format %.3fum $x1] [format %.3fum [expr {$y + 2.6}]] \
+                    [format %.3fum $x2] [format %.3fum [expr {$y + 6.6}]]
+                erase m4
+            }
         }
     }
 
@@ -516,18 +607,21 @@ proc mdac_array::summing {} {
     # halves are mirror images about the array centre.
     set sp_bar [expr {[row_y 5] + 3.8}]
     set sn_bar [expr {[row_y 0] + 3.8}]
-    set west [expr {[stripe_x P 1] - 0.8}]
+    set west [expr {[stripe_x 1] - 0.8}]
     set descent [expr {$array_right + 1.6}]
     foreach bar [list $sp_bar $sn_bar] {
         rect m5 $west $bar [expr {$descent + 2.0}] [expr {$bar + 1.6}]
     }
 
-    # Run both stripes of a column over every row between the bars
-    for {set i 1} {$i <= 4} {incr i} {
-        set x [stripe_x P $i]
-        rect m5 [expr {$x - 0.8}] [expr {$sn_bar + 3.2}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
-        set x [stripe_x N $i]
-        rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {$sp_bar - 1.6}]
+    # Run each column's stripe from its own bar to the shield strip past its last
+    # unit, so that the end units see the same stripe as the inner ones
+    foreach i {1 2 3 4} side {P N N P} {
+        set x [stripe_x $i]
+        if {$side eq "P"} {
+            rect m5 [expr {$x - 0.8}] [expr {[row_y 1] - 1.45}] [expr {$x + 0.8}] [expr {$sp_bar + 1.6}]
+        } else {
+            rect m5 [expr {$x - 0.8}] $sn_bar [expr {$x + 0.8}] [expr {[row_y 4] + 10.65}]
+        }
     }
 
     rect m5 $descent [expr {$centre_y + 1.2}] [expr {$descent + 2.0}] [expr {$sp_bar + 1.6}]
@@ -615,12 +709,14 @@ proc mdac_array::edges {} {
     pin VCMI m3 W 0 [expr {$centre_y - 0.5}] 7.6 [expr {$centre_y + 0.5}]
 
     # Take the input and reference buses to the west edge
+    set x_resp [expr {$array_right + 11.5}]
+    set resn_east [expr {$array_right + 10.15}]
     dict for {net span} $buses {
         lassign $span y1 y2
         set y [expr {($y1 + $y2) / 2.0}]
         switch $net {
-            RESP {set east [expr {$array_right + 12.0}]}
-            RESN {set east [expr {$array_right + 10.15}]}
+            RESP {set east [expr {$x_resp + 0.5}]}
+            RESN {set east $resn_east}
             default {set east [expr {$bank_right - 0.1}]}
         }
         if {$net in {RESP RESN}} {
@@ -632,23 +728,33 @@ proc mdac_array::edges {} {
         }
     }
 
-    # Take the feedback outputs to the east edge
-    via 3 [expr {$array_right + 9.9}] 18.1
-    pin RESN m3 E [expr {$array_right + 9.6}] 17.6 $east_edge 18.6
-    set y_resp [expr {[row_y 4] + 9.2}]
-    set x_resp [expr {$array_right + 11.5}]
-    rect m4 [expr {$x_resp - 0.5}] 16.2 [expr {$x_resp + 0.5}] [expr {$centre_y - 6.0}]
-    rect m4 [expr {$x_resp - 0.5}] [expr {$centre_y + 6.0}] [expr {$x_resp + 0.5}] [expr {$y_resp + 0.75}]
-    via 3 $x_resp $y_resp
+    # Shield the residue buses, the upper shield stopping 1.5 um short of the RESP riser
+    set shield_east [list $resn_east [expr {$x_resp - 2.0}]]
+    foreach span $bus_shields east $shield_east {
+        lassign $span y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        set x [expr {[lindex $vss_strap 0] + 1.0}]
+        rect m4 [lindex $vss_strap 0] $y1 $east $y2
+        rect m3 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$x + 0.4}] [expr {$y + 0.25}]
+        via 3 $x $y
+        via 2 $x $y
+    }
+
+    # Take RESN out at its bus height and RESP up to the level of the amplifier's pin
+    lassign [dict get $buses RESN] y1 y2
+    via 3 [expr {$array_right + 9.9}] [expr {($y1 + $y2) / 2.0}]
+    pin RESN m3 E [expr {$array_right + 9.6}] $y1 $east_edge $y2
+    rect m4 [expr {$x_resp - 0.5}] [lindex [dict get $buses RESP] 0] [expr {$x_resp + 0.5}] [expr {$centre_y - 6.0}]
+    via 3 $x_resp [expr {$centre_y + 9.0}]
 
     # Lift RESP into metal5 where it passes SP and SN, over a VSS plate that
     # shields both lines alike
-    rect m5 [expr {$x_resp - 0.8}] [expr {$centre_y - 6.8}] [expr {$x_resp + 0.8}] [expr {$centre_y + 6.8}]
+    rect m5 [expr {$x_resp - 0.8}] [expr {$centre_y - 6.8}] [expr {$x_resp + 0.8}] [expr {$centre_y + 9.8}]
     via 4 $x_resp [expr {$centre_y - 6.0}]
-    via 4 $x_resp [expr {$centre_y + 6.0}]
+    via 4 $x_resp [expr {$centre_y + 9.0}]
     rect m4 [expr {$x_resp - 1.1}] [expr {$centre_y - 5.0}] [expr {$x_resp + 1.1}] [expr {$centre_y + 5.0}]
-    rect m4 [expr {$array_right + 0.5}] [expr {$centre_y - 0.5}] [expr {$x_resp - 1.0}] [expr {$centre_y + 0.5}]
-    pin RESP m3 E [expr {$array_right + 11.1}] [expr {$y_resp - 0.75}] $east_edge [expr {$y_resp + 0.75}]
+    rect m4 [expr {$array_right + 0.2}] [expr {$centre_y - 0.5}] [expr {$x_resp - 1.0}] [expr {$centre_y + 0.5}]
+    pin RESP m3 E [expr {$x_resp - 0.4}] [expr {$centre_y + 8.25}] $east_edge [expr {$centre_y + 9.75}]
 
     # Run the supply straps up the west side to the north edge
     foreach {net strap bottom} [list VDD $vdd_strap [expr {$row_refp - 0.3}] VSS $vss_strap [expr {$row_refn - 0.3}]] {

@@ -72,9 +72,11 @@ Open items, in `signoff/pending`:
   (31 min 26 s of wall time on 8 cores, against 30). The function bench's four corners and the
   test-mode bench are the longest runs.
 - Repairs of the last design review not made yet (`doc/design_review.rst`): the last 3 dB of the
-  common-mode loop's gain, the array by columns with separated residue buses, fill blockage and
-  equal dummy spacing in a smaller core, VDD through a package model, and the lower Cp and gm at
-  ss that the settling time constant needs.
+  common-mode loop's gain, equal loads of the residue buses beside the amplifier's CMFB
+  capacitors, metal fill blockage that the extraction can read, the space below the amplifier in
+  the core, VDD through a package model, and the gm at ss that the settling time constant needs.
+  The array is drawn by columns with equal dummy spacing, and the summing-node Cp is within its
+  budget of 230 fF.
 - The comparator, ladder and bias are not drawn yet, and there is no power-down mode.
 
 A picture of the drawn core, made from the built GDS by `make layout-png`, is in
