@@ -1335,6 +1335,25 @@ Booster current after the split
    2 to 2.7 um restored the current, but the parameter deck's tau on the extracted core at tt
    moved only from 6.167 to 6.166 ns, so the change was not kept.
 
+Settling with the tail trimmed up
+   To see what the tail current buys, the agreement bench was run at ss_hot with TRIM=10 in
+   place of TRIM=01 (six bias units in place of five, 20 % more tail current) in both pin
+   files of a copy, side by side with the unchanged design (runs t10_agree and j_agree_ss_hot,
+   commit 9888f6e, the checkerboard array with the split load and the VCMI buffer). Tau fell from
+   7.101 to 6.727 ns, 5.3 %, so the settling time constant goes as about the 0.3rd power of the
+   current. Reaching 5.5 ns at ss_hot this way would take more than 60 % more current, which
+   the OTA's gain at ff_hot_lowv (0.2 dB above its floor) cannot give with the same loads. The
+   copy was not kept.
+
+Settling with the array by columns
+   With the array by columns and its lower Cp joined to the split load and the VCMI buffer
+   (commit 36a5b96), the agreement bench gives tau 5.109 ns at tt and 6.556 ns at ss_hot (runs
+   m_agree_tt and m_agree_ss_hot), against 6.17 and 7.10 ns on the checkerboard. The row is met
+   at tt and missed at ss_hot. With the three attempts above (booster current, tail current,
+   lower Cp), the remaining 16 % at the slow corners needs a smaller load or a faster amplifier,
+   not more current, so the row stands in ``signoff/pending`` with the figures of the last
+   whole run.
+
 Runs of the whole stage
 -----------------------
 
