@@ -141,9 +141,10 @@ foreach test_level 0 1
 
   * Run into amplify and read the settled nodes, at ngspice's default vntol and abstol,
   * because tighter ones stall the sparse solver at the clock edges (at ff_hot, with vntol
-  * 1e-7 and abstol 1e-13). The reset before the operating point returns to the deck's
-  * tolerances.
-  option reltol=1e-4 vntol=1e-6 abstol=1e-12
+  * 1e-7 and abstol 1e-13). Use KLU, because with the array drawn by columns the sparse
+  * solver lost the time step in the first picoseconds of the test-mode case at ss_cold,
+  * ss_hot and ff_hot. The reset before the operating point returns to the deck's tolerances.
+  option reltol=1e-4 vntol=1e-6 abstol=1e-12 klu
   tran 0.2n $t_stop 0 0.5n
   let tjudge = $t_stop - 4e-9
   meas tran tr_sp find v(sp) at=$&tjudge

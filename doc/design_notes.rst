@@ -1354,6 +1354,19 @@ Settling with the array by columns
    not more current, so the row stands in ``signoff/pending`` with the figures of the last
    whole run.
 
+Stability deck's time step with the array by columns
+   The first clean-clone CI of the joined design (run M, commit 0c86817) ended ``SIGNOFF FAIL``
+   for the stage: the stability deck's transient lost its time step (``Timestep too small``,
+   trouble at node ``low``) in the test-mode case at ss_cold, ss_hot and ff_hot, within the
+   first picoseconds or at 246 ns, so pm_dm, pm_cm and ocm_hold gave no value there. Each branch
+   had passed on its own. A first time step of 0.05 ns cured ss_hot and ff_hot but not
+   ss_cold. With KLU for the transient and the 0.2 ns step unchanged, all four corners ran, and
+   the figures agree with the sparse solver's where both ran (899.06 mV and 88.365 deg at tt,
+   899.06 mV at ss_hot, 894.55 mV at ff_hot; ``signoff sim`` runs s05_*, k_ss_cold and
+   k_ff_hot, and ngspice by hand with the run folder's ``.spiceinit``). Runs by hand without
+   that file gave output CM figures 8 mV apart from the same deck, because the kit's device
+   multipliers are read differently without ``ngbehavior=hsa``.
+
 Runs of the whole stage
 -----------------------
 
