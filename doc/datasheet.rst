@@ -26,8 +26,7 @@ Key figures
 -----------
 
 Each figure is the worst over the corners that its row is judged at. The Run column names the
-run that made it, as listed in ``doc/design_notes.rst`` (Runs of the whole stage, and VCMI
-buffer for the runs named after a bench). "Stage" is the whole stage on transistors with the
+run that made it, as listed in ``doc/design_notes.rst`` (Runs of the whole stage). "Stage" is the whole stage on transistors with the
 extracted MDAC core and every other block as its schematic, "core" the extracted core in its
 own bench, and "model" the stage model with parameters that its decks measured in the same run.
 tt is 1.8 V and 27 C, ss_cold 1.7 V and 0 C, ss_hot 1.7 V and 85 C, ff_hot 1.9 V and 85 C, with
@@ -44,161 +43,188 @@ resistors and capacitors at their high corner for ss and low for ff.
      - Run
    * - residue error against 4 x - k Vref, 128-step full-scale ramp (mV)
      - 1.5 at tt
-     - 0.641
+     - 0.490
      - tt
      - stage
-     - K
+     - N
    * - residue error at every corner (mV)
      - 2.0
-     - 1.469
+     - 1.291
      - ss_hot
      - stage
-     - K
+     - N
    * - wrong sub-ADC decisions more than 20 mV from a threshold
      - 0
      - 0
      - every corner
      - stage
-     - K
+     - N
    * - judged span (mV) and conversions
      - 1000, 128
      - 1004, 128
      - every corner
      - stage
-     - K
+     - N
    * - VCMI at the sampling instant, worst conversion (mV)
      - 800
-     - 756.3 (755.8 at DC)
+     - 756.4
      - ss_hot
-     - stage, bias buffered
-     - buf_ss_hot
+     - stage
+     - N
    * - output common mode against 0.9 V at the judged residues (mV)
      - 10
-     - 15.26, not met
-     - ss_hot
-     - stage, bias buffered
-     - buf_ss_hot
+     - 4.33
+     - tt
+     - stage
+     - N
+   * - output common mode at the end of the 2 us test-mode hold (mV)
+     - 890 to 910
+     - 894.6
+     - ff_hot
+     - core
+     - N
    * - input-referred noise at 85 C, estimate (uV)
      - 150
-     - 133.5
+     - 130.7
      - ff_hot
      - ``.noise`` in amplify plus sampled kT/C, core
-     - K
+     - N
+   * - summing-node Cp of each side at 85 C (fF)
+     - 230
+     - 224.4
+     - ff_hot
+     - core
+     - N
+   * - feedback factor Cf / (C_side + Cp)
+     - 0.205
+     - 0.2096
+     - ff_hot
+     - core
+     - N
+   * - closed-loop time constant from a step of the core (ns)
+     - 5.5
+     - 6.556, not met (5.109 at tt)
+     - ss_hot
+     - core
+     - N
    * - differential loop phase margin, next-stage and test-mode load (deg)
      - 60
-     - 88.1
+     - 87.4
      - ff_hot
      - core
-     - K
+     - N
    * - common-mode loop phase margin, next-stage and test-mode load (deg)
      - 60
-     - 92.5
+     - 92.4
      - ff_hot
      - core
-     - K
+     - N
    * - VCMI buffer loop phase margin, top-plate switches open and closed (deg)
      - 60
      - 84.6
      - ff_hot
      - schematic
-     - startup_ff_hot
+     - N
    * - bias start-up from enable or supply (us)
      - 2.0
-     - 0.745
-     - ss_cold, ff_hot
+     - 0.445
+     - every corner
      - schematic
-     - K
+     - N
    * - core supply power, references excluded (uW)
      - 500 at tt
-     - 343.9
+     - 381.1
      - tt
      - stage
-     - K
+     - N
    * - test pin against internal residue, seven forced codes (mV)
      - 0.5 at tt
-     - 0.00065
+     - 0.00017
      - tt
      - stage with test_seq as kit cells
-     - K
+     - N
    * - forced codes held and judged
      - 7 at tt
      - 7
      - tt
      - stage with test_seq as kit cells
-     - K
+     - N
    * - internal residue against the model, seven forced codes (mV)
      - 0.5 at tt
-     - 0.158
+     - 0.165
      - tt
      - stage against the model
-     - K
+     - N
    * - model against transistors, 32-step ramp (mV)
      - 0.5
-     - 0.226
-     - ff_hot
+     - 0.319
+     - ss_hot
      - stage against the model
-     - K
+     - N
    * - converter DNL and INL, 8 mismatch samples, no trim (LSB)
      - 0.5 and 1.0 at tt
-     - 0.250 and 0.226
+     - 0.203 and 0.196
      - tt
      - model with each sample's parameters
-     - K
+     - N
    * - model SNDR near 1 MHz with thermal noise (dB)
      - 59 at tt (stretch)
-     - 60.71
+     - 60.81
      - tt
-     - model, 111.8 uV rms input noise from the noise deck
-     - K
+     - model, 109.5 uV rms input noise from the noise deck
+     - N
    * - OTA secant gain over +-0.28 V a side (dB)
      - 68, and 72 at ss_cold (stretch)
-     - 75.5 (79.4 at ss_cold)
+     - 72.6 (78.2 at ss_cold)
      - ss_hot
      - schematic
-     - K
+     - N
    * - OTA input gm (mS)
      - 0.85
      - 0.98
      - ss_hot
      - schematic
-     - K
+     - N
    * - largest comparator threshold error, ladder and kickback (mV)
      - 10
      - 3.71
      - ss_cold
      - schematic
-     - K
+     - N
    * - comparator threshold error with offset, 8 samples (mV)
      - 40
      - 17.2
      - tt
      - schematic
-     - K
+     - N
    * - half-unit capacitance, sigma over mean, 32 samples
      - 0.2 %
      - 0.059 %
      - tt
      - kit capacitor model
-     - K
+     - N
    * - MDAC core alone, residue error (mV)
      - 1.5
-     - 1.160
+     - 1.071
      - ss_hot
      - core
-     - K
+     - N
    * - DAC step error at the residue, 8 samples (mV)
      - 1.5
-     - 0.887
+     - 1.281
      - tt
      - core
-     - K
+     - N
 
 Limits without "at" hold at every corner. The rows of VCMI, the output common mode, the
-buffer's margin, the OTA, the thresholds, the half-unit and the core alone are the project's
-own, from the plan's budgets, and the others are the specification's. The stage offset is not a row,
+buffer's margin, Cp, the feedback factor, the time constant, the OTA, the thresholds, the
+half-unit and the core alone are the project's own, from the plan's budgets, and the others are
+the specification's. Run N is the clean-clone CI of commit eedb11f, in which the stage ended
+``SIGNOFF OPEN`` with the time constant as its one open row and the drawn core ended
+``SIGNOFF PASS``, with every planted fault caught in both. The stage offset is not a row,
 because the converter corrects it as an offset: in run K it was -4.05 to +3.87 mV over the
 linearity bench's 8 samples in the model, and -7.5 to +8.3 mV (standard deviation 6.0 mV) at the
-residue of the core alone. The logic rows are met as well in run K: the self-checking test-mode
+residue of the core alone. The logic rows are met as well in run N: the self-checking test-mode
 bench around the model gives 0 failures, the reset test 0 unknown outputs, and test_seq through
 the kit's OpenROAD flow on sky130hd gives 0 routing and antenna violations, 42.26 ns of setup
 slack and 0.141 ns of hold slack at the slow and fast corners with a 5 % derate. Its outputs
@@ -293,12 +319,15 @@ Clocks and operating conditions
 Not met or not shown
 --------------------
 
-- The settling time constant that the parameter deck takes from a step of the core was
-  5.804 ns at tt, 6.721 ns at ss_cold, 7.003 ns at ss_hot and 5.210 ns at ff_hot in run K.
-  With the split load of the common-mode loop it is 6.17, 7.02, 7.26 and 5.71 ns (single-bench
-  runs of 2026-12-23 on the extracted core, ``doc/design_notes.rst``, Common-mode loop), over
-  the plan's 5.5 ns at every corner. The residue rows were met with run K's figures, and the
-  row ``settling_tau`` stands in ``signoff/pending``.
+- The settling time constant that the parameter deck takes from a step of the extracted core
+  is 5.109 ns at tt, 6.203 ns at ss_cold, 6.556 ns at ss_hot and 4.275 ns at ff_hot (run N),
+  over the plan's 5.5 ns at ss_cold and ss_hot. The residue rows are met with it, and the row
+  ``settling_tau`` stands in ``signoff/pending`` with three recorded attempts.
+- The common-mode loop gains 6 to 7 dB more at 10 kHz than before its load was split, against
+  the 10 dB that the plan asks, and the residue buses still couple unequally to the CMFB
+  capacitors inside the amplifier (``signoff/pending``).
+- The drawn core carries no metal fill blockage, because signoff's extraction drops the wire
+  capacitance beside it, and the space below the amplifier is still empty (202.96 x 130.3 um).
 - Only the MDAC core is drawn. The bias, sub-ADC, clock generator, code logic and test mux are
   simulated as schematics, with no wiring capacitance. VDD comes from an ideal source, and
   there is no power-down mode.
@@ -362,23 +391,23 @@ Plots
 .. figure:: img/residue.png
 
    Residue against sampled input on the extracted core at tt, from the function bench of
-   run K. Made by ``make plots`` (``scripts/plot_residue.tcl``).
+   run N. Made by ``make plots`` (``scripts/plot_residue.tcl``).
 
 .. figure:: img/residue_error.png
 
-   Residue error against 4 x - k Vref over the ramp at the four corners, extracted core with
-   the VCMI buffer, from the function bench's runs buf_tt to buf_ff_hot. Made by ``make plots``
+   Residue error against 4 x - k Vref over the ramp at the four corners, extracted core, from
+   the function bench of run N. Made by ``make plots``
    (``scripts/plot_residue_error.tcl``).
 
 .. figure:: img/linearity.png
 
    DNL and INL of the converter from the model, with the parameters of mismatch sample 1 of the
-   linearity bench of run K. Made by ``make plots`` (``scripts/plot_linearity.tcl``).
+   linearity bench of run N. Made by ``make plots`` (``scripts/plot_linearity.tcl``).
 
 .. figure:: img/spectrum.png
 
    Output spectrum of the model with thermal noise, 4096 conversions of a sine near 1 MHz at
-   -0.5 dBFS, tt, from the spectrum bench of run K. Made by ``make plots``
+   -0.5 dBFS, tt, from the spectrum bench of run N. Made by ``make plots``
    (``scripts/plot_spectrum.tcl``).
 
 .. figure:: mdac_core_layout.png

@@ -1364,8 +1364,8 @@ Stability deck's time step with the array by columns
    the figures agree with the sparse solver's where both ran (899.06 mV and 88.365 deg at tt,
    899.06 mV at ss_hot, 894.55 mV at ff_hot; ``signoff sim`` runs s05_*, k_ss_cold and
    k_ff_hot, and ngspice by hand with the run folder's ``.spiceinit``). Runs by hand without
-   that file gave output CM figures 8 mV apart from the same deck, because the kit's device
-   multipliers are read differently without ``ngbehavior=hsa``.
+   that file, which sets ngspice's compatibility mode (``ngbehavior=hsa``) among other
+   settings, gave output CM figures 8 mV away from the same deck, so they were discarded.
 
 Runs of the whole stage
 -----------------------
@@ -1423,6 +1423,26 @@ time is the sum of its bench runs, each counted from its log's creation to its l
        bench's hold count judged once and documents changed
      - both ``SIGNOFF PASS`` with every planted fault caught; 254 of 254 Tcl tests
      - 28 min 23 s; 156.8 min of bench time
+   * - M
+     - clean-clone CI of commit 0c86817, 2026-12-24, empty HOME, on the machine of this day's
+       runs: the array by columns, the split load of the common-mode loop and the VCMI buffer
+       joined
+     - drawn core ``SIGNOFF PASS``; the stage ``SIGNOFF FAIL``, because the stability deck lost
+       its time step at three corners (Stability deck's time step with the array by columns);
+       every planted fault caught; 289 of 289 Tcl tests
+     - 12 min 50 s; 62.7 min of bench time
+   * - N
+     - clean-clone CI of commit eedb11f, 2026-12-24, empty HOME, run M's design with the
+       stability deck's transient on KLU
+     - drawn core ``SIGNOFF PASS``; the stage ``SIGNOFF OPEN``, with ``settling_tau`` as its one
+       open row (6.556 ns at ss_hot against 5.5 ns); every planted fault caught; 289 of 289 Tcl
+       tests
+     - 13 min 38 s; 59.8 min of bench time
+   * - P
+     - clean-clone CI of commit eedb11f, 2026-12-24, empty HOME, pinned to two cores
+       (``taskset -c 0,1``, so ``nproc`` gives 2 and the configurations run one after another)
+     - the same verdicts as run N; 289 of 289 Tcl tests
+     - 33 min 18 s against CI's 120 min; 59.2 min of bench time
 
 Run J's bench time by bench, in minutes (runs in brackets): function 50.0 (4), ``mdac_step``
 23.1 (12), agreement 21.5 (4), test mode 20.9 (1), linearity 16.7 (8), thresholds 12.8 (12),
@@ -1451,3 +1471,19 @@ largest runs. Fewer runs side by side would lower each run's time, but by the sl
 measured above the wall time would then pass 30 min (about 116 min of runs alone over four
 cores at 1.29 times is 37 min, with no idle core). That was not run, and the configurations
 keep six and two cores.
+
+Run N ran on the machine of 2026-12-24, an 8-core AMD EPYC, where the same benches take far
+less time side by side than on the machine of runs J to L. Its bench time by bench, in minutes
+(runs in brackets): function 14.9 (4), test mode 8.9 (1), the fault reruns of both
+configurations 7.1 (17), agreement 6.2 (4), ``mdac_step`` 5.8 (12), linearity 4.2 (8),
+thresholds 3.3 (12), stability 2.6 (4), ota 2.0 (4), logic_cells 1.1 (4), flow 1.0, spectrum
+0.7, power 0.7, noise 0.6 (4), start-up 0.5 (4), and under 0.2 for the rest. The function
+bench's corners took 217 to 230 s each, against 13.9 min a corner in run K, while one corner
+alone took 251 to 310 s on either machine. Run N meets the budget, 59.8 min of bench time
+against 130 and 13 min 38 s of wall time against 30, so ``ci_time`` leaves
+``signoff/pending``. The design added bench time since run L (the VCMI buffer's start-up and
+power runs, the stability deck's servo), and none was cut, so the drop comes from this
+machine running eight benches side by side with little slowdown. On the machine of run L the
+same design would most likely be over the budget again. Run P, the same commit pinned to two
+cores, took 33 min 18 s of wall time (the stage's ``spec`` check 1394 s and its faults check
+255 s, with both cores) and 59.2 min of bench time, inside CI's 120 minutes.

@@ -152,8 +152,8 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - KLU and a maximum step on the transient stage benches, only measured vectors saved, and
        each bench's run time printed with their sum.
      - CI log (``make bench-times``, which counts the model benches and the fault reruns too);
-       before and after in ``doc/design_notes.rst``. Not met: run K's bench runs add up to
-       181.7 minutes against 130, so ``ci_time`` stands in ``signoff/pending`` (R28, R39)
+       before and after in ``doc/design_notes.rst``. Run N's bench runs add up to 59.8 min
+       against 130 (run K's, on the earlier machine, to 181.7 min) (R28, R39)
    * - R16
      - The OTA offset reaches the residue multiplied by about 4.4 and is measured nowhere.
      - margin of the residue range, model agreement
@@ -258,9 +258,9 @@ not made yet says so, and its item stands in ``signoff/pending``.
        and prints each load's margins. The CM loop gains 6.1 to 7.2 dB at 10 kHz at tt on the
        extracted core, short of the plan's 10 dB (``cmfb_sense_ratio`` in ``signoff/pending``).
      - ``ocm_hold`` row (stability bench, output common mode at the end of the 2 us hold within
-       10 mV of 0.9 V, every corner and crossing; 893.1 to 898.4 mV in the runs of 2026-12-23
-       in ``doc/design_notes.rst``, Common-mode loop); ff_hot_highpass in ``doc/crossings.rst``; the ``output_cm`` row of the function bench
-       judges the output common mode at every residue and corner
+       10 mV of 0.9 V, every corner and crossing; 894.6 to 899.5 mV in run N) and ``output_cm``
+       row (function bench, every judged residue and corner; at most 4.33 mV in run N);
+       ff_hot_highpass in ``doc/crossings.rst``
    * - R28
      - The summed bench time broke a 2-core CI.
      - CI on a 2-core machine fails
@@ -270,8 +270,9 @@ not made yet says so, and its item stands in ``signoff/pending``.
        their operating points gmin stepping; the clock and code drivers drawn as single
        devices; the configurations one after another on fewer than 8 cores.
      - CI log (``make bench-times`` and the wall time); before and after of each cut in
-       ``doc/design_notes.rst``. Not met: run K counted 181.7 min of bench time and took
-       31 min 26 s on 8 cores, so ``ci_time`` stands in ``signoff/pending``
+       ``doc/design_notes.rst``. Met in run N, 59.8 min of bench time and 13 min 38 s on
+       8 cores, and run P, 33 min 18 s pinned to 2 cores; run K on the earlier machine had
+       counted 181.7 min and 31 min 26 s (``doc/design_notes.rst``, Runs of the whole stage)
    * - R29
      - VCMI is undecoupled and pumped by the top-plate switches, and the vcmi row is judged at
        DC.
@@ -280,18 +281,18 @@ not made yet says so, and its item stands in ``signoff/pending``.
        in every conversion of the ramp, with its DC value printed beside it. The buffer of R36
        drives it.
      - ``vcmi`` row (``function.vcmi_mv``) and the tests of ``stage::common_mode_figures`` in
-       ``tests/stage_figures.test``; runs buf_tt to buf_ff_hot: at most 756.3 mV (ss_hot),
-       0.5 mV over DC, against 750.0 mV, 13.2 mV over DC, unbuffered at tt (run meas_tt)
+       ``tests/stage_figures.test``; run N: at most 756.4 mV (ss_hot), within 0.5 mV of DC,
+       against 750.0 mV, 13.2 mV over DC, unbuffered at tt (run meas_tt)
    * - R30
      - Two summing-node stripes per array column couple SP to SN by 48 fF, so Cp is 325 fF and
        beta 0.19.
      - margin of noise and settling
      - P units in columns 1 and 4 and N units in 2 and 3, one stripe per column, each side's Cf
        pair on a diagonal. No VSS metal4 under the summing bars, the row shield in metal3
-       between the bottom plates and narrower top contacts. SP-SN is 2.6 fF, Cp 221.3 fF and
-       beta 0.214 at tt, Cp 228.6 fF at ff_hot.
+       between the bottom plates and narrower top contacts. SP-SN is 2.6 fF; in run N Cp is
+       222.4 fF and beta 0.214 at tt, and Cp 224.4 fF and beta 0.2096 at ff_hot.
      - ``lvs`` and ``pex`` in ``signoff/mdac_core.toml``; rows ``beta_budget`` and
-       ``cp_budget`` of the ``noise`` bench (both met)
+       ``cp_budget`` of the ``noise`` bench (both met in run N)
    * - R31
      - RESP and RESN run 0.4 um apart and load the CMFB unequally.
      - asymmetry, load
@@ -354,13 +355,17 @@ not made yet says so, and its item stands in ``signoff/pending``.
        parameter deck was five times slower, see ``doc/design_notes.rst``); the cuts of R28
        above. Every later addition is timed on a copy before it lands.
      - CI log: run K counted 181.7 min against 130, with the cuts of R28, the parameter
-       decks without resets and the narrower threshold searches (``doc/design_notes.rst``)
+       decks without resets and the narrower threshold searches; run N, with the repairs of
+       R27, R29 to R34 and R36 added, counted 59.8 min on the machine of 2026-12-24, which
+       runs eight benches side by side with far less slowdown (``doc/design_notes.rst``)
    * - R40
      - Tau from the loop crossover is 5.7 to 6.8 ns at tt and ss, over the 5.5 ns budget, and
        underrates the settling error.
      - settling error, agreement
      - The model takes its settling from a step of the core at the stage's own PH2 timing,
-       printed at every corner by the parameter deck. The repair to 5.5 ns (lower Cp, gm at ss)
-       is not made, and the split load of R27 raised tau at tt from 5.80 to 6.17 ns.
-     - ``settling_tau`` row on the ``agreement`` bench's tau_ns at every corner, not met
-       (``armstage:spec:settling_tau`` in ``signoff/pending``)
+       printed at every corner by the parameter deck. The lower Cp of R30 brought tau to
+       5.109 ns at tt and 4.275 ns at ff_hot, but it is 6.203 and 6.556 ns at ss_cold and
+       ss_hot (run N). 20 % more tail current took 5 % off at ss_hot on a copy.
+     - ``settling_tau`` row on the ``agreement`` bench's tau_ns at every corner, not met at ss
+       (``armstage:spec:settling_tau`` in ``signoff/pending``; attempts in
+       ``doc/design_notes.rst``, Common-mode loop)

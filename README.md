@@ -37,18 +37,23 @@ for ss and low for ff.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
-| residue error, 128-step full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.641 | 1.120 | 1.469 | 0.490 | stage |
+| residue error, 128-step full-scale ramp (mV) | 1.5 at tt, 2.0 | 0.490 | 0.902 | 1.291 | 0.539 | stage |
 | wrong sub-ADC decisions | 0 | 0 | 0 | 0 | 0 | stage |
-| input-referred noise at 85 C, estimate (uV) | 150 | 123.9 | 115.9 | 115.9 | 133.5 | core |
-| differential loop phase margin, normal and test-mode load (deg) | 60 | 88.6, 95.5 | 88.5, 103.7 | 88.7, 100.1 | 88.1, 94.0 | core |
-| common-mode loop phase margin, normal and test-mode load (deg) | 60 | 98.5, 92.7 | 98.4, 94.2 | 97.6, 93.5 | 98.7, 92.5 | core |
-| bias start-up (us) | 2.0 | 0.645 | 0.745 | 0.645 | 0.745 | schematic |
-| core supply power (uW) | 500 at tt | 343.9 | | | | stage |
-| test pin against residue, seven codes (mV) | 0.5 at tt | 0.00065 | | | | stage |
-| residue against the model, seven forced codes (mV) | 0.5 at tt | 0.158 | | | | stage and model |
-| model against transistors, 32-step ramp (mV) | 0.5 | 0.168 | 0.086 | 0.174 | 0.226 | stage and model |
-| model SNDR near 1 MHz with thermal noise (dB) | 59 at tt (stretch) | 60.71 | | | | model |
-| converter DNL and INL, 8 mismatch samples, no trim (LSB) | 0.5 and 1.0 at tt | 0.250 and 0.226 | | | | model |
+| output common mode against 0.9 V at the judged residues (mV) | 10 | 4.33 | 3.34 | 2.23 | 2.42 | stage |
+| VCMI at the sampling instant (mV) | 800 | 742.6 | 749.6 | 756.4 | 746.6 | stage |
+| input-referred noise at 85 C, estimate (uV) | 150 | 121.3 | 113.4 | 113.4 | 130.7 | core |
+| summing-node Cp at 85 C (fF) | 230 | 222.4 | 208.4 | 208.4 | 224.4 | core |
+| closed-loop time constant from a step (ns) | 5.5 | 5.109 | 6.203 (not met) | 6.556 (not met) | 4.275 | core |
+| differential loop phase margin, normal and test-mode load (deg) | 60 | 88.4, 96.7 | 88.3, 108.2 | 88.4, 103.1 | 87.4, 94.5 | core |
+| common-mode loop phase margin, normal and test-mode load (deg) | 60 | 93.3, 93.4 | 93.6, 99.1 | 92.8, 96.6 | 92.9, 92.4 | core |
+| output common mode at the end of the 2 us test-mode hold (mV) | 890 to 910 | 899.1 | 899.5 | 899.1 | 894.6 | core |
+| bias start-up (us) | 2.0 | 0.445 | 0.445 | 0.445 | 0.445 | schematic |
+| core supply power (uW) | 500 at tt | 381.1 | | | | stage |
+| test pin against residue, seven codes (mV) | 0.5 at tt | 0.00017 | | | | stage |
+| residue against the model, seven forced codes (mV) | 0.5 at tt | 0.165 | | | | stage and model |
+| model against transistors, 32-step ramp (mV) | 0.5 | 0.169 | 0.092 | 0.319 | 0.304 | stage and model |
+| model SNDR near 1 MHz with thermal noise (dB) | 59 at tt (stretch) | 60.81 | | | | model |
+| converter DNL and INL, 8 mismatch samples, no trim (LSB) | 0.5 and 1.0 at tt | 0.203 and 0.196 | | | | model |
 
 "stage" is the whole stage on transistors with the extracted core, "core" the extracted core in
 its own bench with the other blocks as schematics, "model" the stage model with parameters
@@ -56,21 +61,19 @@ from the same run's decks. The logic bench gives 0 failures and the reset test 0
 outputs, and test_seq through the kit's OpenROAD flow gives 0 violations, 42.26 ns of setup
 slack inside the PH2 window and 0.141 ns of hold slack.
 
-These figures come from run K, the clean-clone CI run of commit bea1c55 on 2026-12-23 with an
-empty HOME, in which both configurations ended `SIGNOFF PASS` with every planted fault caught.
+These figures come from run N, the clean-clone CI run of commit eedb11f on 2026-12-24 with an
+empty HOME. The drawn core's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`,
+with the time constant's row as its one open item, and every planted fault was caught in both.
 The datasheet, `doc/datasheet.rst`, gives every row's worst corner with its source and run, the
 block and clock diagrams and the plots; the earlier runs are listed in `doc/design_notes.rst` (Runs of
 the whole stage).
 
 Open items, in `signoff/pending`:
 
-- The settling time constant from the parameter deck's step of the core is 6.17 ns at tt and
-  up to 7.26 ns at ss_hot against the plan's 5.5 ns. Its row, `settling_tau`, is pending, so
+- The settling time constant from the parameter deck's step of the core is 5.109 ns at tt but
+  6.203 ns at ss_cold and 6.556 ns at ss_hot against the plan's 5.5 ns. Its row, `settling_tau`, is pending, so
   the stage's configuration ends `SIGNOFF OPEN` until it is met. The other items below are
   project keys, which the sign-off verdict does not cover.
-- CI is over its bench-time budget: run K's bench runs add up to 181.7 minutes against 130
-  (31 min 26 s of wall time on 8 cores, against 30). The function bench's four corners and the
-  test-mode bench are the longest runs.
 - Repairs of the last design review not made yet (`doc/design_review.rst`): the last 3 dB of the
   common-mode loop's gain, equal loads of the residue buses beside the amplifier's CMFB
   capacitors, metal fill blockage that the extraction can read, the space below the amplifier in
@@ -144,7 +147,8 @@ reached by name (SP, SN and CMFB are probe ports for that reason).
 The configurations share the cores that `nproc` reports. On 8 cores or more they run side by
 side, the drawn core's with a quarter of the cores and the stage's with the rest. On fewer they
 run one after another, the stage first, each with every core, so that a 2-core machine gives
-both cores to the stage's configuration. No run asks for more cores than the machine has.
+both cores to the stage's configuration. No run asks for more cores than the machine has. Run N took 13 min 38 s on 8 cores,
+and run P, the same commit pinned to 2 cores, 33 min 18 s.
 
 Targets that run outside CI:
 
