@@ -1443,6 +1443,13 @@ time is the sum of its bench runs, each counted from its log's creation to its l
        (``taskset -c 0,1``, so ``nproc`` gives 2 and the configurations run one after another)
      - the same verdicts as run N; 289 of 289 Tcl tests
      - 33 min 18 s against CI's 120 min; 59.2 min of bench time
+   * - Q
+     - clean-clone CI of commit 5fa963d, 2026-12-24, empty HOME, run N's design with its
+       records and documents
+     - the same ``values.csv`` as run N for both configurations, line for line; drawn core
+       ``SIGNOFF PASS``, the stage ``SIGNOFF OPEN`` on ``settling_tau`` alone; every planted
+       fault caught; 289 of 289 Tcl tests
+     - 12 min 57 s; 63.1 min of bench time
 
 Run J's bench time by bench, in minutes (runs in brackets): function 50.0 (4), ``mdac_step``
 23.1 (12), agreement 21.5 (4), test mode 20.9 (1), linearity 16.7 (8), thresholds 12.8 (12),
