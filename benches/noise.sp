@@ -158,29 +158,24 @@ else
   alter @vhsn[acphase] = 180
   ac lin 1 1meg 1meg
 
-  * C_side + Cp from the SP port current, C_side from the current it drives into VINP
+  * Take C_side + Cp from the summing-node currents and C_side from the currents driven into
+  * the inputs, as differences of the two sides. The on top-plate switches join SP and SN
+  * through VCMI with about 100 times the nodes' susceptance, so the 1e-4 rad by which the
+  * sides of the extracted core differ in phase would move a one-sided figure by about 9 fF.
+  * Cf is taken as two of the eight equal half-units.
   let w = 2 * pi * 1e6
-  let c_node = imag(i(lhsp) / v(sp)) / w
-  let c_side = imag(i(vinp) / v(sp)) / w
+  let v_dm = v(sp) - v(sn)
+  let c_node = imag((i(lhsp) - i(lhsn)) / v_dm) / w
+  let c_side = imag((i(vinp) - i(vinn)) / v_dm) / w
   let c_par = c_node - c_side
   let c_side_ff = c_side * 1e15
-  let c_par_ff = c_par * 1e15
+  let cp_ff = c_par * 1e15
+  let beta = c_side / 4 / c_node
   echo "c_side_ff = $&c_side_ff"
-  echo "c_par_ff = $&c_par_ff"
+  echo "cp_ff = $&cp_ff"
+  echo "beta = $&beta"
   set cs = $&c_side
   set cp = $&c_par
-
-  * Take Cp and beta from the differences of the two sides. The on top-plate switches join SP
-  * and SN through VCMI with about 100 times the nodes' susceptance, so the 1e-4 rad by which
-  * the sides of the extracted core differ in phase moves a one-sided figure by about 9 fF.
-  * Cf is taken as two of the eight equal half-units.
-  let v_dm = v(sp) - v(sn)
-  let c_node_dm = imag((i(lhsp) - i(lhsn)) / v_dm) / w
-  let c_side_dm = imag((i(vinp) - i(vinn)) / v_dm) / w
-  let cp_dm_ff = (c_node_dm - c_side_dm) * 1e15
-  let beta_dm = c_side_dm / 4 / c_node_dm
-  echo "cp_ff = $&cp_dm_ff"
-  echo "beta = $&beta_dm"
 
   * refer to the input and add the sampled noise
   let sampled = 2 * 1.380649e-23 * $tkel * ($cs + $cp) / ($cs * $cs)

@@ -1366,6 +1366,22 @@ Stability deck's time step with the array by columns
    k_ff_hot, and ngspice by hand with the run folder's ``.spiceinit``). Runs by hand without
    that file, which sets ngspice's compatibility mode (``ngbehavior=hsa``) among other
    settings, gave output CM figures 8 mV away from the same deck, so they were discarded.
+   Run side by side at tt on copies of the same commit, the deck took 50.6 s with KLU against
+   42.2 s with the sparse solver, where the sparse solver still runs (898.95 against 899.06 mV
+   at the end of the hold), so KLU adds about 30 s over the four corners of CI. No cut pays
+   for it; runs N and Q stay within the budget with over 60 min to spare.
+
+Device name taken twice in the bias
+   The VBP replica's new CMFB-load copy and the VCMI buffer's input device were both drawn as
+   M36 in ``xschem/bias.sch`` on separate branches, and the merge kept both. The copy of the
+   CMFB load is now M41, and ``scripts/leaf_op.tcl`` reads its current under that name.
+
+Noise from a one-sided Cp
+   The noise bench took Cp and beta for its rows from the difference of the two sides, but the
+   sampled kT/C of the noise estimate still used side P alone, about 2 fF low at 85 C. The
+   estimate now uses the same differential C_side and Cp as the rows: 130.77 uV at ff_hot
+   and 121.33 uV at tt against 130.72 and 121.29 uV in run N (``signoff sim`` runs nz_ff_hot
+   and nz_tt, 2026-12-24, extracted core).
 
 Runs of the whole stage
 -----------------------

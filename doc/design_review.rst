@@ -128,7 +128,7 @@ not made yet says so, and its item stands in ``signoff/pending``.
      - The summing nodes are on the first terminal of every half-unit (the top plate, capm
        reached from metal4), in ``netlist/mdac_core.spice`` and in the drawn array.
      - LVS of the drawn core in ``signoff/mdac_core.toml``, where the extracted MIM devices have
-       SP or SN first; the ``noise`` bench prints ``c_par_ff`` from the extracted core
+       SP or SN first; the ``noise`` bench prints ``cp_ff`` from the extracted core
    * - R13
      - The noise and stability benches repeated the core's arrays, switches and wire loads, so
        neither a change of the core nor its extracted netlist reached them.
