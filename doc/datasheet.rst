@@ -85,10 +85,10 @@ resistors and capacitors at their high corner for ss and low for ff.
      - N
    * - input-referred noise at 85 C, estimate (uV)
      - 150
-     - 130.7
+     - 130.8
      - ff_hot
      - ``.noise`` in amplify plus sampled kT/C, core
-     - N
+     - R
    * - summing-node Cp of each side at 85 C (fF)
      - 230
      - 224.4
@@ -221,7 +221,8 @@ buffer's margin, Cp, the feedback factor, the time constant, the OTA, the thresh
 half-unit and the core alone are the project's own, from the plan's budgets, and the others are
 the specification's. Run N is the clean-clone CI of commit eedb11f, in which the stage ended
 ``SIGNOFF OPEN`` with the time constant as its one open row and the drawn core ended
-``SIGNOFF PASS``, with every planted fault caught in both. The stage offset is not a row,
+``SIGNOFF PASS``, with every planted fault caught in both. Run R, of commit c3b8435, gave the
+same figures but the noise, whose estimate now takes Cp from both sides. The stage offset is not a row,
 because the converter corrects it as an offset: in run K it was -4.05 to +3.87 mV over the
 linearity bench's 8 samples in the model, and -7.5 to +8.3 mV (standard deviation 6.0 mV) at the
 residue of the core alone. The logic rows are met as well in run N: the self-checking test-mode

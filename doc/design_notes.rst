@@ -1466,6 +1466,13 @@ time is the sum of its bench runs, each counted from its log's creation to its l
        ``SIGNOFF PASS``, the stage ``SIGNOFF OPEN`` on ``settling_tau`` alone; every planted
        fault caught; 289 of 289 Tcl tests
      - 12 min 57 s; 63.1 min of bench time
+   * - R
+     - clean-clone CI of commit c3b8435, 2026-12-24, empty HOME, with the noise estimate's Cp
+       taken from both sides
+     - the same ``values.csv`` as run N but the noise rows (130.77 uV at ff_hot against
+       130.72); drawn core ``SIGNOFF PASS``, the stage ``SIGNOFF OPEN`` on ``settling_tau``
+       alone; every planted fault caught; 289 of 289 Tcl tests
+     - 13 min 8 s; 58.9 min of bench time
 
 Run J's bench time by bench, in minutes (runs in brackets): function 50.0 (4), ``mdac_step``
 23.1 (12), agreement 21.5 (4), test mode 20.9 (1), linearity 16.7 (8), thresholds 12.8 (12),

@@ -41,7 +41,7 @@ for ss and low for ff.
 | wrong sub-ADC decisions | 0 | 0 | 0 | 0 | 0 | stage |
 | output common mode against 0.9 V at the judged residues (mV) | 10 | 4.33 | 3.34 | 2.23 | 2.42 | stage |
 | VCMI at the sampling instant (mV) | 800 | 742.6 | 749.6 | 756.4 | 746.6 | stage |
-| input-referred noise at 85 C, estimate (uV) | 150 | 121.3 | 113.4 | 113.4 | 130.7 | core |
+| input-referred noise at 85 C, estimate, run R (uV) | 150 | 121.3 | 113.4 | 113.4 | 130.8 | core |
 | summing-node Cp at 85 C (fF) | 230 | 222.4 | 208.4 | 208.4 | 224.4 | core |
 | closed-loop time constant from a step (ns) | 5.5 | 5.109 | 6.203 (not met) | 6.556 (not met) | 4.275 | core |
 | differential loop phase margin, normal and test-mode load (deg) | 60 | 88.4, 96.7 | 88.3, 108.2 | 88.4, 103.1 | 87.4, 94.5 | core |
@@ -64,6 +64,8 @@ slack inside the PH2 window and 0.141 ns of hold slack.
 These figures come from run N, the clean-clone CI run of commit eedb11f on 2026-12-24 with an
 empty HOME. The drawn core's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`,
 with the time constant's row as its one open item, and every planted fault was caught in both.
+The noise row comes from run R, the clean-clone CI run of commit c3b8435, whose noise estimate
+takes Cp from both sides; every other figure of run R is the same as run N's.
 The datasheet, `doc/datasheet.rst`, gives every row's worst corner with its source and run, the
 block and clock diagrams and the plots; the earlier runs are listed in `doc/design_notes.rst` (Runs of
 the whole stage).
