@@ -250,7 +250,10 @@ Vref / 8 keeps the residue within +-Vref, which the next stage accepts. D[2:0] g
 
 In test mode (TEST high) the test_seq logic waits 32 PH2 periods, then for each code from -3 to
 +3 runs two normal conversions and holds the amplify phase for 20 PH2 periods (2 us) with the
-DAC forced to that code. The residue reaches TESTP and TESTN through a transmission-gate mux
+DAC forced to that code. For code k, hold the differential input x near k Vref / 4, so that the
+held residue 4 x - k Vref stays within +-0.5 V, and change it for each code during the previous
+code's hold, when no sample is taken; the test-mode bench applies 125 k + 100 mV for k <= 0 and
+125 k - 100 mV for k > 0. The residue reaches TESTP and TESTN through a transmission-gate mux
 loaded by 10 pF per side. Hold TEST low for a few PH2 periods after power-up, because test_seq
 clears its state while the synchronised TEST or EN is low.
 
@@ -268,7 +271,8 @@ Ports
      - 1.7 to 1.9 V core supply
    * - VINP, VINN
      - in
-     - input, common mode 0.9 V, +-0.25 V per side
+     - input, common mode 0.9 V, +-0.25 V per side. Hold the common mode at 0.9 V: the
+       comparator thresholds move with it, and at 0.85 V some decisions are wrong
    * - VREFP, VREFN
      - in
      - 1.15 V and 0.65 V from the board, excluded from the stage's power
@@ -316,6 +320,9 @@ Clocks and operating conditions
      - VREFP - VREFN = 0.5 V about 0.9 V, through 20 ohm in the benches
    * - input
      - 1 Vpp differential full scale, through 100 ohm in the benches
+   * - input common mode
+     - held at 0.9 V, as the comparator thresholds move with it; at 0.85 V some decisions
+       are wrong
 
 Not met or not shown
 --------------------

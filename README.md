@@ -169,7 +169,7 @@ Targets that run outside CI:
 | port | direction | use |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V core supply |
-| VINP, VINN | in | input, common mode 0.9 V, +-0.25 V per side |
+| VINP, VINN | in | input, common mode 0.9 V, +-0.25 V per side. Hold the common mode at 0.9 V: the comparator thresholds move with it, and at 0.85 V some decisions are wrong |
 | VREFP, VREFN | in | 1.15 V and 0.65 V from the board, excluded from the stage's power |
 | RESP, RESN | out | residue, common mode 0.9 V, +-0.25 V per side at full scale, 0.5 pF per side |
 | TESTP, TESTN | out | residue in test mode through a transmission-gate mux, 10 pF per side |
