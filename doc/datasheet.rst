@@ -252,10 +252,10 @@ In test mode (TEST high) the test_seq logic waits 32 PH2 periods, then for each 
 +3 runs two normal conversions and holds the amplify phase for 20 PH2 periods (2 us) with the
 DAC forced to that code. For code k, hold the differential input x near k Vref / 4, so that the
 held residue 4 x - k Vref stays within +-0.5 V, and change it for each code during the previous
-code's hold, when no sample is taken; the test-mode bench applies 125 k + 100 mV for k <= 0 and
-125 k - 100 mV for k > 0. The residue reaches TESTP and TESTN through a transmission-gate mux
-loaded by 10 pF per side. Hold TEST low for a few PH2 periods after power-up, because test_seq
-clears its state while the synchronised TEST or EN is low.
+code's hold, when no sample is taken; the test-mode bench applies (125 k + 100) mV for k <= 0
+and (125 k - 100) mV for k > 0. The residue reaches TESTP and TESTN through a transmission-gate
+mux loaded by 10 pF per side. Hold TEST low for a few PH2 periods after power-up, because
+test_seq clears its state while the synchronised TEST or EN is low.
 
 Ports
 -----
@@ -322,7 +322,8 @@ Clocks and operating conditions
      - 1 Vpp differential full scale, through 100 ohm in the benches
    * - input common mode
      - held at 0.9 V, as the comparator thresholds move with it; at 0.85 V some decisions
-       are wrong
+       are wrong (a 32-step full-scale ramp at tt of the stage with the extracted core, run
+       outside the project's benches, which drive the input at 0.9 V only)
 
 Not met or not shown
 --------------------
